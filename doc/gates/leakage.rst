@@ -1,0 +1,48 @@
+Leakage gate
+============
+
+What it measures: off-current per um of width of single sg13_lv devices against L and W, stacks of
+two and three, an NMOS with a lifted source (what the clamp gives a cell), and gate tunnelling of
+an on device per um2. Run with the kit's models through the project's sign-off set-up::
+
+    python3 doc/gates/leakage_deck.py          # writes doc/gates/leakage.sp (generated)
+    signoff sim build/dev/m.toml leakage --corner ff    # and --corner tt
+
+where ``build/dev/m.toml`` includes ``signoff/bogret.limits.toml`` and names the deck as bench
+``leakage``. Figures are schematic (single devices, .op), ff = 1.32 V and 85 C, tt = 1.2 V and 25 C.
+Run on 2026-12-24.
+
+========  =======  =======  ==========================================  ============  ============
+device    W (um)   L (um)   condition                                   ff (pA/um)    tt (pA/um)
+========  =======  =======  ==========================================  ============  ============
+NMOS      0.15     0.13     off, Vgs = 0, Vds = VDD                             3509         20.68
+PMOS      0.15     0.13     off, Vgs = 0, Vds = VDD                             4711         13.61
+NMOS      1.0      0.13     off, Vgs = 0, Vds = VDD                             1879         23.88
+PMOS      1.0      0.13     off, Vgs = 0, Vds = VDD                             4259         42.04
+NMOS      0.15     0.2      off, Vgs = 0, Vds = VDD                        1.048e+04         49.46
+PMOS      0.15     0.2      off, Vgs = 0, Vds = VDD                             2867         18.63
+NMOS      1.0      0.2      off, Vgs = 0, Vds = VDD                             5407         66.66
+PMOS      1.0      0.2      off, Vgs = 0, Vds = VDD                             1013         12.67
+NMOS      0.15     0.3      off, Vgs = 0, Vds = VDD                        2.309e+04         115.4
+PMOS      0.15     0.3      off, Vgs = 0, Vds = VDD                             1590         11.33
+NMOS      1.0      0.3      off, Vgs = 0, Vds = VDD                             9912         138.5
+PMOS      1.0      0.3      off, Vgs = 0, Vds = VDD                            545.4         7.266
+NMOS      0.15     0.5      off, Vgs = 0, Vds = VDD                        3.695e+04         216.6
+PMOS      0.15     0.5      off, Vgs = 0, Vds = VDD                            805.1           5.6
+NMOS      1.0      0.5      off, Vgs = 0, Vds = VDD                        1.312e+04         219.1
+PMOS      1.0      0.5      off, Vgs = 0, Vds = VDD                            333.4         4.672
+NMOS      0.15     1.0      off, Vgs = 0, Vds = VDD                        3.995e+04         296.6
+PMOS      0.15     1.0      off, Vgs = 0, Vds = VDD                            372.5         2.721
+NMOS      1.0      1.0      off, Vgs = 0, Vds = VDD                        1.198e+04         250.2
+PMOS      1.0      1.0      off, Vgs = 0, Vds = VDD                              192         2.999
+NMOS      1.0      0.13     stack of 2, all gates off                          400.8         5.681
+PMOS      1.0      0.13     stack of 2, all gates off                           1186         11.45
+NMOS      1.0      0.13     stack of 3, all gates off                          228.2         3.646
+PMOS      1.0      0.13     stack of 3, all gates off                          694.3         7.006
+NMOS      1.0      0.13     source lifted 100 mV, gate and body at 0           135.9         2.003
+NMOS      1.0      0.13     source lifted 200 mV, gate and body at 0            18.6         1.121
+NMOS      1.0      0.13     source lifted 300 mV, gate and body at 0           10.75         1.085
+NMOS      1.0      0.13     source lifted 400 mV, gate and body at 0           10.23         1.084
+NMOS      1.0      1.0      gate current, on at VDD (pA/um2)                    4836         509.8
+PMOS      1.0      1.0      gate current, on at VDD (pA/um2)                   434.7         79.95
+========  =======  =======  ==========================================  ============  ============
