@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff func clean
+.PHONY: all netlist seq test pytest signoff func clean
 .NOTPARALLEL:
 
 all: netlist seq func
@@ -25,3 +25,38 @@ build/xschem/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# Whole macro at typical: prints errors, access_t_ns, wake_t_ns, read_e_pj (schematic).
+func: netlist seq
+	signoff sim signoff/bogret.toml func --corner tt
+
+pytest:
+	@rc=0; python3 -m pytest -q tests || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "pytest collected no tests: the project's tests are missing"; exit 1; fi; \
+	exit $$rc
+
+# Sign-off on each configuration in signoff/ (the included *.limits.toml are not configurations).
+# Only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
+signoff: netlist seq
+	@echo "== signoff/pending (unmet rows and parts not built yet) =="; cat signoff/pending
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: netlist seq pytest signoff
+
+# Sequencer: rtl/seq.sv -> build/seq/seq.spice (kit stdcell instances, pins in the kit SPICE order)
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+.PHONY: seq
+seq: build/seq/seq.spice
+
+build/seq/cells_stub.v: $(STDCELL)/spice/sg13g2_stdcell.spice
+	@mkdir -p build/seq
+	awk 'toupper($$1)==".SUBCKT" { printf "(* blackbox *)\nmodule %s(", $$2; \
+	  for (i = 3; i <= NF; i++) printf "%s%s", $$i, (i < NF ? ", " : ""); printf ");\n"; \
+	  for (i = 3; i <= NF; i++) printf "  %s %s;\n", ($$i=="VDD"||$$i=="VSS" ? "input" : "inout"), $$i; print "endmodule" }' $< > $@
+
+build/seq/seq.spice: rtl/seq.sv flow/synth.tcl build/seq/cells_stub.v
+	@mkdir -p build/seq
+	TMPDIR=/tmp LIB=$(SEQ_LIB) STUB=build/seq/cells_stub.v yosys -q -l build/seq/synth.log -c flow/synth.tcl
+	@test -s $@ || { echo "$@ was not written"; exit 1; }

@@ -118,7 +118,7 @@ def write_stim(ops, path):
     for pin, pts in waves.items():
         lines.append(f"V{pin} {pin}_S 0 {pwl(pts)}")
         lines.append(f"R{pin} {pin}_S {pin} {R_SRC}")
-    lines.append(f".param t_stop_ns={T0_NS + n * PERIOD_NS:.1f}")
+    lines.append(f".tran 50p {T0_NS + n * PERIOD_NS:.1f}n")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

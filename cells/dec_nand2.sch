@@ -1,0 +1,46 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dec_nand2: 2-input NAND on VDDP: 2-to-4 predecode (address pairs) and the WLEN enable stage (Y low = group selected and enabled).
+ports: A, B (in), Y = not(A and B), VDDP, VSS.
+sizes: the enable stage drives four row NOR inputs and the decoder column wire (~8 fF): NMOS 2-stack 1.0 um for a fast fall.} -40 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=Y}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=VDDP}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=A}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDP}
+T {0.6/0.13: rise after WLEN falls (all rows off) is not critical} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 440 30 0 0 {name=l5 lab=Y}
+C {lab_pin.sym} 440 -30 0 0 {name=l6 lab=VDDP}
+C {lab_pin.sym} 400 0 0 0 {name=l7 lab=B}
+C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VDDP}
+T {0.6/0.13} 480 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.19p ad=0.34p ps=2.38u pd=2.68u}
+C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=Y}
+C {lab_pin.sym} 860 30 0 0 {name=l10 lab=n1}
+C {lab_pin.sym} 820 0 0 0 {name=l11 lab=A}
+C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VSS}
+T {2-stack 1.0 um: WLEN enable edge (fall) drives ~10 fF} 900 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.19p ps=2.68u pd=2.38u}
+C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=n1}
+C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=B}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
+T {2-stack 1.0 um} 1320 -20 0 0 0.2 0.2 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=A}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=B}
+C {opin.sym} -300 80 0 0 {name=p3 lab=Y}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=VDDP}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}

@@ -1,0 +1,182 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rowctl: per-row driver-source controller. VS (N11 sources): ground (idle, read, other rows' write), lifted to VLIFT (this row's write: WL and LIFT high), clamp + self-ending start-up (standby). VSB (N12 sources): ground, joined to VS in standby and whenever the row is not in a lift.} -300 -420 0 0 0.25 0.25 {}
+T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby: lift PMOS off); SU = NOR(STBY_N,VS) on VDDP gates the start-up follower} -300 -390 0 0 0.25 0.25 {}
+T {sizes: VS ground stack from sixteen read currents (VS 15 mV at ss, 22 mV tt); lift PMOS from fifteen written-0 currents (30-90 uA each); clamp, start-up and VSB parts from standby leakage (rowctl sinks 14 nA at 0.2 V, ff 85 C); NMOS at minimum L (R14)} -300 -360 0 0 0.25 0.25 {}
+C {iopin.sym} -300 -300 0 0 {name=p1 lab=VS}
+C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSB}
+C {ipin.sym} -300 -240 0 0 {name=p3 lab=WL}
+C {ipin.sym} -300 -210 0 0 {name=p4 lab=LIFT}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=VLIFT}
+C {ipin.sym} -300 -150 0 0 {name=p6 lab=STBY}
+C {ipin.sym} -300 -120 0 0 {name=p7 lab=STBY_N}
+C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
+C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
+T {GN: NAND2 on VDDP, 1 um: drives the 40 um VS ground gate and the join in about 0.1 ns} 0 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=WL}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=GN}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MGP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 170 -30 0 0 {name=l5 lab=VDDP}
+C {lab_pin.sym} 130 0 0 0 {name=l6 lab=LIFT}
+C {lab_pin.sym} 170 30 0 0 {name=l7 lab=GN}
+C {lab_pin.sym} 170 0 0 0 {name=l8 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MGN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.19p ps=2.68u pd=2.38u}
+C {lab_pin.sym} 20 70 0 0 {name=l9 lab=GN}
+C {lab_pin.sym} -20 100 0 0 {name=l10 lab=WL}
+C {lab_pin.sym} 20 130 0 0 {name=l11 lab=gx}
+C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MGN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.19p ad=0.34p ps=2.38u pd=2.68u}
+C {lab_pin.sym} 20 170 0 0 {name=l13 lab=gx}
+C {lab_pin.sym} -20 200 0 0 {name=l14 lab=LIFT}
+C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
+T {LN: NAND2 on VDD (always on), 0.5 um: drives the 8 um lift gate; in standby its NMOS stack is off at Vds = VDD (stacked, minimum L, R14)} 300 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 280 0 0 0 {name=l18 lab=WL}
+C {lab_pin.sym} 320 30 0 0 {name=l19 lab=LN}
+C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MLP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 470 -30 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 430 0 0 0 {name=l22 lab=LIFT}
+C {lab_pin.sym} 470 30 0 0 {name=l23 lab=LN}
+C {lab_pin.sym} 470 0 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MLN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.095p ps=1.68u pd=1.38u}
+C {lab_pin.sym} 320 70 0 0 {name=l25 lab=LN}
+C {lab_pin.sym} 280 100 0 0 {name=l26 lab=WL}
+C {lab_pin.sym} 320 130 0 0 {name=l27 lab=lx}
+C {lab_pin.sym} 320 100 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MLN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.095p ad=0.17p ps=1.38u pd=1.68u}
+C {lab_pin.sym} 320 170 0 0 {name=l29 lab=lx}
+C {lab_pin.sym} 280 200 0 0 {name=l30 lab=LIFT}
+C {lab_pin.sym} 320 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 320 200 0 0 {name=l32 lab=VSS}
+T {lift switch: PMOS 8 um from VLIFT (= VDDP when enabled) to VS; full gate drive at every corner (an NMOS or PMOS passing 0.5-0.6 V does not conduct at ss, -40 C); carries fifteen written-0 currents} 600 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=VLIFT}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=LN}
+C {lab_pin.sym} 620 30 0 0 {name=l35 lab=VS}
+C {lab_pin.sym} 620 0 0 0 {name=l36 lab=VDD}
+T {VS ground stack 2 x 40 um (R4, R11): VS below 20 mV under sixteen read currents at ss; both gates low in standby} 600 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MGA l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=13.6p ad=7.6p ps=80.68u pd=80.38u}
+C {lab_pin.sym} 620 120 0 0 {name=l37 lab=VS}
+C {lab_pin.sym} 580 150 0 0 {name=l38 lab=GN}
+C {lab_pin.sym} 620 180 0 0 {name=l39 lab=gs}
+C {lab_pin.sym} 620 150 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MGB l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.6p ad=13.6p ps=80.38u pd=80.68u}
+C {lab_pin.sym} 620 220 0 0 {name=l41 lab=gs}
+C {lab_pin.sym} 580 250 0 0 {name=l42 lab=STBY_N}
+C {lab_pin.sym} 620 280 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 250 0 0 {name=l44 lab=VSS}
+T {VSB ground stack 2 x 2 um: VSB carries only INV2 switching current (no read current); gates VDDP and STBY_N, both low in standby} 900 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MHA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.38p ps=4.68u pd=4.38u}
+C {lab_pin.sym} 920 120 0 0 {name=l45 lab=VSB}
+C {lab_pin.sym} 880 150 0 0 {name=l46 lab=VDDP}
+C {lab_pin.sym} 920 180 0 0 {name=l47 lab=hs}
+C {lab_pin.sym} 920 150 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MHB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.38p ad=0.68p ps=4.38u pd=4.68u}
+C {lab_pin.sym} 920 220 0 0 {name=l49 lab=hs}
+C {lab_pin.sym} 880 250 0 0 {name=l50 lab=STBY_N}
+C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 250 0 0 {name=l52 lab=VSS}
+T {join VS-VSB, 2 x 2 um: MJ1 on in standby (STBY), MJ2 on whenever the row is not lifted (GN); MJ2 comes up with VDDP, so a wake never grounds VSB while VS is held high} 1200 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MJ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 120 0 0 {name=l53 lab=VS}
+C {lab_pin.sym} 1180 150 0 0 {name=l54 lab=STBY}
+C {lab_pin.sym} 1220 180 0 0 {name=l55 lab=VSB}
+C {lab_pin.sym} 1220 150 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MJ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1220 220 0 0 {name=l57 lab=VS}
+C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=GN}
+C {lab_pin.sym} 1220 280 0 0 {name=l59 lab=VSB}
+C {lab_pin.sym} 1220 250 0 0 {name=l60 lab=VSS}
+T {clamp: two stacked diode-connected minimum NMOS; 5 nA at 0.3 V and 16 nA at 0.4 V (ff 85 C), so the leakage balance, not the clamp, sets the settled level below its ceiling} 0 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
+C {lab_pin.sym} 20 370 0 0 {name=l61 lab=VS}
+C {lab_pin.sym} -20 400 0 0 {name=l62 lab=VS}
+C {lab_pin.sym} 20 430 0 0 {name=l63 lab=md}
+C {lab_pin.sym} 20 400 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
+C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
+C {lab_pin.sym} -20 500 0 0 {name=l66 lab=md}
+C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
+T {start-up sense SU = NOR(STBY_N, VS) on VDDP: weak long PMOS (0.15/2 um) against a 2 um NMOS on VS puts the trip near the NMOS threshold (0.33-0.45 V over corners), so the start-up ends on a sensed level (R6); off when VDDP goes} 300 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
+C {lab_pin.sym} 320 370 0 0 {name=l69 lab=VDDP}
+C {lab_pin.sym} 280 400 0 0 {name=l70 lab=STBY_N}
+C {lab_pin.sym} 320 430 0 0 {name=l71 lab=sp}
+C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
+C {lab_pin.sym} 320 470 0 0 {name=l73 lab=sp}
+C {lab_pin.sym} 280 500 0 0 {name=l74 lab=VS}
+C {lab_pin.sym} 320 530 0 0 {name=l75 lab=SU}
+C {lab_pin.sym} 320 500 0 0 {name=l76 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=MSN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 470 570 0 0 {name=l77 lab=SU}
+C {lab_pin.sym} 430 600 0 0 {name=l78 lab=STBY_N}
+C {lab_pin.sym} 470 630 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 470 600 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 320 570 0 0 {name=l81 lab=SU}
+C {lab_pin.sym} 280 600 0 0 {name=l82 lab=VS}
+C {lab_pin.sym} 320 630 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 320 600 0 0 {name=l84 lab=VSS}
+T {start-up follower 1 um from VDD: charges VS and VSB (about 0.3 pF with the wire) to 0.3 V in 2-4 ns; gate at 0 once VDDP is off, so Vgs = -VS in settled standby} 600 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 620 370 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 580 400 0 0 {name=l86 lab=SU}
+C {lab_pin.sym} 620 430 0 0 {name=l87 lab=VS}
+C {lab_pin.sym} 620 400 0 0 {name=l88 lab=VSS}
