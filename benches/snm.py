@@ -73,7 +73,8 @@ def main(argv):
         return 2
     worst = None
     for name in names:
-        path = name if os.path.isabs(name) or os.path.exists(name) else os.path.join(base, name)
+        # relative names are read in the run's folder, never a stale copy in the project root
+        path = name if os.path.isabs(name) else os.path.join(base, name)
         try:
             c1, c2 = read_butterfly(path)
             value = snm(c1, c2) * 1e3

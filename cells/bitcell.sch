@@ -15,10 +15,10 @@ C {lab_pin.sym} -180 70 0 0 {name=l1 lab=BL}
 C {lab_pin.sym} -220 100 0 0 {name=l2 lab=WL}
 C {lab_pin.sym} -180 130 0 0 {name=l3 lab=A}
 C {lab_pin.sym} -180 100 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP11 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {P11 minimum: weak, so N13 writes a 0 over it; pulls A to VDD after INV2 flips in a lift (tens of ps)} 40 -50 0 0 0.15 0.15 {}
+T {P11 0.15/0.5: off in a stored 0 with VDD - VS across it in standby; long L cuts its leak from 0.70 to 0.12 nA at ff 85 C (leakage gate), 256 cells 180 -> 31 nA; weak, so N13 writes a 0 over it; still pulls A to VDD after INV2 flips in a lift} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=A}
@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=B}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=VS}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP12 l=0.30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP12 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-T {P12 long (0.30 um): lowers INV2 trip so a lift of about the clamp diode's Vgs flips a stored 0 (R1); long L also leaks less} 340 -50 0 0 0.15 0.15 {}
+T {P12 long (0.5 um): lowers INV2 trip so a lift of about the clamp diode's Vgs flips a stored 0 (R1); off in a stored 1 in standby: 0.12 nA at ff 85 C against 0.24 nA at L 0.30 (leakage gate)} 340 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=B}

@@ -53,7 +53,7 @@ def top():
     for b in range(4):
         L.append(f"XLA{b} A{b} CLK AQ{b} VDD_LAT VSS inlat")
     L += ["* the one owner of the standby state, with the header VDD -> VDDP",
-          "XSTBY SLEEPQ CLK STBY STBY_N ISO READY RST_N VDDP VDD_CTL VSS stbyctl",
+          "XSTBY SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD_CTL VSS stbyctl",
           "* sequencer: kit standard cells on VDDP, held in reset while READY is low",
           "XSEQ CLK RST_N ENQ WEQ READY PRE_N WLEN LIFT WDEN QLE DCAP VDDP VSS seq",
           "* isolation keepers of the two global controls that enter the always-on side",

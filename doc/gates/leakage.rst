@@ -6,10 +6,10 @@ two and three, an NMOS with a lifted source (what the clamp gives a cell), and g
 an on device per um2. Run with the kit's models through the project's sign-off set-up::
 
     python3 doc/gates/leakage_deck.py          # writes doc/gates/leakage.sp (generated)
-    signoff sim build/dev/m.toml leakage --corner ff    # and --corner tt
+    signoff sim doc/gates/gates.toml leakage --corner ff --out build/gates   # and --corner tt
 
-where ``build/dev/m.toml`` includes ``signoff/bogret.limits.toml`` and names the deck as bench
-``leakage``. Figures are schematic (single devices, .op), ff = 1.32 V and 85 C, tt = 1.2 V and 25 C.
+(``doc/gates/gates.toml`` includes the locked limits for the corners and names the deck as bench
+``leakage``; it is not a sign-off configuration.) Figures are schematic (single devices, .op), ff = 1.32 V and 85 C, tt = 1.2 V and 25 C.
 Run on 2026-12-24.
 
 ========  =======  =======  ==========================================  ============  ============

@@ -4,7 +4,7 @@
 Each device sits alone between its own 0 V ammeter and the rail, so one .op gives every line of the
 table: off-current of sg13_lv NMOS and PMOS against L and W at Vgs = 0, Vds = VDD; stacks of two
 and three at minimum L; a lifted NMOS source (the clamp's effect: Vgs = -Vs, Vbs = -Vs, Vds = VDD - Vs);
-gate tunnelling of an on device per um2. Run: signoff sim build/dev/m.toml leakage --corner ff
+gate tunnelling of an on device per um2. Run: signoff sim doc/gates/gates.toml leakage --corner ff --out build/gates
 """
 lines = ["leakage gate: sg13_lv off-current per um against L, W, stacking, source lift; gate current",
          "* each device has its own ammeter V<name> in series with its drain (NMOS) or source (PMOS)",

@@ -1,26 +1,60 @@
-// seq_reset: Icarus reset test of rtl/seq.sv. Drives every input to a known level, holds RST_N (and READY)
-// low across CLK edges, and counts the outputs still x or z after reset (before and after one clock).
+// seq_reset: Icarus reset test of rtl/seq.sv (the kit's delay cells from its stdcell Verilog).
+// Power-up: every input starts unknown, as on a rail that has just come up; RST_N and READY then fall
+// (asynchronous reset, CLK still low), CLK starts at 50 MHz and EN_Q / WE_Q change 0.4 ns after each
+// rising edge (the always-on input latches' CLK->Q) through all four combinations, in reset and after it.
+// RST_N and READY rise together 3 ns into a high phase, as stbyctl releases them on a wake edge, and the
+// run goes on for eight cycles. Every 0.5 ns from the reset onwards each output PRE_N WLEN LIFT WDEN QLE
+// DCAP is sampled; an output that is x or z at any sample counts once. Prints unknown_outputs = N (0..6).
 `timescale 1ns/1ps
 module tb;
-  logic CLK = 1'b0, RST_N = 1'b0, EN_Q = 1'b1, WE_Q = 1'b1, READY = 1'b0;
+  logic CLK = 1'bx, RST_N = 1'bx, EN_Q = 1'bx, WE_Q = 1'bx, READY = 1'bx;
   wire PRE_N, WLEN, LIFT, WDEN, QLE, DCAP;
-  integer unknown = 0;
+  logic [5:0] bad = 6'b0;          // one bit an output: seen unknown
+  integer samples = 0, n = 0;
+  logic checking = 1'b0;
+  function automatic string oname(input int i);
+    case (i) 0: return "DCAP"; 1: return "QLE"; 2: return "WDEN"; 3: return "LIFT"; 4: return "WLEN";
+      default: return "PRE_N"; endcase
+  endfunction
+
   seq dut (.CLK, .RST_N, .EN_Q, .WE_Q, .READY, .PRE_N, .WLEN, .LIFT, .WDEN, .QLE, .DCAP);
-  task automatic count(input string when);
+
+  // sampler: every 0.5 ns while checking
+  always #0.5 if (checking) begin
     logic [5:0] o;
     o = {PRE_N, WLEN, LIFT, WDEN, QLE, DCAP};
-    for (int i = 0; i < 6; i++) if (o[i] === 1'bx || o[i] === 1'bz) unknown++;
-    $display("%s: PRE_N=%b WLEN=%b LIFT=%b WDEN=%b QLE=%b DCAP=%b", when, PRE_N, WLEN, LIFT, WDEN, QLE, DCAP);
+    samples++;
+    for (int i = 0; i < 6; i++)
+      if (o[i] === 1'bx || o[i] === 1'bz) begin
+        if (!bad[i]) $display("unknown: %s = %b at %0t ps (RST_N=%b)", oname(i), o[i], $time, RST_N);
+        bad[i] = 1'b1;
+      end
+  end
+
+  // one clock cycle: rising edge, inputs change after CLK->Q, falling edge at half period
+  task automatic cycle(input logic en, input logic we, input bit wake);
+    CLK = 1'b1;
+    #0.4 EN_Q = en; WE_Q = we;
+    if (wake) begin #2.6 RST_N = 1'b1; READY = 1'b1; #3; end
+    else #5.6;
+    $display("%0t ps: RST_N=%b EN_Q=%b WE_Q=%b, CLK high: PRE_N=%b WLEN=%b LIFT=%b WDEN=%b QLE=%b DCAP=%b",
+             $time, RST_N, EN_Q, WE_Q, PRE_N, WLEN, LIFT, WDEN, QLE, DCAP);
+    #4 CLK = 1'b0;
+    #10;
   endtask
+
   initial begin
-    #5  CLK = 1'b1;          // an edge inside reset
-    #10 CLK = 1'b0;
-    #5  count("in reset, CLK low");
-    CLK = 1'b1; #5 count("in reset, CLK high");
-    // release: READY and RST_N rise in the high half, then one more cycle
-    READY = 1'b1; RST_N = 1'b1; #5 count("after reset, release cycle");
-    CLK = 1'b0; #10 CLK = 1'b1; #5 count("after reset, next cycle");
-    $display("unknown_outputs = %0d", unknown);
+    #5 RST_N = 1'b0; READY = 1'b0;  // reset arrives with CLK and the latched inputs still unknown
+    #1 CLK = 1'b0; EN_Q = 1'b1; WE_Q = 1'b1;
+    #4 checking = 1'b1;           // from here every output must be known
+    cycle(1, 1, 0); cycle(1, 0, 0); cycle(0, 1, 0);   // edges inside reset
+    cycle(1, 1, 1);                                   // release edge: a write (not performed), READY late
+    cycle(1, 0, 0); cycle(1, 1, 0); cycle(0, 0, 0); cycle(0, 1, 0);
+    cycle(1, 1, 0); cycle(1, 0, 0); cycle(1, 0, 0); cycle(0, 0, 0);
+    checking = 1'b0;
+    for (int i = 0; i < 6; i++) n += bad[i];
+    $display("samples taken: %0d", samples);
+    $display("unknown_outputs = %0d", n);
     $finish;
   end
 endmodule
