@@ -14,12 +14,17 @@ entry: one row's standby entry - VS from ground to its settled clamp level, star
 *                   to both VS and VSB below 50 mV
 *   vsb_vs_min_mv   lowest VSB - VS in the wake (negative = VSB grounded ahead of VS: the write-lift
 *                   state that flips a stored 0 at a high VS)
+*   vsb_vs_max_mv   highest VSB - VS in the wake (positive = VS grounded ahead of VSB: a stored 1's B
+*                   then drives INV1 above its own ground)
 *   errors          also checked 40 ns after that wake
 * Sequence as stbyctl makes it: iso first (WL low, precharge on: here from the start); entry: STBY rises
 * at 10 ns, the header turns off 1 ns later; wake at 40 ns: header on and STBY low at once; a second
 * entry at 100 ns that runs to 1.2 us (start-up off state, VS decaying towards its settled level).
 * STBY/STBY_N through 1 kohm into 50 fF (16 rows' gates).
 * Stored word: 0011 0101 1100 1010 (bits 15..0), mixed so that both cell states leak into VS and VSB.
+* The DC solution has two answers at cold corners: the settled one (word kept) and one where VS sits near
+* VDD/2 and the word is lost; the node sets on VS and VSB steer it to the first, and a solution that lost
+* the word is not printed (settle_ns then fails: nothing to settle to).
 .include $ROOT/spice/row.sp
 .param tsb = 10n
 VDD VDD 0 {vdd}
@@ -70,6 +75,7 @@ XP15 BL15 PRE_N VDD prech
 + v(xrow.xc10.a)={vdd} v(xrow.xc10.b)=0 v(xrow.xc11.a)=0 v(xrow.xc11.b)={vdd}
 + v(xrow.xc12.a)={vdd} v(xrow.xc12.b)=0 v(xrow.xc13.a)={vdd} v(xrow.xc13.b)=0
 + v(xrow.xc14.a)=0 v(xrow.xc14.b)={vdd} v(xrow.xc15.a)=0 v(xrow.xc15.b)={vdd}
++ v(xrow.vs)=0.25 v(xrow.vsb)=0.25
 .ic v(xrow.xc0.a)=0 v(xrow.xc0.b)={vdd} v(xrow.xc1.a)={vdd} v(xrow.xc1.b)=0
 + v(xrow.xc2.a)=0 v(xrow.xc2.b)={vdd} v(xrow.xc3.a)={vdd} v(xrow.xc3.b)=0
 + v(xrow.xc4.a)=0 v(xrow.xc4.b)={vdd} v(xrow.xc5.a)=0 v(xrow.xc5.b)={vdd}
@@ -88,11 +94,18 @@ let ok_dc = 0
 if (v(xrow.xc1.a) > vddc/2) & (v(xrow.xc0.a) < vddc/2) & (v(xrow.xc15.a) < vddc/2) & (v(xrow.xc13.a) > vddc/2)
   let ok_dc = 1
 end
-let vs_settled_mv = vs_dc*1000
-let i_row_na = -i(VDD)*1e9
-let vsb_settled_mv = vsb_dc*1000
-print vs_settled_mv vsb_settled_mv i_row_na ok_dc
+let i_dc = -i(VDD)
 set vsdc = $&vs_dc
+if ok_dc = 1
+  let vs_settled_mv = vs_dc*1000
+  let i_row_na = i_dc*1e9
+  let vsb_settled_mv = vsb_dc*1000
+  print vs_settled_mv vsb_settled_mv i_row_na
+else
+  echo "entry: the DC solution lost the stored word (VS = $vsdc V): no settled level"
+  let vs_dc = 100
+  set vsdc = $&vs_dc
+end
 * 2) the entry transient, from the awake state (t = 0 values of the PWL sources)
 tran 10p 1200n 0 1n
 let vh = vddc/2
@@ -102,6 +115,7 @@ let vsmx = max(v(xrow.vs), v(xrow.vsb))
 meas tran m_wake trig v(STBY) val=$&vh fall=1 targ vsmx val=0.05 fall=1 td=40n
 let dsb = v(xrow.vsb) - v(xrow.vs)
 meas tran m_dsb min dsb from=40n to=100n
+meas tran m_dsbx max dsb from=40n to=100n
 meas tran m_vsmax max v(xrow.vs) from=10n to=1200n
 meas tran m_vsend find v(xrow.vs) at=1199n
 meas tran m_suend find v(xrow.xctl.su) at=1199n
@@ -110,6 +124,7 @@ meas tran m_gap max gap from=130n to=1200n
 let settle_ns = (m_settle)*1e9
 let wake_ns = m_wake*1e9
 let vsb_vs_min_mv = m_dsb*1000
+let vsb_vs_max_mv = m_dsbx*1000
 let vs_peak_mv = m_vsmax*1000
 let vs_end_mv = m_vsend*1000
 let vsb_gap_mv = m_gap*1000
@@ -200,6 +215,6 @@ let w15 = v(xrow.xc15.a)[iw]
 if (a15 > vddc/2) | (w15 > vddc/2)
   let errors = errors + 1
 end
-print settle_ns vs_peak_mv vs_end_mv vsb_gap_mv startup_off_v wake_ns vsb_vs_min_mv errors
+print settle_ns vs_peak_mv vs_end_mv vsb_gap_mv startup_off_v wake_ns vsb_vs_min_mv vsb_vs_max_mv errors
 .endc
 .end

@@ -1,113 +1,248 @@
-stbyctl: power-up, entry order, release during entry, wake from a collapsed VDDP, standby current
-* On stbyctl + the seven always-on input latches (inlat_s for SLEEP, inlat x6 for EN WE A[3:0]), one run:
-*  0-100 ns  VDD 0 -> vdd, CLK low, SLEEP pin 0: must come up asleep (R8): pu_*_v at 190 ns, READY's
-*            highest value during power-up (pu_ready_max_v), VDDP before the first edge (pu_vddp_v)
-*  200 ns    release edge from the power-up sleep (VDDP collapsed): wake_pu_ns, CLK 50% to READY 50%
-*  220 ns    entry edge: entry_iso_ns, entry_stby_ns, entry_hoff_ns (CLK 50% to ISO, STBY, header gate
-*            50%) and the gaps iso_to_stby_ns, stby_to_hoff_ns (the order iso, STBY, header off: both > 0)
-*  240 ns    release one cycle after the entry edge (start-up of the rows still running): short_stby_ns
-*            (STBY falls: grounds back), wake_short_ns (READY), short_vddp_min_v
-*  260 ns    entry edge, then CLK stopped low (R7); VDDP collapses through its load
-*  560-660   istby_logic_na (stbyctl + 7 inlats from VDD, header excluded), istby_header_na (header
-*            off-current into VDDP), sleep_vddp_v at 670 ns
-*  680 ns    release edge from the collapsed VDDP: wake_ready_ns (the wake_time budget's "header and VDDP
-*            to READY" line, at ss), wake_vddp_v (VDDP when READY rises), rows_to_ready_ns (STBY low to READY)
-* Loads: VDDP: 4 pF (domain's own capacitance + the decoupling behind the header) and 20 kohm (about
-*  60 uA awake, the domain's mean current at 50 MHz; pulls VDDP to 0 asleep as the domain's leakage does);
-*  STBY, STBY_N 50 fF each (16 rows), ISO 150 fF (WL keepers, clamps, iso gates), READY, RST_N 20 fF,
-*  inlat Q 10 fF. Pins driven through 100 ohm with 100 ps edges.
-XSL SLP CLKI SQ VDD 0 inlat_s
-XEN EN CLKI ENQ VDD 0 inlat
-XWE EN CLKI WEQ VDD 0 inlat
-XA0 EN CLKI A0Q VDD 0 inlat
-XA1 EN CLKI A1Q VDD 0 inlat
-XA2 EN CLKI A2Q VDD 0 inlat
-XA3 EN CLKI A3Q VDD 0 inlat
-CQ0 ENQ 0 10f
-CQ1 WEQ 0 10f
-CQ2 A0Q 0 10f
-CQ3 A1Q 0 10f
-CQ4 A2Q 0 10f
-CQ5 A3Q 0 10f
-CQ6 SQ 0 5f
-XC SQ STBY STBY_N ISO READY RST_N VDDPX VDD 0 stbyctl
-CST STBY 0 50f
-CSTN STBY_N 0 50f
-CISO ISO 0 150f
-CRDY READY 0 20f
-CRST RST_N 0 20f
-* header current meter
-VPM VDDPX VDDP 0
-CDP VDDP 0 4p
-RDP VDDP 0 20k
-VDD VDD 0 pwl(0 0 100n {vdd})
-RCK CLK CLKI 100
-VCK CLK 0 pwl(0 0 199.95n 0 200.05n {vdd} 209.95n {vdd} 210.05n 0
-+ 219.95n 0 220.05n {vdd} 229.95n {vdd} 230.05n 0
-+ 239.95n 0 240.05n {vdd} 249.95n {vdd} 250.05n 0
-+ 259.95n 0 260.05n {vdd} 269.95n {vdd} 270.05n 0
-+ 679.95n 0 680.05n {vdd} 689.95n {vdd} 690.05n 0)
-RSP SLPP SLP 100
-VSP SLPP 0 pwl(0 0 214.95n 0 215.05n {vdd} 234.95n {vdd} 235.05n 0 254.95n 0 255.05n {vdd}
-+ 674.95n {vdd} 675.05n 0)
-REN ENP EN 100
-VEN ENP 0 pwl(0 0 245n 0 245.1n {vdd})
-.csparam vh={vdd/2}
-.tran 20p 720n
+stbyctl: entry and wake orderings, release during entry, wake from a collapsed VDDP
+* Three stbyctl instances, SLEEPQ driven at the pin (100 ps edges, as inlat_s's Q), one transient:
+*  A  starts in the settled standby state (DC solution: SLEEPQ high, VDDP set near 0, as after a
+*     long sleep); release at 2 ns; a read's supply current from VDDP at 20 ns; entry at 40 ns;
+*     release at 60 ns (20 ns = one cycle into the entry)
+*  B  awake at the start; entry at 40 ns, release at 80 ns (two cycles into the entry)
+*  C  awake at the start; entry at 40 ns, release at 100 ns (three cycles into the entry)
+* Figures (times from SLEEPQ 50%; HG is the header's gate, VGB the VDDP sense's output, 1 = VDDP low):
+*  start_vddp_mv    A's VDDP in the DC standby solution (collapsed: a few mV)
+*  istby_na         A's VDD current in that state (stbyctl with its header off), mean over 0.5-1.5 ns
+*  wake_hon_ns      A's release: HG falling (header on)
+*  wake_stby_ns     A's release: STBY falling (rows grounded; runs beside the VDDP ramp)
+*  wake_vddp_ns     A's release: VDDP at 90% of VDD
+*  wake_good_ns     A's release: VGB falling (VDDP sensed good)
+*  wake_iso_ns      A's release: ISO falling
+*  wake_ready_ns    A's release: READY rising (the wake_time budget's "inlat + FSM, header and VDDP
+*                   to READY" lines without the inlat)
+*  wake_vddp_v      A's VDDP when READY crosses 50%
+*  read_vddp_min_v  A's lowest VDDP under the read's supply current (1 pJ in 3 ns, at 20 ns)
+*  read_ready_min_v A's lowest READY over that read (the sense must not drop READY)
+*  entry_iso_ns, entry_stby_ns, entry_hoff_ns   A's entry: ISO, STBY, HG rising
+*  iso_to_stby_ns   ISO at 90% to STBY at 10% (entry order margin; > 0)
+*  stby_to_hoff_ns  STBY at 90% to HG at 10% (entry order margin; > 0)
+*  ready_20_ns, ready_40_ns, ready_60_ns   release 20/40/60 ns into the entry: SLEEPQ falling to READY
+*  vddp_20_v, vddp_40_v, vddp_60_v         VDDP at those releases (partly collapsed)
+*  order_errors     count of: entry (A, B, C) ISO not at 90% before STBY leaves 10%, STBY not at 90%
+*                   before HG leaves 10%; wake (A twice, B, C) at READY's 10% crossing: header not on
+*                   (HG above 10%), VDDP below 90%, STBY above 10%; READY above 10% between an
+*                   entry and its release; READY below 90% between READY and the next entry
+*                   (read included); a wrong DC start (A not asleep with VDDP below 50 mV)
+* Loads (each instance): VDDP: 1 pF of the domain's own capacitance (sequencer, decoder, WL driver
+*  pull-ups, sense and write-driver predrivers), 3 pF of decoupling behind 50 ohm (its series
+*  resistance), 20 kohm for the domain's mean current at 50 MHz (60 uA); STBY, STBY_N 50 fF each
+*  (16 rows), ISO 150 fF (WL keepers, clamps, iso gates), READY, RST_N 20 fF.
+.param tr = 100p
+.param iread = {1p/(vdd*3n)}
+VDD VDD 0 {vdd}
+* A: instance and its loads; VDD through an ammeter for istby_na
+VMA VDD VDDA 0
+XA ASQ ASTBY ASTBYN AISO ARDY ARSTN AVDDP VDDA 0 stbyctl
+VSA ASQ 0 pwl(0 {vdd} 2n {vdd} {2n+tr} 0 40n 0 {40n+tr} {vdd} 60n {vdd} {60n+tr} 0)
+CAST ASTBY 0 50f
+CASTN ASTBYN 0 50f
+CAISO AISO 0 150f
+CARDY ARDY 0 20f
+CARST ARSTN 0 20f
+CADOM AVDDP 0 1p
+RADEC AVDDP ADEC 50
+CADEC ADEC 0 3p
+RADOM AVDDP 0 20k
+IARD AVDDP 0 pwl(0 0 20n 0 {20n+tr} {iread} 23n {iread} {23n+tr} 0)
+* B
+XB BSQ BSTBY BSTBYN BISO BRDY BRSTN BVDDP VDD 0 stbyctl
+VSB BSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 80n {vdd} {80n+tr} 0)
+CBST BSTBY 0 50f
+CBSTN BSTBYN 0 50f
+CBISO BISO 0 150f
+CBRDY BRDY 0 20f
+CBRST BRSTN 0 20f
+CBDOM BVDDP 0 1p
+RBDEC BVDDP BDEC 50
+CBDEC BDEC 0 3p
+RBDOM BVDDP 0 20k
+* C
+XC CSQ CSTBY CSTBYN CISO CRDY CRSTN CVDDP VDD 0 stbyctl
+VSC CSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 100n {vdd} {100n+tr} 0)
+CCST CSTBY 0 50f
+CCSTN CSTBYN 0 50f
+CCISO CISO 0 150f
+CCRDY CRDY 0 20f
+CCRST CRSTN 0 20f
+CCDOM CVDDP 0 1p
+RCDEC CVDDP CDEC 50
+CCDEC CDEC 0 3p
+RCDOM CVDDP 0 20k
+* the settled standby state of A (long sleep): VDDP collapsed
+.nodeset v(AVDDP)=0 v(ADEC)=0
+.csparam vddc = {vdd}
+* maximum step: with none, the first edge after a quiet stretch stops ngspice (timestep too small)
+.tran 5p 115n 0 50p
 .control
-save v(CLKI) v(SQ) v(ISO) v(STBY) v(READY) v(VDDP) v(xc.HG) i(VDD) i(VPM)
+save v(ASQ) v(AISO) v(ASTBY) v(ARDY) v(AVDDP) v(xa.hg) v(xa.vgb) i(VMA)
++ v(BSQ) v(BISO) v(BSTBY) v(BRDY) v(BVDDP) v(xb.hg)
++ v(CSQ) v(CISO) v(CSTBY) v(CRDY) v(CVDDP) v(xc.hg)
 run
-meas tran pu_sleepq_v find v(SQ) at=190n
-meas tran pu_iso_v find v(ISO) at=190n
-meas tran pu_stby_v find v(STBY) at=190n
-meas tran pu_hg_v find v(xc.HG) at=190n
-meas tran pu_ready_max_v max v(READY) from=0 to=199n
-meas tran pu_vddp_v find v(VDDP) at=199n
-meas tran wake_pu_s trig v(CLKI) val=$&vh rise=1 targ v(READY) val=$&vh rise=1
-meas tran e_iso_s trig v(CLKI) val=$&vh rise=2 targ v(ISO) val=$&vh rise=1 td=215n
-meas tran e_stby_s trig v(CLKI) val=$&vh rise=2 targ v(STBY) val=$&vh rise=1 td=215n
-meas tran e_hoff_s trig v(CLKI) val=$&vh rise=2 targ v(xc.HG) val=$&vh rise=1 td=215n
-meas tran short_stby_s trig v(CLKI) val=$&vh rise=3 targ v(STBY) val=$&vh fall=1 td=235n
-meas tran wake_short_s trig v(CLKI) val=$&vh rise=3 targ v(READY) val=$&vh rise=1 td=235n
-meas tran short_vddp_min_v min v(VDDP) from=220n to=260n
-meas tran i_vdd avg i(VDD) from=560n to=660n
-meas tran i_hdr avg i(VPM) from=560n to=660n
-meas tran sleep_vddp_v find v(VDDP) at=670n
-meas tran wake_s trig v(CLKI) val=$&vh rise=5 targ v(READY) val=$&vh rise=1 td=675n
-meas tran wake_vddp_v find v(VDDP) when v(READY)=$&vh rise=1 td=675n
-meas tran rows_s trig v(STBY) val=$&vh fall=1 td=675n targ v(READY) val=$&vh rise=1 td=675n
-let wake_pu_ns = wake_pu_s*1e9
-let entry_iso_ns = e_iso_s*1e9
-let entry_stby_ns = e_stby_s*1e9
-let entry_hoff_ns = e_hoff_s*1e9
-let iso_to_stby_ns = (e_stby_s-e_iso_s)*1e9
-let stby_to_hoff_ns = (e_hoff_s-e_stby_s)*1e9
-let short_stby_ns = short_stby_s*1e9
-let wake_short_ns = wake_short_s*1e9
-let istby_header_na = i_hdr*1e9
-let istby_logic_na = -i_vdd*1e9 - istby_header_na
-let wake_ready_ns = wake_s*1e9
-let rows_to_ready_ns = rows_s*1e9
-echo "pu_sleepq_v = $&pu_sleepq_v"
-echo "pu_iso_v = $&pu_iso_v"
-echo "pu_stby_v = $&pu_stby_v"
-echo "pu_hg_v = $&pu_hg_v"
-echo "pu_ready_max_v = $&pu_ready_max_v"
-echo "pu_vddp_v = $&pu_vddp_v"
-echo "wake_pu_ns = $&wake_pu_ns"
+let vh = vddc/2
+let v10 = 0.1*vddc
+let v90 = 0.9*vddc
+let oe = 0
+* ---- A: DC start (long sleep) -------------------------------------------------------------
+meas tran a_v0 find v(AVDDP) at=0.2n
+meas tran a_iso0 find v(AISO) at=0.2n
+meas tran a_i0 avg i(VMA) from=0.5n to=1.5n
+let start_vddp_mv = a_v0*1000
+let istby_na = a_i0*1e9
+if (a_v0 > 0.05) | (a_iso0 < v90)
+  let oe = oe + 1
+end
+* ---- A: wake from the collapsed VDDP (release at 2 ns) -------------------------------------
+meas tran a_w_hon trig v(ASQ) val=$&vh fall=1 targ v(xa.hg) val=$&vh fall=1
+meas tran a_w_stby trig v(ASQ) val=$&vh fall=1 targ v(ASTBY) val=$&vh fall=1
+meas tran a_w_vddp trig v(ASQ) val=$&vh fall=1 targ v(AVDDP) val=$&v90 rise=1
+meas tran a_w_good trig v(ASQ) val=$&vh fall=1 targ v(xa.vgb) val=$&vh fall=1
+meas tran a_w_iso trig v(ASQ) val=$&vh fall=1 targ v(AISO) val=$&vh fall=1
+meas tran a_w_rdy trig v(ASQ) val=$&vh fall=1 targ v(ARDY) val=$&vh rise=1
+meas tran a_w_vr find v(AVDDP) when v(ARDY)=$&vh rise=1
+let wake_hon_ns = a_w_hon*1e9
+let wake_stby_ns = a_w_stby*1e9
+let wake_vddp_ns = a_w_vddp*1e9
+let wake_good_ns = a_w_good*1e9
+let wake_iso_ns = a_w_iso*1e9
+let wake_ready_ns = a_w_rdy*1e9
+let wake_vddp_v = a_w_vr
+* wake order at READY's 10% crossing
+meas tran a_w1_hg find v(xa.hg) when v(ARDY)=$&v10 rise=1
+meas tran a_w1_vp find v(AVDDP) when v(ARDY)=$&v10 rise=1
+meas tran a_w1_st find v(ASTBY) when v(ARDY)=$&v10 rise=1
+if (a_w1_hg > v10) | (a_w1_vp < v90) | (a_w1_st > v10)
+  let oe = oe + 1
+end
+* ---- A: a read's supply current at 20 ns ---------------------------------------------------
+meas tran a_rd_vmin min v(AVDDP) from=20n to=30n
+meas tran a_rd_rmin min v(ARDY) from=19n to=30n
+let read_vddp_min_v = a_rd_vmin
+let read_ready_min_v = a_rd_rmin
+meas tran a_w1_r90 when v(ARDY)=$&v90 rise=1
+meas tran a_aw1_min min v(ARDY) from=$&a_w1_r90 to=40n
+if a_aw1_min < v90
+  let oe = oe + 1
+end
+* ---- A: entry at 40 ns ---------------------------------------------------------------------
+meas tran a_e_iso trig v(ASQ) val=$&vh rise=1 targ v(AISO) val=$&vh rise=1 td=35n
+meas tran a_e_stby trig v(ASQ) val=$&vh rise=1 targ v(ASTBY) val=$&vh rise=1 td=35n
+meas tran a_e_hoff trig v(ASQ) val=$&vh rise=1 targ v(xa.hg) val=$&vh rise=1 td=35n
+let entry_iso_ns = a_e_iso*1e9
+let entry_stby_ns = a_e_stby*1e9
+let entry_hoff_ns = a_e_hoff*1e9
+meas tran a_t_iso90 when v(AISO)=$&v90 rise=1 td=35n
+meas tran a_t_st10 when v(ASTBY)=$&v10 rise=1 td=35n
+meas tran a_t_st90 when v(ASTBY)=$&v90 rise=1 td=35n
+meas tran a_t_hg10 when v(xa.hg)=$&v10 rise=1 td=35n
+let iso_to_stby_ns = (a_t_st10-a_t_iso90)*1e9
+let stby_to_hoff_ns = (a_t_hg10-a_t_st90)*1e9
+if (a_t_st10 < a_t_iso90) | (a_t_hg10 < a_t_st90)
+  let oe = oe + 1
+end
+meas tran a_s_rmax max v(ARDY) from=$&a_t_iso90 to=60n
+if a_s_rmax > v10
+  let oe = oe + 1
+end
+* ---- A: release 20 ns into the entry -------------------------------------------------------
+meas tran a_r_rdy trig v(ASQ) val=$&vh fall=1 td=55n targ v(ARDY) val=$&vh rise=1 td=55n
+meas tran a_r_vp find v(AVDDP) at=60n
+let ready_20_ns = a_r_rdy*1e9
+let vddp_20_v = a_r_vp
+meas tran a_w2_hg find v(xa.hg) when v(ARDY)=$&v10 rise=1 td=55n
+meas tran a_w2_vp find v(AVDDP) when v(ARDY)=$&v10 rise=1 td=55n
+meas tran a_w2_st find v(ASTBY) when v(ARDY)=$&v10 rise=1 td=55n
+if (a_w2_hg > v10) | (a_w2_vp < v90) | (a_w2_st > v10)
+  let oe = oe + 1
+end
+meas tran a_w2_r90 when v(ARDY)=$&v90 rise=1 td=55n
+meas tran a_aw2_min min v(ARDY) from=$&a_w2_r90 to=115n
+if a_aw2_min < v90
+  let oe = oe + 1
+end
+* ---- B: entry at 40 ns, release at 80 ns ---------------------------------------------------
+meas tran b_t_iso90 when v(BISO)=$&v90 rise=1
+meas tran b_t_st10 when v(BSTBY)=$&v10 rise=1
+meas tran b_t_st90 when v(BSTBY)=$&v90 rise=1
+meas tran b_t_hg10 when v(xb.hg)=$&v10 rise=1
+if (b_t_st10 < b_t_iso90) | (b_t_hg10 < b_t_st90)
+  let oe = oe + 1
+end
+meas tran b_s_rmax max v(BRDY) from=$&b_t_iso90 to=80n
+if b_s_rmax > v10
+  let oe = oe + 1
+end
+meas tran b_r_rdy trig v(BSQ) val=$&vh fall=1 targ v(BRDY) val=$&vh rise=1 td=75n
+meas tran b_r_vp find v(BVDDP) at=80n
+let ready_40_ns = b_r_rdy*1e9
+let vddp_40_v = b_r_vp
+meas tran b_w_hg find v(xb.hg) when v(BRDY)=$&v10 rise=1 td=75n
+meas tran b_w_vp find v(BVDDP) when v(BRDY)=$&v10 rise=1 td=75n
+meas tran b_w_st find v(BSTBY) when v(BRDY)=$&v10 rise=1 td=75n
+if (b_w_hg > v10) | (b_w_vp < v90) | (b_w_st > v10)
+  let oe = oe + 1
+end
+meas tran b_w_r90 when v(BRDY)=$&v90 rise=1 td=75n
+meas tran b_aw_min min v(BRDY) from=$&b_w_r90 to=115n
+meas tran b_aw0_min min v(BRDY) from=1n to=40n
+if (b_aw_min < v90) | (b_aw0_min < v90)
+  let oe = oe + 1
+end
+* ---- C: entry at 40 ns, release at 100 ns --------------------------------------------------
+meas tran c_t_iso90 when v(CISO)=$&v90 rise=1
+meas tran c_t_st10 when v(CSTBY)=$&v10 rise=1
+meas tran c_t_st90 when v(CSTBY)=$&v90 rise=1
+meas tran c_t_hg10 when v(xc.hg)=$&v10 rise=1
+if (c_t_st10 < c_t_iso90) | (c_t_hg10 < c_t_st90)
+  let oe = oe + 1
+end
+meas tran c_s_rmax max v(CRDY) from=$&c_t_iso90 to=100n
+if c_s_rmax > v10
+  let oe = oe + 1
+end
+meas tran c_r_rdy trig v(CSQ) val=$&vh fall=1 targ v(CRDY) val=$&vh rise=1 td=95n
+meas tran c_r_vp find v(CVDDP) at=100n
+let ready_60_ns = c_r_rdy*1e9
+let vddp_60_v = c_r_vp
+meas tran c_w_hg find v(xc.hg) when v(CRDY)=$&v10 rise=1 td=95n
+meas tran c_w_vp find v(CVDDP) when v(CRDY)=$&v10 rise=1 td=95n
+meas tran c_w_st find v(CSTBY) when v(CRDY)=$&v10 rise=1 td=95n
+if (c_w_hg > v10) | (c_w_vp < v90) | (c_w_st > v10)
+  let oe = oe + 1
+end
+meas tran c_w_r90 when v(CRDY)=$&v90 rise=1 td=95n
+meas tran c_aw_min min v(CRDY) from=$&c_w_r90 to=115n
+meas tran c_aw0_min min v(CRDY) from=1n to=40n
+if (c_aw_min < v90) | (c_aw0_min < v90)
+  let oe = oe + 1
+end
+let order_errors = oe
+echo "start_vddp_mv = $&start_vddp_mv"
+echo "istby_na = $&istby_na"
+echo "wake_hon_ns = $&wake_hon_ns"
+echo "wake_stby_ns = $&wake_stby_ns"
+echo "wake_vddp_ns = $&wake_vddp_ns"
+echo "wake_good_ns = $&wake_good_ns"
+echo "wake_iso_ns = $&wake_iso_ns"
+echo "wake_ready_ns = $&wake_ready_ns"
+echo "wake_vddp_v = $&wake_vddp_v"
+echo "read_vddp_min_v = $&read_vddp_min_v"
+echo "read_ready_min_v = $&read_ready_min_v"
 echo "entry_iso_ns = $&entry_iso_ns"
 echo "entry_stby_ns = $&entry_stby_ns"
 echo "entry_hoff_ns = $&entry_hoff_ns"
 echo "iso_to_stby_ns = $&iso_to_stby_ns"
 echo "stby_to_hoff_ns = $&stby_to_hoff_ns"
-echo "short_stby_ns = $&short_stby_ns"
-echo "wake_short_ns = $&wake_short_ns"
-echo "short_vddp_min_v = $&short_vddp_min_v"
-echo "istby_logic_na = $&istby_logic_na"
-echo "istby_header_na = $&istby_header_na"
-echo "sleep_vddp_v = $&sleep_vddp_v"
-echo "wake_ready_ns = $&wake_ready_ns"
-echo "wake_vddp_v = $&wake_vddp_v"
-echo "rows_to_ready_ns = $&rows_to_ready_ns"
+echo "ready_20_ns = $&ready_20_ns"
+echo "ready_40_ns = $&ready_40_ns"
+echo "ready_60_ns = $&ready_60_ns"
+echo "vddp_20_v = $&vddp_20_v"
+echo "vddp_40_v = $&vddp_40_v"
+echo "vddp_60_v = $&vddp_60_v"
+echo "order_errors = $&order_errors"
 .endc
 .end

@@ -6,7 +6,7 @@ S {}
 E {}
 T {bitcell: 5T single-ended SRAM cell; stored bit = node A (BL side). N13 connects BL to A; INV1 (P11/N11, source VS) drives A from B; INV2 (P12/N12, source VSB) drives B from A.} -400 -300 0 0 0.25 0.25 {}
 T {ports: BL WL VS VSB VDD VSS (VS, VSB: the row's driver-source nodes from rowctl; bulks on VDD / VSS)} -400 -270 0 0 0.25 0.25 {}
-T {sizes: read ratio N11/N13 = 2.4 and a low INV2 trip (N12 wide, P12 long) set read SNM against the lift window (write by VS lift above INV2 trip, zeros by N13 over weak P11); see the reason beside each device} -400 -240 0 0 0.25 0.25 {}
+T {sizes: read ratio N11/N13 = 3 and a low INV2 trip (N12 wide, P12 long) set read SNM against the lift window (write by VS lift above INV2 trip, zeros by N13 over weak P11); see the reason beside each device} -400 -240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -23,10 +23,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=A}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN11 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN11 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1224p ad=0.1224p ps=1.4u pd=1.4u}
-T {N11 2.4 x N13: keeps A of a read 0 near 0.2 V at ff, below INV2 trip (read SNM 167 mV nominal ff 85 C); source on VS for the lift} 40 130 0 0 0.15 0.15 {}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+T {N11 3 x N13: keeps A of a read 0 low against N13 and the ground stack's 42 mV; at 0.36 um read SNM was 136 mV nominal, 88 mV worst of 40 at ff 85 C, at 0.45 um 166 / 121 mV (rsnm); source on VS for the lift} 40 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=B}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=VS}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {rowctl: per-row driver-source controller. VS (N11 sources): ground (idle, read, other rows' write), lifted to VLIFT (this row's write: WL and LIFT high), clamp + self-ending start-up (standby). VSB (N12 sources): ground, joined to VS in standby and whenever the row is not in a lift.} -300 -420 0 0 0.25 0.25 {}
-T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby: lift PMOS off); SU = NOR(STBY_N,VS) on VDDP gates the start-up follower} -300 -390 0 0 0.25 0.25 {}
-T {sizes: VS ground stack from sixteen read currents (VS 15 mV at ss, 22 mV tt); lift PMOS from fifteen written-0 currents (30-90 uA each); clamp, start-up and VSB parts from standby leakage (rowctl sinks 14 nA at 0.2 V, ff 85 C); NMOS at minimum L (R14)} -300 -360 0 0 0.25 0.25 {}
+T {rowctl: per-row driver-source controller. VS (N11 sources): ground (idle, read, other rows' write), lifted to VLIFT (this row's write: WL and LIFT high), clamp + self-ending start-up (standby). VSB (N12 sources): ground, joined to VS whenever the row is not in a lift (standby and wake included).} -300 -420 0 0 0.25 0.25 {}
+T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby and wake: lift PMOS off, join on); SU = NOR(STBY_N,VS) on VDDP gates the start-up follower; STBY is not used (the join follows LN)} -300 -390 0 0 0.25 0.25 {}
+T {sizes: VS ground stack from sixteen read currents (VS 15 mV at ss, 22 mV tt); lift PMOS from fifteen written-0 currents (30-90 uA each); clamp from the cold slow corners' leakage balance (VS settles at 0.28-0.29 V at ss and sf, -40 C); start-up and VSB parts from standby leakage; NMOS at minimum L (R14)} -300 -360 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VS}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSB}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=WL}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l13 lab=gx}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=LIFT}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
-T {LN: NAND2 on VDD (always on), 0.5 um: drives the 8 um lift gate; in standby its NMOS stack is off at Vds = VDD (stacked, minimum L, R14)} 300 -70 0 0 0.15 0.15 {}
+T {LN: NAND2 on VDD (always on), 0.5 um: drives the 8 um lift gate and the 2 um join gate; in standby its NMOS stack is off at Vds = VDD (stacked, minimum L, R14)} 300 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -113,22 +113,15 @@ C {lab_pin.sym} 920 220 0 0 {name=l49 lab=hs}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=STBY_N}
 C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 250 0 0 {name=l52 lab=VSS}
-T {join VS-VSB, 2 x 2 um: MJ1 on in standby (STBY), MJ2 on whenever the row is not lifted (GN); MJ2 comes up with VDDP, so a wake never grounds VSB while VS is held high} 1200 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MJ1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1220 120 0 0 {name=l53 lab=VS}
-C {lab_pin.sym} 1180 150 0 0 {name=l54 lab=STBY}
-C {lab_pin.sym} 1220 180 0 0 {name=l55 lab=VSB}
-C {lab_pin.sym} 1220 150 0 0 {name=l56 lab=VSS}
+T {join VS-VSB 2 um, gate LN (always on, VDD): on in standby, in the wake and in every cycle but this row's lift, so a wake grounds VS and VSB together (|VSB - VS| below 40 mV at every corner, entry bench); gated by STBY or GN (VDDP) it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS at ss (a stored 0 at VS then sees the write-lift state). One on gate in standby, as before} 1200 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MJ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1220 220 0 0 {name=l57 lab=VS}
-C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=GN}
+C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=LN}
 C {lab_pin.sym} 1220 280 0 0 {name=l59 lab=VSB}
 C {lab_pin.sym} 1220 250 0 0 {name=l60 lab=VSS}
-T {clamp: two stacked diode-connected minimum NMOS; 5 nA at 0.3 V and 16 nA at 0.4 V (ff 85 C), so the leakage balance, not the clamp, sets the settled level below its ceiling} 0 330 0 0 0.15 0.15 {}
+T {clamp: two stacked minimum NMOS, both gates on VS (one diode of twice the length). Two stacked diodes (lower on its own drain) left the level to the leakage balance at ss and sf, -40 C: VS settled at 0.49 V, above the start-up's sensed stop (peak 0.42 V), so entry never reached 90% of it, and the cell rail fell to 0.59 V. This holds VS at 0.29 V (ss) and 0.28 V (sf); at ff 85 C the ground stacks' leakage holds VS near 85 mV and the row's current rises 2% (one minimum diode: 0.28 V at ss, +4% at ff)} 0 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
@@ -140,7 +133,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
-C {lab_pin.sym} -20 500 0 0 {name=l66 lab=md}
+C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
 T {start-up sense SU = NOR(STBY_N, VS) on VDDP: weak long PMOS (0.15/2 um) against a 2 um NMOS on VS puts the trip near the NMOS threshold (0.33-0.45 V over corners), so the start-up ends on a sensed level (R6); off when VDDP goes} 300 330 0 0 0.15 0.15 {}
