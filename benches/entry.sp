@@ -8,7 +8,7 @@ entry: one row's standby entry - VS from ground to its settled clamp level, star
 *   vs_peak_mv      highest VS in the entry transient (the start-up peak, R6)
 *   vs_end_mv       VS at the end of the transient
 *   vsb_gap_mv      largest |VS - VSB| after the entry (the join holds both)
-*   startup_off_v   start-up follower gate SU at the end (off: about 0 V)
+*   startup_off_v   start-up follower gate SU at the end (off: about 0 V; VDDP still up)
 *   errors          stored bits changed at the end of the transient (node A on the wrong side of VDD/2)
 *   wake_ns         a wake 30 ns into the entry (VS and VSB near the start-up peak): STBY falling (50%)
 *                   to both VS and VSB below 50 mV
@@ -28,8 +28,11 @@ entry: one row's standby entry - VS from ground to its settled clamp level, star
 .include $ROOT/spice/row.sp
 .param tsb = 10n
 VDD VDD 0 {vdd}
-* VDDP behind a header PMOS (20 um, as a stand-in for stbyctl's) with the domain's decoupling and load
-* (2 pF || 20 kohm, as in the stbyctl bench): after the header opens VDDP decays with about 40 ns.
+* VDDP behind a header PMOS (20 um, as a stand-in for stbyctl's) with the domain's decoupling and load.
+* The DC solution takes 2 pF || 20 kohm (VDDP collapsed); the transient takes 2 pF || 1 Mohm: the
+* domain leaks microamperes at ff and 85 C and far less cold, so after the header opens VDDP lingers
+* for microseconds. With 20 kohm VDDP fell in 40 ns and took the start-up's gate down with it, which
+* hid whether the start-up ends itself on its sensed level.
 * DC values (header off, STBY = 1) are the settled standby state used by the .op.
 VHG hgs 0 dc {vdd} pwl(0 0 11n 0 11.2n {vdd} 40n {vdd} 40.2n 0 101n 0 101.2n {vdd})
 RHG hgs HG 200
@@ -75,7 +78,7 @@ XP15 BL15 PRE_N VDD prech
 + v(xrow.xc10.a)={vdd} v(xrow.xc10.b)=0 v(xrow.xc11.a)=0 v(xrow.xc11.b)={vdd}
 + v(xrow.xc12.a)={vdd} v(xrow.xc12.b)=0 v(xrow.xc13.a)={vdd} v(xrow.xc13.b)=0
 + v(xrow.xc14.a)=0 v(xrow.xc14.b)={vdd} v(xrow.xc15.a)=0 v(xrow.xc15.b)={vdd}
-+ v(xrow.vs)=0.25 v(xrow.vsb)=0.25
++ v(xrow.vs)=0.2 v(xrow.vsb)=0.2 v(xrow.xctl.su)=0 v(xrow.xctl.x)=0 v(xrow.xctl.done)=0
 .ic v(xrow.xc0.a)=0 v(xrow.xc0.b)={vdd} v(xrow.xc1.a)={vdd} v(xrow.xc1.b)=0
 + v(xrow.xc2.a)=0 v(xrow.xc2.b)={vdd} v(xrow.xc3.a)={vdd} v(xrow.xc3.b)=0
 + v(xrow.xc4.a)=0 v(xrow.xc4.b)={vdd} v(xrow.xc5.a)=0 v(xrow.xc5.b)={vdd}
@@ -107,6 +110,7 @@ else
   set vsdc = $&vs_dc
 end
 * 2) the entry transient, from the awake state (t = 0 values of the PWL sources)
+alter RDOM = 1meg
 tran 10p 1200n 0 1n
 let vh = vddc/2
 let v90 = 0.9*$vsdc

@@ -25,8 +25,11 @@ stbyctl: entry and wake orderings, release during entry, wake from a collapsed V
 *  vddp_20_v, vddp_40_v, vddp_60_v         VDDP at those releases (partly collapsed)
 *  order_errors     count of: entry (A, B, C) ISO not at 90% before STBY leaves 10%, STBY not at 90%
 *                   before HG leaves 10%; wake (A twice, B, C) at READY's 10% crossing: header not on
-*                   (HG above 10%), VDDP below 90%, STBY above 10%; READY above 10% between an
-*                   entry and its release; READY below 90% between READY and the next entry
+*                   (HG above 10%), VDDP below 90%, STBY above 10%; at an entry READY not below 10%
+*                   before STBY leaves 10% (sequencer in reset before the rows leave ground), or
+*                   READY back above 10% after that fall before the release (the fall itself lags
+*                   ISO by the READY driver's delay and is not an error); READY below 90% between
+*                   READY and the next entry
 *                   (read included); a wrong DC start (A not asleep with VDDP below 50 mV)
 * Loads (each instance): VDDP: 1 pF of the domain's own capacitance (sequencer, decoder, WL driver
 *  pull-ups, sense and write-driver predrivers), 3 pF of decoupling behind 50 ohm (its series
@@ -73,8 +76,10 @@ CCDOM CVDDP 0 1p
 RCDEC CVDDP CDEC 50
 CCDEC CDEC 0 3p
 RCDOM CVDDP 0 20k
-* the settled standby state of A (long sleep): VDDP collapsed
-.nodeset v(AVDDP)=0 v(ADEC)=0
+* the settled standby state of A (long sleep): VDDP collapsed, the FSM asleep (the operating point
+* otherwise fails at some corners: timestep too small at VGB)
+.nodeset v(AVDDP)=0 v(ADEC)=0 v(xa.vgb)={vdd} v(xa.nr)=0 v(AISO)={vdd} v(ARDY)=0 v(ARSTN)=0
++ v(ASTBY)={vdd} v(ASTBYN)=0 v(xa.stbyd)={vdd} v(xa.hon)=0 v(xa.hg)={vdd}
 .csparam vddc = {vdd}
 * maximum step: with none, the first edge after a quiet stretch stops ngspice (timestep too small)
 .tran 5p 115n 0 50p
@@ -144,8 +149,10 @@ let stby_to_hoff_ns = (a_t_hg10-a_t_st90)*1e9
 if (a_t_st10 < a_t_iso90) | (a_t_hg10 < a_t_st90)
   let oe = oe + 1
 end
-meas tran a_s_rmax max v(ARDY) from=$&a_t_iso90 to=60n
-if a_s_rmax > v10
+meas tran a_t_rd10 when v(ARDY)=$&v10 fall=1 td=35n
+let a_rw0 = a_t_rd10 + 0.2n
+meas tran a_s_rmax max v(ARDY) from=$&a_rw0 to=60n
+if (a_t_rd10 > a_t_st10) | (a_s_rmax > v10)
   let oe = oe + 1
 end
 * ---- A: release 20 ns into the entry -------------------------------------------------------
@@ -172,8 +179,10 @@ meas tran b_t_hg10 when v(xb.hg)=$&v10 rise=1
 if (b_t_st10 < b_t_iso90) | (b_t_hg10 < b_t_st90)
   let oe = oe + 1
 end
-meas tran b_s_rmax max v(BRDY) from=$&b_t_iso90 to=80n
-if b_s_rmax > v10
+meas tran b_t_rd10 when v(BRDY)=$&v10 fall=1
+let b_rw0 = b_t_rd10 + 0.2n
+meas tran b_s_rmax max v(BRDY) from=$&b_rw0 to=80n
+if (b_t_rd10 > b_t_st10) | (b_s_rmax > v10)
   let oe = oe + 1
 end
 meas tran b_r_rdy trig v(BSQ) val=$&vh fall=1 targ v(BRDY) val=$&vh rise=1 td=75n
@@ -200,8 +209,10 @@ meas tran c_t_hg10 when v(xc.hg)=$&v10 rise=1
 if (c_t_st10 < c_t_iso90) | (c_t_hg10 < c_t_st90)
   let oe = oe + 1
 end
-meas tran c_s_rmax max v(CRDY) from=$&c_t_iso90 to=100n
-if c_s_rmax > v10
+meas tran c_t_rd10 when v(CRDY)=$&v10 fall=1
+let c_rw0 = c_t_rd10 + 0.2n
+meas tran c_s_rmax max v(CRDY) from=$&c_rw0 to=100n
+if (c_t_rd10 > c_t_st10) | (c_s_rmax > v10)
   let oe = oe + 1
 end
 meas tran c_r_rdy trig v(CSQ) val=$&vh fall=1 targ v(CRDY) val=$&vh rise=1 td=95n
@@ -220,7 +231,11 @@ meas tran c_aw0_min min v(CRDY) from=1n to=40n
 if (c_aw_min < v90) | (c_aw0_min < v90)
   let oe = oe + 1
 end
-let order_errors = oe
+* a measure that did not run leaves its vector undefined: order_errors is then not printed (the
+* run fails) instead of reading 0
+let order_errors = oe + 0*(a_v0 + a_i0 + a_w_rdy + a_w1_vp + a_aw1_min + a_t_st10 + a_t_hg10
++ + a_s_rmax + a_r_rdy + a_w2_vp + a_aw2_min + b_t_hg10 + b_s_rmax + b_r_rdy + b_w_vp + b_aw_min
++ + b_aw0_min + c_t_hg10 + c_s_rmax + c_r_rdy + c_w_vp + c_aw_min + c_aw0_min)
 echo "start_vddp_mv = $&start_vddp_mv"
 echo "istby_na = $&istby_na"
 echo "wake_hon_ns = $&wake_hon_ns"

@@ -14,7 +14,9 @@ write1: one row written through sixteen columns - a 1 over a stored 0 among fift
 *   vlift_min_mv lowest VLIFT over that window;  vddp_min_mv  lowest VDDP over the write
 *   vs_lift_mv   case A's VS at the middle of the lift (what the fifteen written-0 currents leave of it)
 *   errors       cells whose A is on the wrong side of VDD/2 at the end (after VS is grounded, WL is
-*                down and the bitlines are precharged again), both cases, all 32 cells
+*                down and the bitlines are precharged again), both cases, all 32 cells; plus one for
+*                each measure that found nothing (a 1 that never reached 90%), and then no other
+*                figure is printed
 * Sequence (the sequencer's write order, one 50 MHz access half): precharge off (PRE_N rises) 2.0 ns,
 * WDEN 2.2 ns, LIFT 2.4 ns (VLIFT up before WL: the row's lift switch opens only with WL and LIFT both
 * high, so the lift starts with WL), wordline driver input 2.6 ns; LIFT falls 8.0 ns (VS grounded
@@ -160,34 +162,200 @@ XB dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs dhs pres wdens li
 tran 5p 12n 0 10p
 let vh = vddc/2
 let v90 = 0.9*vddc
+* every measure starts at -1: a measure that finds nothing keeps it, is counted in nfail, and then
+* no timing or droop figure is printed and errors carries the count
+let twa = -1
+let twb = -1
+let ta = -1
+let tb0 = -1
+let tb1 = -1
+let tb2 = -1
+let tb3 = -1
+let tb4 = -1
+let tb5 = -1
+let tb6 = -1
+let tb7 = -1
+let tb8 = -1
+let tb9 = -1
+let tb10 = -1
+let tb11 = -1
+let tb12 = -1
+let tb13 = -1
+let tb14 = -1
+let tb15 = -1
+let dra = -1
+let drb = -1
+let vla = -1
+let vlb = -1
+let vpa = -1
+let vpb = -1
+let vsa = -1
 * WL 50% rising in each slice
 meas tran twa when v(xa.wl)=$&vh rise=1
 meas tran twb when v(xb.wl)=$&vh rise=1
 * case A: bit 7
 meas tran ta trig v(xa.wl) val=$&vh rise=1 targ v(xa.xrow.xc7.a) val=$&v90 rise=1
+* case B: all sixteen bits
+meas tran tb0 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc0.a) val=$&v90 rise=1
+meas tran tb1 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc1.a) val=$&v90 rise=1
+meas tran tb2 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc2.a) val=$&v90 rise=1
+meas tran tb3 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc3.a) val=$&v90 rise=1
+meas tran tb4 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc4.a) val=$&v90 rise=1
+meas tran tb5 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc5.a) val=$&v90 rise=1
+meas tran tb6 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc6.a) val=$&v90 rise=1
+meas tran tb7 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc7.a) val=$&v90 rise=1
+meas tran tb8 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc8.a) val=$&v90 rise=1
+meas tran tb9 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc9.a) val=$&v90 rise=1
+meas tran tb10 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc10.a) val=$&v90 rise=1
+meas tran tb11 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc11.a) val=$&v90 rise=1
+meas tran tb12 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc12.a) val=$&v90 rise=1
+meas tran tb13 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc13.a) val=$&v90 rise=1
+meas tran tb14 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc14.a) val=$&v90 rise=1
+meas tran tb15 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc15.a) val=$&v90 rise=1
+* VLIFT droop below VDDP from WL 50% to LIFT falling; VDDP over the write; case A's VS mid-lift
+let dva = v(xa.vddp) - v(xa.vlift)
+let dvb = v(xb.vddp) - v(xb.vlift)
+if twa > 0
+  meas tran dra max dva from=$&twa to=8n
+  meas tran vla min v(xa.vlift) from=$&twa to=8n
+end
+if twb > 0
+  meas tran drb max dvb from=$&twb to=8n
+  meas tran vlb min v(xb.vlift) from=$&twb to=8n
+end
+meas tran vpa min v(xa.vddp) from=2n to=9.5n
+meas tran vpb min v(xb.vddp) from=2n to=9.5n
+meas tran vsa find v(xa.xrow.vs) at=5.3n
+let nfail = 0
+if twa < 0
+  let nfail = nfail + 1
+end
+if twb < 0
+  let nfail = nfail + 1
+end
+if ta < 0
+  let nfail = nfail + 1
+end
+if tb0 < 0
+  let nfail = nfail + 1
+end
+if tb1 < 0
+  let nfail = nfail + 1
+end
+if tb2 < 0
+  let nfail = nfail + 1
+end
+if tb3 < 0
+  let nfail = nfail + 1
+end
+if tb4 < 0
+  let nfail = nfail + 1
+end
+if tb5 < 0
+  let nfail = nfail + 1
+end
+if tb6 < 0
+  let nfail = nfail + 1
+end
+if tb7 < 0
+  let nfail = nfail + 1
+end
+if tb8 < 0
+  let nfail = nfail + 1
+end
+if tb9 < 0
+  let nfail = nfail + 1
+end
+if tb10 < 0
+  let nfail = nfail + 1
+end
+if tb11 < 0
+  let nfail = nfail + 1
+end
+if tb12 < 0
+  let nfail = nfail + 1
+end
+if tb13 < 0
+  let nfail = nfail + 1
+end
+if tb14 < 0
+  let nfail = nfail + 1
+end
+if tb15 < 0
+  let nfail = nfail + 1
+end
+if dra < -0.5
+  let nfail = nfail + 1
+end
+if drb < -0.5
+  let nfail = nfail + 1
+end
+if vla < 0
+  let nfail = nfail + 1
+end
+if vlb < 0
+  let nfail = nfail + 1
+end
+if vpa < 0
+  let nfail = nfail + 1
+end
+if vpb < 0
+  let nfail = nfail + 1
+end
+if vsa < 0
+  let nfail = nfail + 1
+end
 let t_one_ns = ta*1e9
-* case B: all sixteen bits, the slowest
-let t_all_ns = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran tb$k trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc$k.a) val=$&v90 rise=1
-  if tb$k*1e9 > t_all_ns
-    let t_all_ns = tb$k*1e9
-  end
+let t_all_ns = tb0*1e9
+if tb1*1e9 > t_all_ns
+  let t_all_ns = tb1*1e9
+end
+if tb2*1e9 > t_all_ns
+  let t_all_ns = tb2*1e9
+end
+if tb3*1e9 > t_all_ns
+  let t_all_ns = tb3*1e9
+end
+if tb4*1e9 > t_all_ns
+  let t_all_ns = tb4*1e9
+end
+if tb5*1e9 > t_all_ns
+  let t_all_ns = tb5*1e9
+end
+if tb6*1e9 > t_all_ns
+  let t_all_ns = tb6*1e9
+end
+if tb7*1e9 > t_all_ns
+  let t_all_ns = tb7*1e9
+end
+if tb8*1e9 > t_all_ns
+  let t_all_ns = tb8*1e9
+end
+if tb9*1e9 > t_all_ns
+  let t_all_ns = tb9*1e9
+end
+if tb10*1e9 > t_all_ns
+  let t_all_ns = tb10*1e9
+end
+if tb11*1e9 > t_all_ns
+  let t_all_ns = tb11*1e9
+end
+if tb12*1e9 > t_all_ns
+  let t_all_ns = tb12*1e9
+end
+if tb13*1e9 > t_all_ns
+  let t_all_ns = tb13*1e9
+end
+if tb14*1e9 > t_all_ns
+  let t_all_ns = tb14*1e9
+end
+if tb15*1e9 > t_all_ns
+  let t_all_ns = tb15*1e9
 end
 let t_ns = t_one_ns
 if t_all_ns > t_ns
   let t_ns = t_all_ns
 end
-* VLIFT droop below VDDP from WL 50% to LIFT falling
-let dva = v(xa.vddp) - v(xa.vlift)
-let dvb = v(xb.vddp) - v(xb.vlift)
-meas tran dra max dva from=$&twa to=8n
-meas tran drb max dvb from=$&twb to=8n
-meas tran vla min v(xa.vlift) from=$&twa to=8n
-meas tran vlb min v(xb.vlift) from=$&twb to=8n
-meas tran vpa min v(xa.vddp) from=2n to=9.5n
-meas tran vpb min v(xb.vddp) from=2n to=9.5n
-meas tran vsa find v(xa.xrow.vs) at=5.3n
 let droop_mv = 1000*dra
 if drb > dra
   let droop_mv = 1000*drb
@@ -300,6 +468,12 @@ end
 if v(xb.xrow.xc15.a)[iend] < vh
   let errors = errors + 1
 end
-print t_ns t_one_ns t_all_ns droop_mv vlift_min_mv vddp_min_mv vs_lift_mv errors
+if nfail = 0
+  print t_ns t_one_ns t_all_ns droop_mv vlift_min_mv vddp_min_mv vs_lift_mv errors
+else
+  let errors = errors + nfail
+  echo "write1: $&nfail measures found nothing; no timing or droop figure"
+  print errors
+end
 .endc
 .end

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {rowctl: per-row driver-source controller. VS (N11 sources): ground (idle, read, other rows' write), lifted to VLIFT (this row's write: WL and LIFT high), clamp + self-ending start-up (standby). VSB (N12 sources): ground, joined to VS whenever the row is not in a lift (standby and wake included).} -300 -420 0 0 0.25 0.25 {}
-T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby and wake: lift PMOS off, join on); SU = NOR(STBY_N,VS) on VDDP gates the start-up follower; STBY is not used (the join follows LN)} -300 -390 0 0 0.25 0.25 {}
+T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby and wake: lift PMOS off, join on); SU = NOR(STBY_N,VS,DONE) on VDDP gates the start-up follower; DONE = NOR(STBY_N,X), X = NOR(VS,DONE): a latch that the sense X sets when VS crosses its trip and STBY_N clears; STBY is not used (the join follows LN)} -300 -390 0 0 0.25 0.25 {}
 T {sizes: VS ground stack from sixteen read currents (VS 15 mV at ss, 22 mV tt); lift PMOS from fifteen written-0 currents (30-90 uA each); clamp from the cold slow corners' leakage balance (VS settles at 0.28-0.29 V at ss and sf, -40 C); start-up and VSB parts from standby leakage; NMOS at minimum L (R14)} -300 -360 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VS}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSB}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 920 220 0 0 {name=l49 lab=hs}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=STBY_N}
 C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 250 0 0 {name=l52 lab=VSS}
-T {join VS-VSB 2 um, gate LN (always on, VDD): on in standby, in the wake and in every cycle but this row's lift, so a wake grounds VS and VSB together (|VSB - VS| below 40 mV at every corner, entry bench); gated by STBY or GN (VDDP) it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS at ss (a stored 0 at VS then sees the write-lift state). One on gate in standby, as before} 1200 70 0 0 0.15 0.15 {}
+T {join VS-VSB 2 um, gate LN (always on, VDD): on in standby, in the wake and in every cycle but this row's lift, so a wake grounds VS and VSB together (entry bench, wake at the start-up peak with VDDP still up: VSB at most 141 mV above VS at ss, 116 mV sf, 79 mV tt, 60 mV fs, 52 mV ff; word kept); gated by STBY or GN (VDDP) it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS at ss (a stored 0 at VS then sees the write-lift state). One on gate in standby, as before} 1200 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MJ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -136,8 +136,8 @@ C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {start-up sense SU = NOR(STBY_N, VS) on VDDP: weak long PMOS (0.15/2 um) against a 2 um NMOS on VS puts the trip near the NMOS threshold (0.33-0.45 V over corners), so the start-up ends on a sensed level (R6); off when VDDP goes} 300 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {start-up limiter SU = NOR(STBY_N, VS, DONE) on VDDP: a weak long PMOS on VS (MSP2, 0.15/2 um) against a 2 um NMOS on VS lowers the follower gate as VS nears the NMOS threshold, which bounds the start-up peak; MSP1 (STBY_N) 0.15/1 um keeps SU rising as fast as before with MSP3 in the stack (VS at 90% of settled in 4.1 ns at ss); DONE (below) then holds SU at 0} 300 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
 C {lab_pin.sym} 320 370 0 0 {name=l69 lab=VDDP}
@@ -146,10 +146,10 @@ C {lab_pin.sym} 320 430 0 0 {name=l71 lab=sp}
 C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDDP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
+as=0.0285p ad=0.0285p ps=0.68u pd=0.68u}
 C {lab_pin.sym} 320 470 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 280 500 0 0 {name=l74 lab=VS}
-C {lab_pin.sym} 320 530 0 0 {name=l75 lab=SU}
+C {lab_pin.sym} 320 530 0 0 {name=l75 lab=sq}
 C {lab_pin.sym} 320 500 0 0 {name=l76 lab=VDDP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 600 0 0 {name=MSN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -173,3 +173,75 @@ C {lab_pin.sym} 620 370 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l86 lab=SU}
 C {lab_pin.sym} 620 430 0 0 {name=l87 lab=VS}
 C {lab_pin.sym} 620 400 0 0 {name=l88 lab=VSS}
+T {start-up latch (all on VDDP, which is off in settled standby): X = NOR(VS, DONE) is the sense, high while awake (VS grounded), so entry cannot set the latch before VS rises (X recovers in 3.5 ns at ss after VS returns to ground); its 4 um NMOS on VS against a weak long PMOS stack trips just below SU's limiter, so the latch sets at the start-up peak. DONE = NOR(STBY_N, X) rises when X falls and holds X low: the start-up stays off with VDDP still up (without it the limiter held VS at its trip, 0.18-0.25 V at tt, ff and fs, while VDDP lingered). STBY_N (wake) clears it} 0 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.057p ad=0.102p ps=0.98u pd=1.28u}
+C {lab_pin.sym} 20 770 0 0 {name=l89 lab=sq}
+C {lab_pin.sym} -20 800 0 0 {name=l90 lab=DONE}
+C {lab_pin.sym} 20 830 0 0 {name=l91 lab=SU}
+C {lab_pin.sym} 20 800 0 0 {name=l92 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 800 0 0 {name=MSN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 170 770 0 0 {name=l93 lab=SU}
+C {lab_pin.sym} 130 800 0 0 {name=l94 lab=DONE}
+C {lab_pin.sym} 170 830 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 170 800 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MXP1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
+C {lab_pin.sym} 320 770 0 0 {name=l97 lab=VDDP}
+C {lab_pin.sym} 280 800 0 0 {name=l98 lab=DONE}
+C {lab_pin.sym} 320 830 0 0 {name=l99 lab=xp}
+C {lab_pin.sym} 320 800 0 0 {name=l100 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 800 0 0 {name=MXP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
+C {lab_pin.sym} 470 770 0 0 {name=l101 lab=xp}
+C {lab_pin.sym} 430 800 0 0 {name=l102 lab=VS}
+C {lab_pin.sym} 470 830 0 0 {name=l103 lab=X}
+C {lab_pin.sym} 470 800 0 0 {name=l104 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MXN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 620 770 0 0 {name=l105 lab=X}
+C {lab_pin.sym} 580 800 0 0 {name=l106 lab=VS}
+C {lab_pin.sym} 620 830 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 620 800 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 800 0 0 {name=MXN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 770 770 0 0 {name=l109 lab=X}
+C {lab_pin.sym} 730 800 0 0 {name=l110 lab=DONE}
+C {lab_pin.sym} 770 830 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 770 800 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MDP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.057p ps=1.28u pd=0.98u}
+C {lab_pin.sym} 920 770 0 0 {name=l113 lab=VDDP}
+C {lab_pin.sym} 880 800 0 0 {name=l114 lab=STBY_N}
+C {lab_pin.sym} 920 830 0 0 {name=l115 lab=dp}
+C {lab_pin.sym} 920 800 0 0 {name=l116 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 800 0 0 {name=MDP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.057p ad=0.102p ps=0.98u pd=1.28u}
+C {lab_pin.sym} 1070 770 0 0 {name=l117 lab=dp}
+C {lab_pin.sym} 1030 800 0 0 {name=l118 lab=X}
+C {lab_pin.sym} 1070 830 0 0 {name=l119 lab=DONE}
+C {lab_pin.sym} 1070 800 0 0 {name=l120 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MDN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 770 0 0 {name=l121 lab=DONE}
+C {lab_pin.sym} 1180 800 0 0 {name=l122 lab=STBY_N}
+C {lab_pin.sym} 1220 830 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1220 800 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 800 0 0 {name=MDN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1370 770 0 0 {name=l125 lab=DONE}
+C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
+C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
+T {MSP3/MSN3: DONE input of SU's NOR (minimum: SU's weak stack sets its speed); MXP1/MXP2: weak X pull-up (0.15/2 um each) so the 4 um MXN1 trips below SU's limiter; MXN2: DONE holds X low; MDP1/MDP2 (0.3 um) and MDN1/MDN2 (minimum): DONE NOR, fast against X's fall} 0 880 0 0 0.15 0.15 {}

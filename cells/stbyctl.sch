@@ -7,14 +7,14 @@ E {}
 T {stbyctl: the one owner of the standby state (R8). Header VDD->VDDP (2-stacked PMOS), its driver, a VDDP level sense and the control; standby follows SLEEPQ with self-timed completions.} -200 -200 0 0 0.3 0.3 {}
 T {ports: SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS. Entry: ISO, then (delay) STBY, then (delay) header off. Wake: header on and STBY low at once; READY = RST_N = !ISO when VDDP is sensed good and the delayed STBY is low.} -200 -170 0 0 0.3 0.3 {}
 T {sizes: header from the header gate (doc/gates/header.rst); logic at min-L NMOS stacks and PMOS L>=0.2 for standby leakage (R12, R14); delays from L=1 PMOS into MIM caps (no MOS cap on an always-on net).} -200 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 130 0 0 {name=l2 lab=VGB}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=VDDP}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VDD}
-T {MSP1: strong pull-up: VGB trips only near full VDDP; off (Vgs=0) when awake} 60 140 0 0 0.2 0.2 {}
+T {MSP1: strong pull-up, 6 um (was 1 um): with the L=0.8 stack below it VGB trips above 90% of VDD (READY came at 85% of VDD at tt and ff with 1 um and L=0.13, stbyctl bench); off (Vgs=0) when awake; its gate area costs about 0.3 nA in standby at ff 85 C} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MSP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -23,22 +23,22 @@ C {lab_pin.sym} 420 130 0 0 {name=l6 lab=VGB}
 C {lab_pin.sym} 380 100 0 0 {name=l7 lab=HON}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VDD}
 T {MSP2: holds VGB=1 while the header is off (no crowbar at a half VDDP)} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSN1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 820 70 0 0 {name=l9 lab=VGB}
 C {lab_pin.sym} 820 130 0 0 {name=l10 lab=XS_n1}
 C {lab_pin.sym} 780 100 0 0 {name=l11 lab=VDDP}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
-T {MSN1: weak 3-stack pull-down: high trip point} 860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MSN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {MSN1: weak 3-stack pull-down, L=0.8: high trip point (VDDP at READY 1.11 V tt, 1.23 V ff, 1.20 V fs against 90% of VDD); on only when awake, so its longer L leaks little} 860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MSN2 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1220 70 0 0 {name=l13 lab=XS_n1}
 C {lab_pin.sym} 1220 130 0 0 {name=l14 lab=XS_n2}
 C {lab_pin.sym} 1180 100 0 0 {name=l15 lab=VDDP}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VSS}
-T {MSN2: second of the 3-stack} 1260 140 0 0 0.2 0.2 {}
+T {MSN2: second of the 3-stack, L=0.8 as MSN1} 1260 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MSN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

@@ -90,6 +90,17 @@ R4Db P4b D4b 50
 C4Db D4b 0 8p
 R4b P4b 0 20k
 I4b P4b 0 pulse(0 {iread3} 100n 100p 100p 2.9n 1)
+* stbyctl's settled standby state (SLEEPQ high, header off, VDDP collapsed) as node sets: without them the
+* operating point fails at ss and -40 C and ngspice's transient fallback leaves the header's mid-node at 1.2 V
+.nodeset v(X4.VGB)={vdd} v(X4.HON)=0 v(X4.NR)=0 v(X4.STBYD)={vdd} v(X4.ISOD)={vdd} v(X4.SBN)=0
++ v(X4.E1)=0 v(X4.H1)={vdd} v(X4.H2)=0 v(X4.HG)={vdd} v(X4.ID1)=0 v(X4.XHD_m)={vdd}
++ v(ISO4)={vdd} v(ST4)={vdd} v(STN4)=0 v(RDY4)=0 v(RST4)=0
+.nodeset v(X4a.VGB)={vdd} v(X4a.HON)=0 v(X4a.NR)=0 v(X4a.STBYD)={vdd} v(X4a.ISOD)={vdd} v(X4a.SBN)=0
++ v(X4a.E1)=0 v(X4a.H1)={vdd} v(X4a.H2)=0 v(X4a.HG)={vdd} v(X4a.ID1)=0 v(X4a.XHD_m)={vdd}
++ v(ISO4a)={vdd} v(ST4a)={vdd} v(STN4a)=0 v(RDY4a)=0 v(RST4a)=0
+.nodeset v(X4b.VGB)={vdd} v(X4b.HON)=0 v(X4b.NR)=0 v(X4b.STBYD)={vdd} v(X4b.ISOD)={vdd} v(X4b.SBN)=0
++ v(X4b.E1)=0 v(X4b.H1)={vdd} v(X4b.H2)=0 v(X4b.HG)={vdd} v(X4b.ID1)=0 v(X4b.XHD_m)={vdd}
++ v(ISO4b)={vdd} v(ST4b)={vdd} v(STN4b)=0 v(RDY4b)=0 v(RST4b)=0
 .nodeset v(P4)=0 v(D4)=0 v(P4a)=0 v(D4a)=0 v(P4b)=0 v(D4b)=0
 .csparam vddc = {vdd}
 .csparam ir3 = {iread3}

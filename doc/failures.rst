@@ -1,0 +1,138 @@
+Design failures
+===============
+
+Each failure met while building Bogret: what failed, the cause, the fix and the figure before and
+after. Figures are schematic unless said otherwise, from ``signoff sim signoff/bogret.toml BENCH``
+at the corner named (or a development copy of that configuration with the changed cell, named so).
+
+Bitcell: read SNM below 100 mV at ff (read_snm)
+-----------------------------------------------
+- Seen: ``rsnm`` at ff (1.32 V, -40 and 85 C, 40 samples) with N11 at 0.36 um (read ratio
+  N11/N13 = 2.4): 88.08 mV worst (sample 36 at 85 C), 136 mV nominal.
+- Cause: under an all-zero read the ground stack leaves VS at about 40 mV, and A of a read 0 rises
+  by N13 against N11 towards INV2's deliberately low trip (the asymmetric cell); a ratio of 2.4
+  left too little room for the sampled spread.
+- Tried (nominal, ff 85 C): P12 L 0.3 um 159.9 mV; N13 L 0.18 um 158.2 mV; N12 0.2 um 143.6 mV;
+  N11 0.42 um 156.4 mV; N11 0.42 um with P12 L 0.4 um 166.5 mV.
+- Fix: N11 0.45 um (ratio 3), N13 unchanged (the write of 0 needs it). Development run with the new
+  cell: 120.54 mV worst of 40 at ff, both temperatures (met); VS under the all-zero read 42 mV.
+- Cost, to be seen in write1 and standby: a wider N11 pulls harder on a written-0 column's A during
+  the lift, and leaks more in standby (0.45 um, source lifted).
+
+Bitcell: PMOS off-current against the array's standby line
+----------------------------------------------------------
+- Seen: leakage gate (doc/gates/leakage.rst), ff 1.32 V 85 C: a PMOS 0.15/0.13 um off at Vgs = 0
+  leaks 0.70 nA; each cell has one off PMOS, so 256 cells leak 180 nA from the PMOS alone against
+  the array's 55 nA line.
+- Cause: the kit's PMOS leaks by DIBL and short-channel roll-off at minimum length; the clamp on
+  the NMOS sources does nothing for it (R10).
+- Fix: P11 and P12 at L = 0.5 um (0.12 nA each at ff 85 C, 256 cells 31 nA). P12's length also
+  lowers INV2's trip for the write lift (R1). The separate array rail VDDA was not needed (see
+  doc/design_review.rst, R10).
+
+Write lift: a follower cannot reach INV2's trip at ss
+-----------------------------------------------------
+- Seen: hand analysis on the leakage and write-margin decks: an NMOS follower from VDDP gives
+  VDDP - Vtn(body); at ss, 1.08 V, -40 C it sources 27 nA/um at 0.6 V against INV2's trip of 0.53 V,
+  so no replica-biased follower reaches V_T2 + 3 sigma there.
+- Fix: liftgen is a 32 um PMOS switch from VDDP (VLIFT = VDDP during the lift); the zeros are
+  written by N13 over the weak P11, and a written 0's A rests at 0.18 V (ss) to 0.33 V (ff).
+
+Row controller: stacked-diode clamp set the standby level too high at cold slow corners
+---------------------------------------------------------------------------------------
+- Seen: ``entry`` at ss and sf (1.08 V, -40 C) with two stacked diode-connected NMOS (the lower on
+  its own drain): VS settled at 0.49 V, above the start-up's sensed stop (peak 0.42 V), so entry
+  never reached 90% of the settled level, and the cell rail fell to 0.59 V (hold margin).
+- Cause: at cold slow corners the cells' leakage into VS is larger than the stack's diode current
+  at 0.3-0.4 V, so the leakage balance, not the clamp, set the level.
+- Fix: both gates of the two stacked minimum NMOS on VS (one diode of twice the length): VS holds
+  at 0.29 V (ss) and 0.28 V (sf); at ff 85 C the ground stacks' leakage holds VS near 85 mV and the
+  row's current rises 2%.
+
+Row controller: the wake grounded VSB ahead of VS (the write-lift state)
+-----------------------------------------------------------------------
+- Seen: ``entry`` at ss, wake soon after entry: with the VS-VSB join gated by STBY or by GN (on
+  VDDP), it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS: a
+  stored 0 then saw VS high and VSB grounded, the state that writes a 1.
+- Fix: one join device gated by LN (the always-on NAND): on in standby, in the wake and in every
+  cycle but this row's lift, so VS and VSB fall together; the entry bench prints vsb_vs_min_mv and
+  vsb_vs_max_mv.
+
+Entry bench: a second DC solution that loses the word
+-----------------------------------------------------
+- Seen: ``entry`` at cold corners: the operating point found a solution with VS near VDD/2 and the
+  stored word lost, and measures on it found nothing.
+- Fix (bench): node sets on VS and VSB at 0.25 V steer the DC solution to the settled state; a
+  solution that lost the word prints no settled level, so settle_ns then fails rather than reading
+  a wrong level.
+
+Write of a 1 at ss and sf, -40 C: the lift cannot raise A past INV2's trip (write_time)
+---------------------------------------------------------------------------------------
+- Seen: ``write1`` at ss and sf (1.08 V, -40 C): no write of a 1 over a stored 0 within the lift
+  in 80 sf samples (2 to 11 of 17 timed cells a sample reached 90% of VDD, the fastest in 2.157 ns;
+  case A's bit 7 in 1 run of 40), at ss 1 cell of 34 in two samples (4.9 ns). The write-margin
+  gate (doc/gates/wmargin.rst) agrees: A_lift - V_T2 is -65 .. -5 mV at sf and -81 .. -22 mV at ss.
+  At tt write1 gives 1.95 ns worst of two samples.
+- Cause: A can be raised only by NMOS devices (N11 as a follower from the lifted VS with gate B,
+  N13 from the bitline with gate WL), so it stalls near VDD - Vtn with body effect, 0.46-0.54 V,
+  while INV2's trip is 0.50-0.57 V at 1.08 V and -40 C. The plan (R1) counted VLIFT - V_T2, which
+  is over 0.5 V but not the margin that flips the cell.
+- Also seen: at ff and fs (1.32 V, 85 C) the lifted VS holds a written 0's A at 0.42-0.49 V
+  through N11 against V_T2 of 0.46-0.53 V (V_T2 - A0 down to -8 mV at ff).
+- Tried: a more skewed INV2 (N12 0.6-1.0 um, P12 L 0.5-2 um, nominal sf): V_T2 floors near Vtn
+  (0.48-0.50 V at sf) and falls to 0.38-0.41 V at ff, under A0 there; the all-ones word then
+  writes in 3.9-5.2 ns and case A still fails. Closes neither side.
+- Fix: open (write_time pending). A write assist that collapses INV2's pull-up supply in the
+  selected row during its lift is being tried in a development copy (see the next entry, when it
+  lands); it needs a new per-row node on the cell.
+
+write1 bench: a loop variable read as a name (bench fault)
+----------------------------------------------------------
+- Seen: ``write1`` printed t_all_ns = 0 and took t_ns from bit 7 alone: in the control loop,
+  ``xc$k.a`` was read by ngspice as a variable named ``k.a``, so none of case B's sixteen measures
+  ran.
+- Fix: the measures written out one by one, each starting at -1; a measure that finds nothing adds
+  to errors and no timing or droop figure is printed from it.
+
+Standby: the array leaks four times its line (standby_current)
+--------------------------------------------------------------
+- Seen: ``standby`` at ff (1.32 V, 85 C), three stored patterns: checkerboard 239.9 nA, all 0
+  234.2 nA, all 1 246.5 nA (i_na = 246.5 nA against 100 nA); split for all 1: array 199.2, columns
+  6.3, input latches 19.3, control (stbyctl with the header, liftgen) 21.7 nA. VS settles at
+  85.5 mV, VDDP at 9 mV, no stored bit lost. At tt the checkerboard copy alone draws 5.87 nA.
+- Cause: the budget (doc/gates/leakage.rst) took a cell's off NMOS as "source lifted, gate at 0".
+  In the cell the off NMOS's gate is the other storage node, which sits at VS, so it sees Vgs = 0
+  and gains only body effect, never a negative Vgs; and each row's 40 um two-high ground switch
+  leaks 10-13 nA out of VS at ff, so VS settles at 78-86 mV instead of near 0.3 V. 11.6 nA a row.
+- Tried (development decks, not in the product): a shared STBY_N-gated ground switch (2 x 80 um)
+  under per-row ground stacks moved onto a new row node: array 186 -> 132 nA at ff; with P11/P12 at
+  L = 1 um, 121 nA. Any diode clamp tried settles 0.14-0.25 V higher at ss and sf, -40 C than at ff;
+  holding the cold level at or below 0.45 V (hold margin) keeps the array at 110 nA or more at ff.
+- Fix: open (standby_current pending). The remaining choices are a clamp whose level tracks the
+  corner or the lowered array PMOS rail VDDA (R10), both changes of the row's ports.
+
+Standby bench: the operating point lost the stored data (bench fault)
+---------------------------------------------------------------------
+- Seen: with node sets alone, ngspice fell back to gmin stepping and every cell came out
+  metastable (A = B = 0.97 V, 94.7 uA in the array); and when the transient then stopped early the
+  bench printed i_na = 0.
+- Fix: each cell's high node and the latches' slave nodes set by .ic (held only in the transient's
+  initial operating point), everything else by node sets; every figure depends on a measure at the
+  transient's end, so a short run prints nothing; vs_drift_mv shows whether VS had settled.
+
+stbyctl: READY came up with VDDP at 85% of VDD
+----------------------------------------------
+- Seen: ``stbyctl``: VDDP at READY's 10% crossing 1.017 V at tt and 1.098 V at ff, under the 90%
+  that the wake order asks for (order_errors 1 at tt and ff, 3 at ss).
+- Cause: the VDDP sense tripped near 75% of VDD.
+- Fix: sense PMOS MSP1 1 -> 6 um (2 fingers), NMOS stack MSN1/MSN2 L 0.13 -> 0.8 um: VDDP at READY
+  1.114 V (tt), 1.232 V (ff), 1.034 V (ss); order_errors 0 at tt, ss, ff, sf and fs. Cost: release
+  to READY 4.27 -> 5.25 ns at tt and 6.15 -> 7.13 ns at ss, inside the wake_time budget's 10 ns only
+  if the read after READY takes under 2.9 ns.
+
+stbyctl bench: READY's own fall counted, and a failed run printed no error
+--------------------------------------------------------------------------
+- Seen: at ss the entry check counted READY's own falling edge (0.39 V) as an order error; at sf a
+  run that failed printed order_errors = 0.
+- Fix: the check asks for READY below 10% before STBY leaves 10% and READY low until the release
+  (stricter); order_errors is printed only from a run whose measures all ran.

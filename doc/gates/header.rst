@@ -1,0 +1,31 @@
+Header gate
+==========================================================  ====================  ====================
+figure                                                      ff                    ss
+==========================================================  ====================  ====================
+off-current into VDDP, VDDP = 0 (nA)                        8.26                  0.0047
+gate current of the off header (nA)                         0.24                  0.0045
+on-resistance at 1 mA (ohm)                                 241                   385
+read droop, 3 ns read, CDEC = 1 / 3 / 8 pF (mV)             55 / 52 / 42          81 / 74 / 56
+read droop, 1 ns read, CDEC = 1 / 3 / 8 pF (mV)             147 / 109 / 72        212 / 147 / 94
+SLEEPQ 50% to VDDP 90%, CDEC = 1 / 3 / 8 pF (ns)            2.3 / 3.9 / 7.7       3.4 / 5.5 / 10.9
+SLEEPQ 50% to READY 50%, CDEC = 1 / 3 / 8 pF (ns)           2.9 / 3.5 / 5.4       5.7 / 6.2 / 9.2
+peak header current in the ramp, CDEC = 3 pF (mA)           2.27                  1.21
+lowest VDDP, 3 ns read at READY, CDEC = 1 / 3 / 8 pF (V)    1.25 / 1.13 / 1.00    0.99 / 0.99 / 0.89
+==========================================================  ====================  ====================
+
+What they decide:
+
+- Header size. 40 um, L = 0.3 um, two stacked, leaks 8.5 nA at ff and 85 C (channel and gate),
+  about a twelfth of the macro's 100 nA standby limit, and gives 385 ohm at ss. A 3 ns read's
+  0.31 mA then costs about 0.1 V in steady state (74 mV with 3 pF): the header's resistance, not
+  the decoupling, sets the droop of a long read. Halving it takes twice the width and twice the
+  leakage (17 nA): keep 40 um unless func's access time at ss shows the droop costs more than its
+  margin.
+- Decoupling 3 pF. The decoupling sets the droop of a short read: a 1 ns read droops 212 mV with
+  1 pF, 147 mV with 3 pF, 94 mV with 8 pF at ss. But 8 pF slows the ramp to 10.9 ns and READY to
+  9.2 ns at ss, which leaves no time for a read inside the 10 ns wake limit. 3 pF it is.
+- Wake. With 3 pF READY comes 6.2 ns after SLEEPQ at ss, so a read issued at READY has about
+  3.8 ns of the 10 ns wake limit; the ramp grows with the decoupling (3.4 / 5.5 / 10.9 ns to 90%),
+  so the header's resistance into CDEC sets it, after the driver chain's delay.
+- READY senses VDDP ahead of the decoupling's 50 ohm: with 8 pF READY comes before VDDP reaches
+  90% (9.2 ns against 10.9 ns at ss) and the read issued at READY sees VDDP at 0.89 V.
