@@ -5,6 +5,14 @@ func: whole Bogret macro on transistors at 50 MHz (schematic netlists, sequencer
 * Sequence: benches/func_gen.py (power-up asleep, checkerboard, sleeps released by reads and by a
 * write that must not be performed, inverse, all-0 and all-1 words, neighbour reads).
 * Load: every input driven through 200 ohm with 100 ps edges; each Q pin into 10 fF.
+* Solver: KLU, the default relative tolerance 1e-3 and rshunt = 1e12 ohm (this deck only; the
+* configuration's 1e-4 stands for the small benches). On the first 400 ns of this run at tt the
+* supply energy of each 100 ns window agreed within 0.1% with reltol 1e-4 and a 50 ps step, in a
+* third of the time; the whole run has about 3500 PSP devices, and 90 minutes were not enough at
+* 1e-4 and 50 ps. Without rshunt the run stopped at 1.294 us (timestep too small at CLK, singular
+* matrix at nodes of the collapsing VDDP domain) with KLU and with the default solver alike; the
+* 1e12 ohm from each node to ground adds at most 1.3 pA a node.
+.option klu reltol=1e-3 rshunt=1e12
 .include $ROOT/spice/row.sp
 .include $ROOT/spice/array.sp
 .include $ROOT/spice/column.sp

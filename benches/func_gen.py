@@ -118,7 +118,10 @@ def write_stim(ops, path):
     for pin, pts in waves.items():
         lines.append(f"V{pin} {pin}_S 0 {pwl(pts)}")
         lines.append(f"R{pin} {pin}_S {pin} {R_SRC}")
-    lines.append(f".tran 50p {T0_NS + n * PERIOD_NS:.1f}n")
+    # largest step 200 ps: the solver's own error control still refines every edge (100 ps); a
+    # forced 50 ps step cost 2.7 times the run time (400 ns of this run: 905 s against 330 s with
+    # the options in func.sp) for supply energies equal within 0.1%
+    lines.append(f".tran 200p {T0_NS + n * PERIOD_NS:.1f}n")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

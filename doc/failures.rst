@@ -82,9 +82,26 @@ Write of a 1 at ss and sf, -40 C: the lift cannot raise A past INV2's trip (writ
 - Tried: a more skewed INV2 (N12 0.6-1.0 um, P12 L 0.5-2 um, nominal sf): V_T2 floors near Vtn
   (0.48-0.50 V at sf) and falls to 0.38-0.41 V at ff, under A0 there; the all-ones word then
   writes in 3.9-5.2 ns and case A still fails. Closes neither side.
-- Fix: open (write_time pending). A write assist that collapses INV2's pull-up supply in the
-  selected row during its lift is being tried in a development copy (see the next entry, when it
-  lands); it needs a new per-row node on the cell.
+- Fix: open (write_time pending); attempts so far: the skewed INV2 above (attempt 1) and the write
+  assist of the next entry (attempt 2).
+
+Write assist on INV2's pull-up supply (attempt 2 on write_time, development copy only)
+------------------------------------------------------------------------------------
+- Tried: P12's source on a new per-row node VDDB (n-well on VDD), driven by NAND2(WL, LIFT) on VDD
+  in rowctl, so that the selected row's INV2 loses its pull-up during the lift; the lift gated by
+  NOT VDDB so that VS rises only after VDDB has fallen. Runs: write1 with two samples a corner on a
+  development configuration; nothing of it is in the product.
+- Seen: alone it writes at ss in 3.2-7.1 ns for 8 of 17 cells: with its source at ground P12 takes
+  B down only to A + |Vtp|, so B stalls at 0.85-1.0 V, P11 stays off, and N12 (gate A at about
+  0.5 V) drains B at about 80 nA. With VDDB's pull-down at 0.3 um VDDB also fell 1 ns late.
+- With N12 and N13 at L = 0.5 um as well (in this kit a longer NMOS has a lower threshold, R14):
+  t_ns 2.30 / 2.34 ns at ss (missed by 0.34 ns), 1.60 sf, 1.12 tt, 0.85 ff, 0.98 fs, errors 0 at
+  all five; read SNM at ff 205.6 mV (40 samples; VS under the all-zero read 20 mV).
+- Cost: one cell at ff 85 C with VS = VSB = 85 mV leaks 4.46 nA (stored 0) and 1.28 nA (stored 1)
+  against 0.61 and 0.71 nA for the product's cell (long N12 and N13 leak more off and tunnel more
+  on): about four times the array's standby current, which already misses its row. Not taken.
+- Left to try: something else that raises A in a write (a boosted wordline) without long NMOS in
+  the cell.
 
 write1 bench: a loop variable read as a name (bench fault)
 ----------------------------------------------------------
@@ -136,3 +153,40 @@ stbyctl bench: READY's own fall counted, and a failed run printed no error
   run that failed printed order_errors = 0.
 - Fix: the check asks for READY below 10% before STBY leaves 10% and READY low until the release
   (stricter); order_errors is printed only from a run whose measures all ran.
+
+Row controller: the start-up held VS at its trip level while VDDP stayed up
+---------------------------------------------------------------------------
+- Seen: ``entry`` with the bench's VDDP load at 1 Mohm (VDDP collapsing slowly, as after a real
+  entry): SU = NOR(STBY_N, VS) only senses a level, so as leakage pulled VS below the trip SU turned
+  the follower back on. At 1.2 us SU sat at 0.37 V (tt), 0.33 (ff), 0.34 (fs), 0.24 (sf), and VS at
+  247 / 177 / 185 / 315 mV against settled levels of 147 / 86 / 66 / 279 mV. With the earlier 20 kohm
+  load VDDP fell in 40 ns and switched the start-up off for it, which hid the fault.
+- Fix: a start-up latch on VDDP: sense X = NOR(VS, DONE), DONE = NOR(STBY_N, X), SU = NOR(STBY_N,
+  VS, DONE); SU's PMOS MSP1 L 2 -> 1 um so that SU rises as fast with three devices in its stack
+  (with MSP3 added and MSP1 at 2 um, hsnm's peak at ss fell from 157.9 to 12.5 mV). After: SU about
+  0 V at the end at every corner; settle_ns 4.13 (ss), 2.68 (tt), 2.02 (ff), 3.32 (sf), 2.29 ns (fs).
+- Bench: node sets on su, x and done (and VS, VSB at 0.2 V): without them the fs operating point
+  lost the word (VS 0.55 V, every cell near 0.9 V).
+
+Header gate: the operating point failed at ss (bench fault)
+-----------------------------------------------------------
+- Seen: the ss operating point failed and the fallback left the header's middle node at 1.2 V.
+- Fix: node sets for stbyctl's standby state; READY moved from 6.15 to 6.20 ns after release.
+
+func: the all-0 word is not written (function_tt)
+-------------------------------------------------
+- Seen: ``func`` at tt (schematic): 48 wrong bits, all in the three reads of row 3 after 0x0000 was
+  written over 0x5555 (read back 0xFFFF); the checkerboard, its inverse, the all-1 word, every
+  sleep and release read, and the write on a release edge (not performed) are right.
+- Cause: not found yet. write1's case A (fifteen 0s and one 1) writes at tt; a word of sixteen 0s
+  (the lift's largest load, every bitline driven low at once) is not benched outside func.
+- Fix: open (function_tt pending).
+
+func: the run did not finish, then stopped at the one-cycle sleep (bench)
+-------------------------------------------------------------------------
+- Seen: at reltol 1e-4 with a forced 50 ps step the run did not finish in 90 minutes (default
+  solver and KLU alike); at reltol 1e-3 with a 200 ps largest step it stopped at 1.294 us, 14 ns
+  into the one-cycle sleep (timestep too small at CLK, singular matrix at nodes of the collapsing
+  VDDP domain), with KLU and with the default solver.
+- Fix: KLU, reltol 1e-3, 200 ps largest step and rshunt = 1e12 ohm in func only: the run ends in
+  about 31 minutes at tt.

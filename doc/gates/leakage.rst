@@ -46,3 +46,24 @@ NMOS      1.0      0.13     source lifted 400 mV, gate and body at 0           1
 NMOS      1.0      1.0      gate current, on at VDD (pA/um2)                    4836         509.8
 PMOS      1.0      1.0      gate current, on at VDD (pA/um2)                   434.7         79.95
 ========  =======  =======  ==========================================  ============  ============
+
+Standby budget from the table, and what the standby bench found
+-----------------------------------------------------------------
+The array's line (55 nA of the 100 nA row) written as off paths x width x off-current, ff 1.32 V
+85 C, from the rows above (hand arithmetic on this table, not a simulation):
+
+- each cell has one off PMOS at Vgs = 0 (P11 in a stored 0, P12 in a stored 1): 0.15 um at
+  L = 0.5 um, 805 pA/um -> 0.12 nA; at L = 0.13 um it was 0.70 nA, 256 cells 180 nA (R10);
+- each cell has one off NMOS of its inverters with the clamp lifting its source: taken from the row
+  "source lifted, gate and body at 0" (about 0.1-0.2 nA/um at 100-200 mV): N11 0.45 um or N12
+  0.30 um -> 0.03-0.09 nA; the access device of a stored 0 (BL at VDD) 0.15 um -> about 0.02 nA;
+- about 0.16-0.18 nA a cell, 256 cells about 44 nA: inside the 55 nA line, so the array's PMOS
+  sources stay on VDD (no VDDA rail; R10's decision, on this estimate).
+
+The standby bench (benches/standby.sp, whole macro, ff, three stored patterns) disagrees: the
+array draws 186-199 nA (11.6 nA a row), the whole macro 246.5 nA (doc/failures.rst). Two terms of
+the estimate were wrong: a cell's off NMOS has its gate on the other storage node, which sits at
+VS, so it sees Vgs = 0 with only body effect (the "gate at 0" row is the wrong row: at VS = 0.3 V
+N11 still leaks 0.23 nA and N12 0.15 nA), and each row's ground stack leaks 10-13 nA out of VS at
+ff, so VS settles at 78-86 mV, not near 0.3 V. The decision on VDDA is therefore reopened
+(standby_current is pending).

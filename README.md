@@ -42,7 +42,38 @@ sequencer (rtl/seq.sv, synthesised to the kit's standard cells by `make`).
 
 ## Results
 
-@RESULTS@
+Every figure below is from a simulation of the schematic netlists (no block is drawn, so nothing
+is extracted yet, and no model exists yet). "Run" names the `signoff sim` command that made it on
+this machine on 2026-12-25; CI's `signoff run` repeats every row at its corners and prints the
+same table (build/signoff/bogret/spec/table.md). Unmet rows stand in signoff/pending with their
+reasons.
+
+| row | figure | limit | corner | made by | status |
+|---|---|---|---|---|---|
+| function_tt | 48 wrong bits: the all-0 word (row 3) reads 0xFFFF; everything else right | 0 | tt | `func --corner tt --at temp=25`, schematic (31 min) | **missed** |
+| function | 352 wrong bits at ss, -40 C (the writes of 1 fail) | 0 | all five | `func --corner ss --at temp=-40`, schematic | **missed** |
+| access_time | 20 ns at ss, -40 C (wrong reads count a full cycle) | at most 5 ns | ss, -40 and 85 C | `func --corner ss --at temp=-40`, schematic | **missed** |
+| wake_time | 20 ns at ss, -40 C (wrong reads); 20 ns at tt on the all-0 word, the other wake reads right | at most 10 ns | ss | `func`, schematic | **missed** |
+| read_energy | 1.09 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
+| write_time | 1.95 ns worst of 2 samples at tt; at ss and sf the 1 is not written (12-30 wrong cells a sample at sf, 40 samples) | at most 2.0 ns | all five, 40 samples | `write1 --corner tt/sf`, schematic | **missed** |
+| read_snm | 120.5 mV worst of 80 | at least 100 mV | ff, -40 and 85 C, 40 samples | `rsnm --corner ff` with the current bitcell (before the start-up latch in rowctl, which is off in a read), schematic | met |
+| hold_snm | 278.5 mV worst of 80 (ss -40 C, sample 23) | at least 100 mV | ss, -40 and 85 C, 40 samples | `hsnm --corner ss`, schematic | met |
+| standby_current | 246.5 nA (all 1s; checkerboard 239.9, all 0 234.2); 5.9 nA at tt (checkerboard) | at most 100 nA | ff | `standby --corner ff`, schematic | **missed** |
+| clamp_startup | 2.02 (ff) to 4.13 ns (ss) | at most 1000 ns | all five | `entry --corner C`, schematic | met |
+| entry_time_stretch | 4.13 ns | at most 30 ns (stretch) | ss | `entry --corner ss`, schematic | met |
+| sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | `seq_reset` | met |
+| model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | | pending |
+
+Own benches without a row: stbyctl (entry and wake orderings, release during entry) prints
+order_errors 0 at tt, ss, ff, sf and fs, release to READY 5.25 ns (tt), 7.13 ns (ss), 4.57 ns
+(ff). Design gates (outside CI): doc/gates/leakage.rst, doc/gates/wmargin.rst,
+doc/gates/header.rst. Design failures met on the way: doc/failures.rst; the review table:
+doc/design_review.rst.
+
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): the whole `signoff run` ends SIGNOFF
+OPEN when every failing item is on signoff/pending; its wall time on this machine is given in the
+project's last closing note (first whole run: 2026-12-25). The 30-minute aim is not met: func
+takes about 30 minutes a corner and write1 runs 200 mismatch samples.
 
 ## Use
 
