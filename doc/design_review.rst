@@ -33,7 +33,11 @@ Faults of the plan
      - phase races (WL before decode, precharge before the Q latch closes, VS after WL)
      - sequencer orders each phase (rtl/seq.sv); iso gates on every VDDP signal into the
        always-on side
-     - func (tt, schematic) reads the neighbour rows 6 and 8 after writing row 7, and every word after each pattern: all right at tt except the all-0 word (row 3 reads 0xFFFF; function_tt **open**). The reads of 0 then 1 in one column at ff print in CI's func run at ff
+     - func (tt, schematic) reads the neighbour rows 6 and 8 after writing row 7, and every word
+       after each pattern: 0 wrong bits at tt. It found one more race of this kind: the write-data
+       latch opened at CLK fall while WDEN still drove the lifted row, so the next write's data
+       reached it; DCAP = CLK | WDEN now keeps it closed until WDEN falls (doc/failures.rst). The
+       reads of 0 then 1 in one column at ff print in CI's func run at ff
    * - R4
      - read disturb (weak N11, VS rising under sixteen read currents)
      - N11/N13 = 3 (0.45/0.15 um), INV2 asymmetric (N12 wide, P12 long); ground stack sized for

@@ -173,14 +173,19 @@ Header gate: the operating point failed at ss (bench fault)
 - Seen: the ss operating point failed and the fallback left the header's middle node at 1.2 V.
 - Fix: node sets for stbyctl's standby state; READY moved from 6.15 to 6.20 ns after release.
 
-func: the all-0 word is not written (function_tt)
--------------------------------------------------
+func: the next cycle's data reached a lifted row (write-data latch opened too early)
+----------------------------------------------------------------------------------
 - Seen: ``func`` at tt (schematic): 48 wrong bits, all in the three reads of row 3 after 0x0000 was
   written over 0x5555 (read back 0xFFFF); the checkerboard, its inverse, the all-1 word, every
-  sleep and release read, and the write on a release edge (not performed) are right.
-- Cause: not found yet. write1's case A (fifteen 0s and one 1) writes at tt; a word of sixteen 0s
-  (the lift's largest load, every bitline driven low at once) is not benched outside func.
-- Fix: open (function_tt pending).
+  sleep and release read, and the write on a release edge (not performed) were right.
+- Cause (a short whole-macro run with row 3's nodes saved: write 3 0x5555, write 3 0x0000, write 12
+  0xFFFF, read 3, read 12): the sequencer made DCAP = !CLK, so the column's write-data latch turned
+  transparent at CLK fall, while WDEN, WL and the lift were still on for 1-2 ns (they end one delay
+  cell after CLK fall). The bench changes D at CLK fall (legal: D is sampled at the rising edge),
+  so the next write's 1s reached the bitlines of the still-lifted row 3, and a lifted row takes a
+  1 at once. An R3 race that the plan named for the Q latch and precharge, here on the data latch.
+- Fix: DCAP = CLK | WDEN in rtl/seq.sv: the latch stays closed until WDEN has fallen. The same short
+  run then keeps row 3 at 0x0000 and reads it back; the whole func run at tt: 0 wrong bits, access 1.98 ns, wake 5.71 ns, read energy 1.17 pJ (function_tt met).
 
 func: the run did not finish, then stopped at the one-cycle sleep (bench)
 -------------------------------------------------------------------------

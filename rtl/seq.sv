@@ -11,7 +11,9 @@
 //   QLE   = a & rd & WLEN              read: latch open with WL, closes at CLK fall, before WLEN
 //   WDEN  = wr & (WLEN | WLEN_D)       write: drive BL with WL, release one delay after WL ends, a delay
 //                                      before precharge returns
-//   DCAP  = !CLK                       write-data latch transparent while CLK is low, closed at CLK rising
+//   DCAP  = CLK | WDEN                 write-data latch closed at CLK rising and until WDEN has fallen:
+//                                      with DCAP = !CLK it opened at CLK fall while WDEN still drove
+//                                      the lifted row, and the next cycle's D reached the bitlines
 // WR_OK is a flop set by the first CLK rising after reset: a write issued on the release edge (the edge
 // that wakes the macro, sampled while RST_N was low) is not performed (R9): no WL, LIFT or WDEN; a read
 // on it is served. Phase delays are kit delay cells kept through synthesis; no # delays.
@@ -56,5 +58,5 @@ module seq (
   assign LIFT  = a & wr & wlen_d;
   assign QLE   = a & rd & WLEN;
   assign WDEN  = wr & (WLEN | wlen_d);
-  assign DCAP  = ~CLK;
+  assign DCAP  = CLK | WDEN;
 endmodule

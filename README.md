@@ -50,11 +50,11 @@ reasons.
 
 | row | figure | limit | corner | made by | status |
 |---|---|---|---|---|---|
-| function_tt | 48 wrong bits: the all-0 word (row 3) reads 0xFFFF; everything else right | 0 | tt | `func --corner tt --at temp=25`, schematic (31 min) | **missed** |
+| function_tt | 0 wrong bits (44 reads: checkerboard, inverse, all-0 and all-1 words, neighbours, four sleeps after the power-up, a write on a release edge not performed) | 0 | tt | `func --corner tt --at temp=25`, schematic (33 min) | met on the schematic |
 | function | 352 wrong bits at ss, -40 C (the writes of 1 fail) | 0 | all five | `func --corner ss --at temp=-40`, schematic | **missed** |
-| access_time | 20 ns at ss, -40 C (wrong reads count a full cycle) | at most 5 ns | ss, -40 and 85 C | `func --corner ss --at temp=-40`, schematic | **missed** |
-| wake_time | 20 ns at ss, -40 C (wrong reads); 20 ns at tt on the all-0 word, the other wake reads right | at most 10 ns | ss | `func`, schematic | **missed** |
-| read_energy | 1.09 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
+| access_time | 20 ns at ss, -40 C (wrong reads count a full cycle); 1.98 ns at tt | at most 5 ns | ss, -40 and 85 C | `func`, schematic | **missed** |
+| wake_time | 20 ns at ss, -40 C (wrong reads); 5.71 ns at tt | at most 10 ns | ss | `func`, schematic | **missed** |
+| read_energy | 1.17 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
 | write_time | 1.95 ns worst of 2 samples at tt; at ss and sf the 1 is not written (12-30 wrong cells a sample at sf, 40 samples) | at most 2.0 ns | all five, 40 samples | `write1 --corner tt/sf`, schematic | **missed** |
 | read_snm | 120.5 mV worst of 80 | at least 100 mV | ff, -40 and 85 C, 40 samples | `rsnm --corner ff` with the current bitcell (before the start-up latch in rowctl, which is off in a read), schematic | met |
 | hold_snm | 278.5 mV worst of 80 (ss -40 C, sample 23) | at least 100 mV | ss, -40 and 85 C, 40 samples | `hsnm --corner ss`, schematic | met |
