@@ -195,3 +195,10 @@ func: the run did not finish, then stopped at the one-cycle sleep (bench)
   VDDP domain), with KLU and with the default solver.
 - Fix: KLU, reltol 1e-3, 200 ps largest step and rshunt = 1e12 ohm in func only: the run ends in
   about 31 minutes at tt.
+
+func: the run stops at ss and sf, -40 C (open)
+----------------------------------------------
+- Seen: first whole CI run: func at ss and sf (1.08 V, -40 C) stopped with timestep too small at
+  CLK, at 88 ns (in the supply ramp) and 558 ns; the same bench without rshunt ran through at ss
+  (352 wrong bits). tt, ff, fs and ss at 85 C ran through.
+- Fix: open (function, access_time and wake_time are pending).

@@ -51,12 +51,12 @@ reasons.
 | row | figure | limit | corner | made by | status |
 |---|---|---|---|---|---|
 | function_tt | 0 wrong bits (44 reads: checkerboard, inverse, all-0 and all-1 words, neighbours, four sleeps after the power-up, a write on a release edge not performed) | 0 | tt | `func --corner tt --at temp=25`, schematic (33 min) | met on the schematic |
-| function | 352 wrong bits at ss, -40 C (the writes of 1 fail) | 0 | all five | `func --corner ss --at temp=-40`, schematic | **missed** |
+| function | 0 wrong bits at tt and ff; at ss and sf, -40 C the run stops (timestep too small); an ss run without rshunt gave 352 wrong bits (the writes of 1 fail) | 0 | all five | `func`, first whole CI run and `func --corner ss --at temp=-40`, schematic | **missed** |
 | access_time | 20 ns at ss, -40 C (wrong reads count a full cycle); 1.98 ns at tt | at most 5 ns | ss, -40 and 85 C | `func`, schematic | **missed** |
 | wake_time | 20 ns at ss, -40 C (wrong reads); 5.71 ns at tt | at most 10 ns | ss | `func`, schematic | **missed** |
 | read_energy | 1.17 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
 | write_time | 1.95 ns worst of 2 samples at tt; at ss and sf the 1 is not written (12-30 wrong cells a sample at sf, 40 samples) | at most 2.0 ns | all five, 40 samples | `write1 --corner tt/sf`, schematic | **missed** |
-| read_snm | 120.5 mV worst of 80 | at least 100 mV | ff, -40 and 85 C, 40 samples | `rsnm --corner ff` with the current bitcell (before the start-up latch in rowctl, which is off in a read), schematic | met |
+| read_snm | 134.5 mV worst of 80 (ff 85 C, sample 19) | at least 100 mV | ff, -40 and 85 C, 40 samples | first whole CI run (`signoff run`), schematic | met on the schematic |
 | hold_snm | 278.5 mV worst of 80 (ss -40 C, sample 23) | at least 100 mV | ss, -40 and 85 C, 40 samples | `hsnm --corner ss`, schematic | met |
 | standby_current | 246.5 nA (all 1s; checkerboard 239.9, all 0 234.2); 5.9 nA at tt (checkerboard) | at most 100 nA | ff | `standby --corner ff`, schematic | **missed** |
 | clamp_startup | 2.02 (ff) to 4.13 ns (ss) | at most 1000 ns | all five | `entry --corner C`, schematic | met |
@@ -70,36 +70,10 @@ order_errors 0 at tt, ss, ff, sf and fs, release to READY 5.25 ns (tt), 7.13 ns 
 doc/gates/header.rst. Design failures met on the way: doc/failures.rst; the review table:
 doc/design_review.rst.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): the whole `signoff run` ends SIGNOFF
-OPEN when every failing item is on signoff/pending; its wall time on this machine is given in the
-project's last closing note (first whole run: 2026-12-25). The 30-minute aim is not met: func
-takes about 30 minutes a corner and write1 runs 200 mismatch samples.
-
-## Use
-
-    make          # netlists (xschem), sequencer gate netlist (yosys), func at typical: prints
-                  # errors, access_t_ns, wake_t_ns, read_e_pj
-    make test     # the same build, pytest, then `signoff run` on each configuration in signoff/
-
-`make test` is what CI runs (`.ci/run`, which installs what it uses first).
-
-The project needs `signoff`, the sign-off tool installed on this machine: `make test` runs
-`signoff run signoff/bogret.toml`, which simulates every bench at the corners of the locked limits
-file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to its row. Its last line
-is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is
-on the list of unmet figures and unbuilt parts, signoff/pending, which CI prints.
-
-It also needs xschem, ngspice, yosys (with read_slang), Icarus Verilog, Python 3 with numpy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
-
-## Layout of the repository
-
-| folder | what |
-|---|---|
-| cells/ | leaf cells, xschem schematics (one block a file, reasons for sizes beside the devices) |
-| spice/ | levels above: row, column, decoder, array, bogret (SPICE; see each file's header for how it was written) |
-| rtl/, flow/ | the sequencer in SystemVerilog and its yosys synthesis script |
-| benches/ | ngspice benches, their stimulus generators and measurement scripts |
-| signoff/ | sign-off configuration, the locked limits copy, pending list |
-| tests/ | pytest tests of the measurement code, the sequencer's reset test, planted faults |
-| doc/ | design gates (doc/gates/), design review table, design failures |
+CI (`.ci/run` on a clean clone with an empty HOME, 8 cores), first whole run on 2026-12-25 (commit
+8026c43, before the sequencer's write-data latch fix): SIGNOFF OPEN (every failing item on
+signoff/pending), exit 0, **85 minutes** wall time, against an aim of 30 minutes: func takes about
+35 minutes a corner, write1 runs 200 mismatch samples (about 4 minutes each at ss), and standby's
+three-copy operating point takes 28 minutes. The planted fault (tests/faults/n11_ratio2.patch) was
+caught. In that run func at tt, fs and ss 85 C had 48 wrong bits from the write-data latch race,
+fixed since (func at tt: 0 wrong bits); the whole CI has not been rerun on the fix.
