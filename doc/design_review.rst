@@ -42,7 +42,7 @@ Faults of the plan
      - read disturb (weak N11, VS rising under sixteen read currents)
      - N11/N13 = 3 (0.45/0.15 um), INV2 asymmetric (N12 wide, P12 long); ground stack sized for
        sixteen read currents
-     - rsnm at ff, -40 and 85 C, 40 samples, with the row's ground stack carrying sixteen read-0 currents: 120.5 mV worst after N11 was widened (88 mV before, doc/failures.rst); VS under the all-zero read is about 42 mV, not the plan's 20 mV (read SNM met with it in the deck); func reads an all-zero word (row 3). Met on the schematic
+     - rsnm at ff, -40 and 85 C, 40 samples, with the row's ground stack carrying sixteen read-0 currents: 120.5 mV worst after N11 was widened (88 mV before, doc/failures.rst), 134.5 mV in the first whole CI run; VS under the all-zero read is about 42 mV, not the plan's 20 mV (read SNM met with it in the deck); func reads an all-zero word (row 3). Met on the schematic
    * - R5
      - one header cannot be both small and strong
      - two stacked PMOS 40/0.3 um (8 fingers each), VDDP decoupling 3 pF behind the header
