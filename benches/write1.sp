@@ -167,22 +167,9 @@ let v90 = 0.9*vddc
 let twa = -1
 let twb = -1
 let ta = -1
-let tb0 = -1
-let tb1 = -1
-let tb2 = -1
-let tb3 = -1
-let tb4 = -1
-let tb5 = -1
-let tb6 = -1
-let tb7 = -1
-let tb8 = -1
-let tb9 = -1
-let tb10 = -1
-let tb11 = -1
-let tb12 = -1
-let tb13 = -1
-let tb14 = -1
-let tb15 = -1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tb{$k} = -1
+end
 let dra = -1
 let drb = -1
 let vla = -1
@@ -196,22 +183,10 @@ meas tran twb when v(xb.wl)=$&vh rise=1
 * case A: bit 7
 meas tran ta trig v(xa.wl) val=$&vh rise=1 targ v(xa.xrow.xc7.a) val=$&v90 rise=1
 * case B: all sixteen bits
-meas tran tb0 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc0.a) val=$&v90 rise=1
-meas tran tb1 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc1.a) val=$&v90 rise=1
-meas tran tb2 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc2.a) val=$&v90 rise=1
-meas tran tb3 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc3.a) val=$&v90 rise=1
-meas tran tb4 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc4.a) val=$&v90 rise=1
-meas tran tb5 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc5.a) val=$&v90 rise=1
-meas tran tb6 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc6.a) val=$&v90 rise=1
-meas tran tb7 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc7.a) val=$&v90 rise=1
-meas tran tb8 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc8.a) val=$&v90 rise=1
-meas tran tb9 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc9.a) val=$&v90 rise=1
-meas tran tb10 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc10.a) val=$&v90 rise=1
-meas tran tb11 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc11.a) val=$&v90 rise=1
-meas tran tb12 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc12.a) val=$&v90 rise=1
-meas tran tb13 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc13.a) val=$&v90 rise=1
-meas tran tb14 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc14.a) val=$&v90 rise=1
-meas tran tb15 trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc15.a) val=$&v90 rise=1
+* ({$k}, not $k: ngspice would read xc$k.a as the variable k.a)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran tb{$k} trig v(xb.wl) val=$&vh rise=1 targ v(xb.xrow.xc{$k}.a) val=$&v90 rise=1
+end
 * VLIFT droop below VDDP from WL 50% to LIFT falling; VDDP over the write; case A's VS mid-lift
 let dva = v(xa.vddp) - v(xa.vlift)
 let dvb = v(xb.vddp) - v(xb.vlift)
@@ -236,54 +211,6 @@ end
 if ta < 0
   let nfail = nfail + 1
 end
-if tb0 < 0
-  let nfail = nfail + 1
-end
-if tb1 < 0
-  let nfail = nfail + 1
-end
-if tb2 < 0
-  let nfail = nfail + 1
-end
-if tb3 < 0
-  let nfail = nfail + 1
-end
-if tb4 < 0
-  let nfail = nfail + 1
-end
-if tb5 < 0
-  let nfail = nfail + 1
-end
-if tb6 < 0
-  let nfail = nfail + 1
-end
-if tb7 < 0
-  let nfail = nfail + 1
-end
-if tb8 < 0
-  let nfail = nfail + 1
-end
-if tb9 < 0
-  let nfail = nfail + 1
-end
-if tb10 < 0
-  let nfail = nfail + 1
-end
-if tb11 < 0
-  let nfail = nfail + 1
-end
-if tb12 < 0
-  let nfail = nfail + 1
-end
-if tb13 < 0
-  let nfail = nfail + 1
-end
-if tb14 < 0
-  let nfail = nfail + 1
-end
-if tb15 < 0
-  let nfail = nfail + 1
-end
 if dra < -0.5
   let nfail = nfail + 1
 end
@@ -306,51 +233,16 @@ if vsa < 0
   let nfail = nfail + 1
 end
 let t_one_ns = ta*1e9
+* case B's slowest bit; each of its sixteen measures that found nothing counts in nfail
 let t_all_ns = tb0*1e9
-if tb1*1e9 > t_all_ns
-  let t_all_ns = tb1*1e9
-end
-if tb2*1e9 > t_all_ns
-  let t_all_ns = tb2*1e9
-end
-if tb3*1e9 > t_all_ns
-  let t_all_ns = tb3*1e9
-end
-if tb4*1e9 > t_all_ns
-  let t_all_ns = tb4*1e9
-end
-if tb5*1e9 > t_all_ns
-  let t_all_ns = tb5*1e9
-end
-if tb6*1e9 > t_all_ns
-  let t_all_ns = tb6*1e9
-end
-if tb7*1e9 > t_all_ns
-  let t_all_ns = tb7*1e9
-end
-if tb8*1e9 > t_all_ns
-  let t_all_ns = tb8*1e9
-end
-if tb9*1e9 > t_all_ns
-  let t_all_ns = tb9*1e9
-end
-if tb10*1e9 > t_all_ns
-  let t_all_ns = tb10*1e9
-end
-if tb11*1e9 > t_all_ns
-  let t_all_ns = tb11*1e9
-end
-if tb12*1e9 > t_all_ns
-  let t_all_ns = tb12*1e9
-end
-if tb13*1e9 > t_all_ns
-  let t_all_ns = tb13*1e9
-end
-if tb14*1e9 > t_all_ns
-  let t_all_ns = tb14*1e9
-end
-if tb15*1e9 > t_all_ns
-  let t_all_ns = tb15*1e9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tbk = tb{$k}
+  if tbk < 0
+    let nfail = nfail + 1
+  end
+  if tbk*1e9 > t_all_ns
+    let t_all_ns = tbk*1e9
+  end
 end
 let t_ns = t_one_ns
 if t_all_ns > t_ns
