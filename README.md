@@ -55,7 +55,7 @@ reasons.
 | access_time | 20 ns at ss, -40 C (wrong reads count a full cycle); 1.98 ns at tt | at most 5 ns | ss, -40 and 85 C | `func`, schematic | **missed** |
 | wake_time | 20 ns at ss, -40 C (wrong reads); 5.71 ns at tt | at most 10 ns | ss | `func`, schematic | **missed** |
 | read_energy | 1.17 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
-| write_time | 1.95 ns worst of 2 samples at tt; at ss and sf the 1 is not written (12-30 wrong cells a sample at sf, 40 samples) | at most 2.0 ns | all five, 40 samples | `write1 --corner tt/sf`, schematic | **missed** |
+| write_time | worst of 40: 1.83 ns tt, 0.81 ns ff, 0.91 ns fs; at ss and sf the 1 is not written (no figure in 80 samples, up to 34 wrong cells a sample) | at most 2.0 ns | all five, 40 samples | first whole CI run (`signoff run`), schematic | **missed** |
 | read_snm | 134.5 mV worst of 80 (ff 85 C, sample 19) | at least 100 mV | ff, -40 and 85 C, 40 samples | first whole CI run (`signoff run`), schematic | met on the schematic |
 | hold_snm | 278.5 mV worst of 80 (ss -40 C, sample 23) | at least 100 mV | ss, -40 and 85 C, 40 samples | `hsnm --corner ss`, schematic | met |
 | standby_current | 246.5 nA (all 1s; checkerboard 239.9, all 0 234.2); 5.9 nA at tt (checkerboard) | at most 100 nA | ff | `standby --corner ff`, schematic | **missed** |
