@@ -7,9 +7,9 @@ E {}
 T {bitcell: 5T single-ended SRAM cell; stored bit = node A (BL side). N13 connects BL to A; INV1 (P11/N11, source VS) drives A from B; INV2 (P12/N12, source VSB) drives B from A.} -400 -300 0 0 0.25 0.25 {}
 T {ports: BL WL VS VSB VDD VSS (VS, VSB: the row's driver-source nodes from rowctl; bulks on VDD / VSS)} -400 -270 0 0 0.25 0.25 {}
 T {sizes: read ratio N11/N13 = 3 and a low INV2 trip (N12 wide, P12 long) set read SNM against the lift window (write by VS lift above INV2 trip, zeros by N13 over weak P11); see the reason beside each device} -400 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN13 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 T {N13 access, minimum: the weak side of the read ratio; still pulls A under P11 in a write of 0 (twice P11's drive)} -330 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} -180 70 0 0 {name=l1 lab=BL}
 C {lab_pin.sym} -220 100 0 0 {name=l2 lab=WL}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=A}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=B}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=VS}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP12 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP12 l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 T {P12 long (0.5 um): lowers INV2 trip so a lift of about the clamp diode's Vgs flips a stored 0 (R1); off in a stored 1 in standby: 0.12 nA at ff 85 C against 0.24 nA at L 0.30 (leakage gate)} 340 -50 0 0 0.15 0.15 {}
@@ -39,9 +39,9 @@ C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=B}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN12 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN12 l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 T {N12 strong (2 x P12 width, shorter): the low INV2 trip of the asymmetric cell; source on VSB, grounded while VS lifts} 340 130 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 70 0 0 {name=l17 lab=B}
 C {lab_pin.sym} 280 100 0 0 {name=l18 lab=A}
