@@ -14,6 +14,7 @@ C {ipin.sym} -300 -210 0 0 {name=p4 lab=LIFT}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VLIFT}
 C {ipin.sym} -300 -150 0 0 {name=p6 lab=STBY}
 C {ipin.sym} -300 -120 0 0 {name=p7 lab=STBY_N}
+C {iopin.sym} -300 -95 0 0 {name=p11 lab=VGA}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
@@ -96,7 +97,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=7.6p ad=13.6p ps=80.38u pd=80.68u}
 C {lab_pin.sym} 620 220 0 0 {name=l41 lab=gs}
 C {lab_pin.sym} 580 250 0 0 {name=l42 lab=STBY_N}
-C {lab_pin.sym} 620 280 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 280 0 0 {name=l43 lab=VGA}
 C {lab_pin.sym} 620 250 0 0 {name=l44 lab=VSS}
 T {VSB ground stack 2 x 2 um: VSB carries only INV2 switching current (no read current); gates VDDP and STBY_N, both low in standby} 900 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MHA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -111,7 +112,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.38p ad=0.68p ps=4.38u pd=4.68u}
 C {lab_pin.sym} 920 220 0 0 {name=l49 lab=hs}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=STBY_N}
-C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VGA}
 C {lab_pin.sym} 920 250 0 0 {name=l52 lab=VSS}
 T {join VS-VSB 2 um, gate LN (always on, VDD): on in standby, in the wake and in every cycle but this row's lift, so a wake grounds VS and VSB together (entry bench, wake at the start-up peak with VDDP still up: VSB at most 141 mV above VS at ss, 116 mV sf, 79 mV tt, 60 mV fs, 52 mV ff; word kept); gated by STBY or GN (VDDP) it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS at ss (a stored 0 at VS then sees the write-lift state). One on gate in standby, as before} 1200 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MJ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -134,7 +135,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
-C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VGA}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
 T {start-up limiter SU = NOR(STBY_N, VS, DONE) on VDDP: a weak long PMOS on VS (MSP2, 0.15/2 um) against a 2 um NMOS on VS lowers the follower gate as VS nears the NMOS threshold, which bounds the start-up peak; MSP1 (STBY_N) 0.15/1 um keeps SU rising as fast as before with MSP3 in the stack (VS at 90% of settled in 4.1 ns at ss); DONE (below) then holds SU at 0} 300 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X

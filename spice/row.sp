@@ -4,8 +4,8 @@
 * VS carries the sixteen cells' INV1 sources (N11), VSB their INV2 sources (N12): split for the
 * write lift (R1), joined by rowctl in standby so that one clamp holds both (R6).
 .subckt row BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ WL LIFT VLIFT STBY STBY_N VDDP VDD VSS
-XCTL VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS rowctl
++ WL LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS
+XCTL VS VSB WL LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS rowctl
 XC0 BL0 WL VS VSB VDD VSS bitcell
 XC1 BL1 WL VS VSB VDD VSS bitcell
 XC2 BL2 WL VS VSB VDD VSS bitcell
