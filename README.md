@@ -40,6 +40,23 @@ the seven input latches, stbyctl. Switched (VDDP, behind stbyctl's stacked PMOS 
 and wordline drivers, liftgen, sense stage and output latch, write-driver predrivers and the
 sequencer (rtl/seq.sv, synthesised to the kit's standard cells by `make`).
 
+## Use
+
+    make          # netlists (xschem), sequencer gate netlist (yosys), func at typical: prints
+                  # errors, access_t_ns, wake_t_ns, read_e_pj
+    make test     # the same build, pytest, then `signoff run` on each configuration in signoff/
+
+`make test` is what CI runs (`.ci/run`, which installs what it uses first).
+
+The project needs `signoff`, the sign-off tool installed on this machine: `make test` runs
+`signoff run signoff/bogret.toml`, which simulates every bench at the corners of the locked limits
+file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to its row. Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item
+is on the list of unmet figures and unbuilt parts, signoff/pending, which CI prints.
+
+It also needs xschem, ngspice, yosys (with read_slang), Icarus Verilog, Python 3 with numpy and
+pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+
 ## Results
 
 Every figure below is from a simulation of the schematic netlists (no block is drawn, so nothing
