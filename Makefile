@@ -1,8 +1,3 @@
-# Bogret: build everything from source, run the whole-macro bench, test, sign off.
-#   make            netlists, sequencer gates, func at typical (prints its figures)
-#   make test       build, pytest, signoff run on each configuration in signoff/
-#   make netlist    xschem leaf cells -> build/xschem/CELL.spice (one at a time: parallel starts can fail)
-
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK := ihp-sg13g2
