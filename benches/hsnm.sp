@@ -1,28 +1,8 @@
 hsnm: standby hold static noise margin of a bitcell at its row's settled clamp level and start-up peak
-* Measures, on one row (spice/row.sp: sixteen bitcells and rowctl, with its wire loads):
-*   vs_settled_mv    settled VS (= VSB, joined in standby): the row's own leakage balance, from DC
-*                    with STBY = 1, VDDP = 0, WL = 0, BL at VDD and node sets for the word (VS
-*                    swept from a bench source, zero-current point, then that point solved again)
-*   vs_peak_mv       highest VS in a short entry transient (start-up pull-up, then off on its sensed level)
-*   vsb_settled_mv   settled VSB (the join keeps it at VS)
-*   snm_settled_mv   (post) Seevinck SNM of cell 0's hold butterfly with VS held at vs_settled_mv
-*   snm_peak_mv      (post) the same with VS held at vs_peak_mv
-*   snm_mv           (post) the worse of the two (row hold_snm)
-* Hold condition: WL low, LIFT low, STBY high, STBY_N low, VDDP off; every BL held at VDD (precharge
-* on in standby) through 10 ohm. Stored word 0011 0101 1100 1010 (bits 15..0, the entry bench's):
-* both cell states leak into VS and VSB.
-* Entry transient (as stbyctl makes it, and as benches/entry.sp): from the awake idle state, STBY
-* rises at 10 ns through 1 kohm into 50 fF (sixteen rows' gates), the header turns off and VDDP
-* falls from 11 ns to 0 in 10 ns (the start-up runs from VDDP: a fast decay is its worst case);
-* 300 ns, peak taken after STBY rises.
-* Butterflies: VS is held at the measured level from a bench source through 1 mohm, then cell 0's
-* loop is broken by forcing one storage node at a time through 1 mohm (the other resistor opened to
-* 1 Tohm with alter, one run, so every curve has the same mismatch draw):
-*   curve 1: A forced 0..VDD, B = INV2(A) (P12/N12, source VSB)
-*   curve 2: B forced 0..VDD, A = INV1(B) (P11/N11, source VS; N13 off)
-* written as butterfly_settled.dat and butterfly_peak.dat for benches/snm.py.
 .include $ROOT/spice/row.sp
 VDD VDD 0 {vdd}
+
+* BITLINES AT VDD (precharge on in standby)
 VBL BLS 0 {vdd}
 RB0 BLS BL0 10
 RB1 BLS BL1 10
@@ -40,30 +20,41 @@ RB12 BLS BL12 10
 RB13 BLS BL13 10
 RB14 BLS BL14 10
 RB15 BLS BL15 10
-* DC values: settled standby (used by op and dc); PWL: the entry transient from the awake idle state
-VDDPS VDDPS 0 dc 0 pwl(0 {vdd} 11n {vdd} 21n 0)
-RHDR VDDPS VDDP 50
-CVDDP VDDP 0 1p
+
+* VDDP BEHIND A HEADER: off for the settled solution, on through the transient, so that only the
+* start-up's own latch can end its pull-up
+VHG hgs 0 dc {vdd} pwl(0 0 1u 0)
+RHG hgs HG 200
+XHDR VDDP HG VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCDOM VDDP 0 cparasitic C=4p
+XRDOM VDDP 0 0 rppd w=0.5e-6 l=36e-6
+
+* STBY AT 10 NS through the driver's impedance into the row's gates
 VST STBYS 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
 RST STBYS STBY 1k
-CST STBY 0 50f
 VSTN STBYNS 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 RSTN STBYNS STBY_N 1k
-CSTN STBY_N 0 50f
+
+* ONE SIXTEENTH OF THE FOOTER: VGA as the array sets it when its sixteen rows are alike (the
+* resistor sixteen times as long, the switches a sixteenth as wide)
+XMF1 VGA STBY_N FM 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMF2 FM STBY_N 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XRGA VGA 0 0 rhigh w=0.5e-6 l=81.6e-3 m=1 b=0
+
 * WL held low by its driver's keeper, LIFT low (sequencer in reset), VLIFT (liftgen off) to ground
 RWL WL 0 1k
 RLF LIFT 0 1k
 RVL VLIFT 0 1k
 XR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ WL LIFT VLIFT STBY STBY_N VDDP VDD 0 row
-* bench sources for the butterflies, each through a resistor switched by alter (open: 1 Tohm)
++ WL LIFT VLIFT STBY STBY_N VGA VDDP VDD 0 row
+* BUTTERFLY SOURCES, each through a resistor switched by alter (open: 1 Tohm)
 VFS FS 0 0
 RFS FS xr.vs 1e12
 VFA FA 0 0
 RFA FA xr.xc0.a 1e12
 VFB FB 0 0
 RFB FB xr.xc0.b 1e12
-* stored word (bit k = node A of cell k): bits 0..15 = 0 1 0 1 0 0 1 1 1 0 1 0 1 1 0 0
+* STORED WORD 0011 0101 1100 1010 (bit k on node A of cell k)
 .nodeset v(xr.xc0.a)=0 v(xr.xc0.b)={vdd} v(xr.xc1.a)={vdd} v(xr.xc1.b)=0
 + v(xr.xc2.a)=0 v(xr.xc2.b)={vdd} v(xr.xc3.a)={vdd} v(xr.xc3.b)=0
 + v(xr.xc4.a)=0 v(xr.xc4.b)={vdd} v(xr.xc5.a)=0 v(xr.xc5.b)={vdd}
@@ -76,10 +67,9 @@ RFB FB xr.xc0.b 1e12
 .control
 let vdd_v = vddc
 set vddv = $&vdd_v
-* 1: settled standby. The free .op can fall into a collapsed solution (every cell at a mid level,
-* VS high) at slow and cold, where the balance is femtoamperes; so VS is swept from a bench source
-* with the word held by continuation from the node sets, and the settled level is where the
-* source's current is zero with its slope restoring (leakage into VS equals leakage out)
+* SETTLED STANDBY
+* A free operating point can lose the word at slow and cold, where the balance is femtoamperes, so VS
+* is swept from a bench source and the settled level is where that source's current is zero.
 alter RFS = 1m
 dc VFS 0 $vddv 5m
 let ifs = i(vfs)
@@ -89,7 +79,7 @@ if ifs[0] lt 0
 end
 meas dc vs_set_v when ifs=0 fall=1
 set vsset = $&vs_set_v
-* the settled point itself, forced with the word's node sets: the word must still be held
+* the settled point itself: the word must still be held
 alter VFS dc = $vsset
 op
 let bad = 0
@@ -111,16 +101,18 @@ if bad gt 0
 end
 let vs_settled_mv = 1000*v(xr.vs)
 let vsb_settled_mv = 1000*v(xr.vsb)
+let vga_settled_mv = 1000*v(vga)
 echo "vs_settled_mv = $&vs_settled_mv"
 echo "vsb_settled_mv = $&vsb_settled_mv"
-* 2: entry transient from the awake state (PWL values at t = 0), VS free: start-up peak
+echo "vga_settled_mv = $&vga_settled_mv"
+* START-UP PEAK: entry from the awake state with VDDP up, VS free
 alter RFS = 1e12
 tran 20p 300n
 meas tran vs_pk_v max v(xr.vs) from=10n to=300n
 let vs_peak_mv = 1000*vs_pk_v
 set vspk = $&vs_pk_v
 echo "vs_peak_mv = $&vs_peak_mv"
-* 3: butterfly with VS held at the settled level (plots dc2, dc3)
+* BUTTERFLY AT THE SETTLED LEVEL (plots dc2, dc3)
 alter VFS dc = $vsset
 alter RFS = 1m
 alter RFA = 1m
@@ -129,7 +121,7 @@ alter RFA = 1e12
 alter RFB = 1m
 dc VFB 0 $vddv 2m
 wrdata butterfly_settled.dat dc2.v(xr.xc0.b) dc3.v(xr.xc0.a)
-* 4: butterfly with VS held at the start-up peak (plots dc4, dc5)
+* BUTTERFLY AT THE START-UP PEAK (plots dc4, dc5)
 alter VFS dc = $vspk
 alter RFB = 1e12
 alter RFA = 1m

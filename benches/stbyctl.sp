@@ -1,84 +1,47 @@
 stbyctl: entry and wake orderings, release during entry, wake from a collapsed VDDP
-* Three stbyctl instances, SLEEPQ driven at the pin (100 ps edges, as inlat_s's Q), one transient:
-*  A  starts in the settled standby state (DC solution: SLEEPQ high, VDDP set near 0, as after a
-*     long sleep); release at 2 ns; a read's supply current from VDDP at 20 ns; entry at 40 ns;
-*     release at 60 ns (20 ns = one cycle into the entry)
-*  B  awake at the start; entry at 40 ns, release at 80 ns (two cycles into the entry)
-*  C  awake at the start; entry at 40 ns, release at 100 ns (three cycles into the entry)
-* Figures (times from SLEEPQ 50%; HG is the header's gate, VGB the VDDP sense's output, 1 = VDDP low):
-*  start_vddp_mv    A's VDDP in the DC standby solution (collapsed: a few mV)
-*  istby_na         A's VDD current in that state (stbyctl with its header off), mean over 0.5-1.5 ns
-*  wake_hon_ns      A's release: HG falling (header on)
-*  wake_stby_ns     A's release: STBY falling (rows grounded; runs beside the VDDP ramp)
-*  wake_vddp_ns     A's release: VDDP at 90% of VDD
-*  wake_good_ns     A's release: VGB falling (VDDP sensed good)
-*  wake_iso_ns      A's release: ISO falling
-*  wake_ready_ns    A's release: READY rising (the wake_time budget's "inlat + FSM, header and VDDP
-*                   to READY" lines without the inlat)
-*  wake_vddp_v      A's VDDP when READY crosses 50%
-*  read_vddp_min_v  A's lowest VDDP under the read's supply current (1 pJ in 3 ns, at 20 ns)
-*  read_ready_min_v A's lowest READY over that read (the sense must not drop READY)
-*  entry_iso_ns, entry_stby_ns, entry_hoff_ns   A's entry: ISO, STBY, HG rising
-*  iso_to_stby_ns   ISO at 90% to STBY at 10% (entry order margin; > 0)
-*  stby_to_hoff_ns  STBY at 90% to HG at 10% (entry order margin; > 0)
-*  ready_20_ns, ready_40_ns, ready_60_ns   release 20/40/60 ns into the entry: SLEEPQ falling to READY
-*  vddp_20_v, vddp_40_v, vddp_60_v         VDDP at those releases (partly collapsed)
-*  order_errors     count of: entry (A, B, C) ISO not at 90% before STBY leaves 10%, STBY not at 90%
-*                   before HG leaves 10%; wake (A twice, B, C) at READY's 10% crossing: header not on
-*                   (HG above 10%), VDDP below 90%, STBY above 10%; at an entry READY not below 10%
-*                   before STBY leaves 10% (sequencer in reset before the rows leave ground), or
-*                   READY back above 10% after that fall before the release (the fall itself lags
-*                   ISO by the READY driver's delay and is not an error); READY below 90% between
-*                   READY and the next entry
-*                   (read included); a wrong DC start (A not asleep with VDDP below 50 mV)
-* Loads (each instance): VDDP: 1 pF of the domain's own capacitance (sequencer, decoder, WL driver
-*  pull-ups, sense and write-driver predrivers), 3 pF of decoupling behind 50 ohm (its series
-*  resistance), 20 kohm for the domain's mean current at 50 MHz (60 uA); STBY, STBY_N 50 fF each
-*  (16 rows), ISO 150 fF (WL keepers, clamps, iso gates), READY, RST_N 20 fF.
 .param tr = 100p
-.param iread = {1p/(vdd*3n)}
 VDD VDD 0 {vdd}
-* A: instance and its loads; VDD through an ammeter for istby_na
+* INSTANCE A: starts asleep, VDD through a meter
+* Loads: STBY_N the gates of the footer and the sixteen rows' 40 um ground switches (0.9 pF), ISO the
+* keepers and clamps, READY and RST_N the sequencer, VDDP the domain's devices and wires (1 pF) and its
+* mean current at 50 MHz (20 kohm)
 VMA VDD VDDA 0
 XA ASQ ASTBY ASTBYN AISO ARDY ARSTN AVDDP VDDA 0 stbyctl
 VSA ASQ 0 pwl(0 {vdd} 2n {vdd} {2n+tr} 0 40n 0 {40n+tr} {vdd} 60n {vdd} {60n+tr} 0)
-CAST ASTBY 0 50f
-CASTN ASTBYN 0 50f
+XCAST ASTBY 0 cparasitic C=30f
+XCASTN ASTBYN 0 cparasitic C=0.9p
 CAISO AISO 0 150f
 CARDY ARDY 0 20f
 CARST ARSTN 0 20f
-CADOM AVDDP 0 1p
-RADEC AVDDP ADEC 50
-CADEC ADEC 0 3p
-RADOM AVDDP 0 20k
-IARD AVDDP 0 pwl(0 0 20n 0 {20n+tr} {iread} 23n {iread} {23n+tr} 0)
-* B
+XCADOM AVDDP 0 cparasitic C=1p
+XRADOM AVDDP 0 0 rppd w=0.5e-6 l=36e-6
+* a read's supply current: about 0.3 mA for 3 ns
+XRRD AVDDP ARDL 0 rppd w=0.5e-6 l=7e-6
+XMRD ARDL ARG 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+VRG ARGS 0 pwl(0 0 20n 0 {20n+tr} {vdd} 23n {vdd} {23n+tr} 0)
+RRG ARGS ARG 100
+* INSTANCE B: awake, entry at 40 ns, release at 80 ns
 XB BSQ BSTBY BSTBYN BISO BRDY BRSTN BVDDP VDD 0 stbyctl
 VSB BSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 80n {vdd} {80n+tr} 0)
-CBST BSTBY 0 50f
-CBSTN BSTBYN 0 50f
+XCBST BSTBY 0 cparasitic C=30f
+XCBSTN BSTBYN 0 cparasitic C=0.9p
 CBISO BISO 0 150f
 CBRDY BRDY 0 20f
 CBRST BRSTN 0 20f
-CBDOM BVDDP 0 1p
-RBDEC BVDDP BDEC 50
-CBDEC BDEC 0 3p
-RBDOM BVDDP 0 20k
-* C
+XCBDOM BVDDP 0 cparasitic C=1p
+XRBDOM BVDDP 0 0 rppd w=0.5e-6 l=36e-6
+* INSTANCE C: awake, entry at 40 ns, release at 100 ns
 XC CSQ CSTBY CSTBYN CISO CRDY CRSTN CVDDP VDD 0 stbyctl
 VSC CSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 100n {vdd} {100n+tr} 0)
-CCST CSTBY 0 50f
-CCSTN CSTBYN 0 50f
+XCCST CSTBY 0 cparasitic C=30f
+XCCSTN CSTBYN 0 cparasitic C=0.9p
 CCISO CISO 0 150f
 CCRDY CRDY 0 20f
 CCRST CRSTN 0 20f
-CCDOM CVDDP 0 1p
-RCDEC CVDDP CDEC 50
-CCDEC CDEC 0 3p
-RCDOM CVDDP 0 20k
-* the settled standby state of A (long sleep): VDDP collapsed, the FSM asleep (the operating point
-* otherwise fails at some corners: timestep too small at VGB)
-.nodeset v(AVDDP)=0 v(ADEC)=0 v(xa.vgb)={vdd} v(xa.nr)=0 v(AISO)={vdd} v(ARDY)=0 v(ARSTN)=0
+XCCDOM CVDDP 0 cparasitic C=1p
+XRCDOM CVDDP 0 0 rppd w=0.5e-6 l=36e-6
+* A's long-sleep state: without these node sets the operating point fails at some corners
+.nodeset v(AVDDP)=0 v(xa.vgb)={vdd} v(xa.nr)=0 v(AISO)={vdd} v(ARDY)=0 v(ARSTN)=0
 + v(ASTBY)={vdd} v(ASTBYN)=0 v(xa.stbyd)={vdd} v(xa.hon)=0 v(xa.hg)={vdd}
 .csparam vddc = {vdd}
 * maximum step: with none, the first edge after a quiet stretch stops ngspice (timestep too small)

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 300 60 0 0 {name=RGA
 w=0.5e-6
-l=1700e-6
+l=5100e-6
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -4,17 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {inlat: always-on positive-edge master-slave latch (C2MOS), Q = D sampled at CLK rising; master transparent while CLK is low.} -200 -200 0 0 0.3 0.3 {}
-T {ports: D CLK Q VDD VSS (all on VDD, always on).} -200 -170 0 0 0.3 0.3 {}
-T {sizes: standby leakage (R12, R14: min-L NMOS 2-stacked at min width, PMOS L 0.3-0.5) against CLK->Q of about 0.3 ns at ss into 10 fF.} -200 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MC1P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MC1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 130 0 0 {name=l2 lab=CKB}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=CLK}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VDD}
-T {MC1P: local clock inverter: L=0.3 PMOS 0.55 nA/um off at ff 85C (R14)} 60 140 0 0 0.2 0.2 {}
+T {on in standby} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MC1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -22,7 +19,7 @@ C {lab_pin.sym} 420 70 0 0 {name=l5 lab=CKB}
 C {lab_pin.sym} 420 130 0 0 {name=l6 lab=XC1_n1}
 C {lab_pin.sym} 380 100 0 0 {name=l7 lab=CLK}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VSS}
-T {MC1N1: min-L NMOS, 2-stack: cuts off-current (R14)} 460 140 0 0 0.2 0.2 {}
+T {off in standby: stacked} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MC1N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -30,209 +27,183 @@ C {lab_pin.sym} 820 70 0 0 {name=l9 lab=XC1_n1}
 C {lab_pin.sym} 820 130 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 780 100 0 0 {name=l11 lab=CLK}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
-T {MC1N2: min-L NMOS, 2-stack: cuts off-current (R14)} 860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MC2P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MM1Pd l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1220 70 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 1220 130 0 0 {name=l14 lab=CKI}
-C {lab_pin.sym} 1180 100 0 0 {name=l15 lab=CKB}
+C {lab_pin.sym} 1220 130 0 0 {name=l14 lab=XM1_x}
+C {lab_pin.sym} 1180 100 0 0 {name=l15 lab=D}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VDD}
-T {MC2P: second clock phase, same size} 1260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MC2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {master input: L 1 um, set-up is not timed} 1260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MM1Pc l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=CKI}
-C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=XC2_n1}
-C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=CKB}
-C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VSS}
-T {MC2N1: min-L NMOS, 2-stack: cuts off-current (R14)} 1660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MC2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=XM1_x}
+C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=MB}
+C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=CLK}
+C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MM1Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=XC2_n1}
-C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=MB}
+C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XM1_y}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=CKB}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VSS}
-T {MC2N2: min-L NMOS, 2-stack: cuts off-current (R14)} 2060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MM1Pd l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MM1Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XM1_x}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XM1_y}
+C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XM1_z}
 C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=D}
-C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VDD}
-T {MM1Pd: master input, transparent CLK low; L=0.5 PMOS: off path in standby} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MM1Pc l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XM1_x}
-C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=MB}
-C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=CKI}
-C {lab_pin.sym} 2820 100 0 0 {name=l32 lab=VDD}
-T {MM1Pc: clock PMOS, same size as data PMOS} 2860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MM1Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VSS}
+T {D stacked: D = 0 in standby} 2460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 370 0 0 {name=l33 lab=MB}
-C {lab_pin.sym} 20 430 0 0 {name=l34 lab=XM1_y}
-C {lab_pin.sym} -20 400 0 0 {name=l35 lab=CKB}
-C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VSS}
-T {MM1Nc: clock NMOS, min L: 2-stack with data NMOS} 60 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM1Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XM1_z}
+C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=D}
+C {lab_pin.sym} 2820 100 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MM2P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 420 370 0 0 {name=l37 lab=XM1_y}
-C {lab_pin.sym} 420 430 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 380 400 0 0 {name=l39 lab=D}
+C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 20 430 0 0 {name=l34 lab=M}
+C {lab_pin.sym} -20 400 0 0 {name=l35 lab=MB}
+C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 420 370 0 0 {name=l37 lab=M}
+C {lab_pin.sym} 420 430 0 0 {name=l38 lab=XM2_n1}
+C {lab_pin.sym} 380 400 0 0 {name=l39 lab=MB}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-T {MM1Nd: data NMOS, min W: gate tunnelling when on (R14)} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MM2P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MM2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 820 370 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 820 430 0 0 {name=l42 lab=M}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 820 370 0 0 {name=l41 lab=XM2_n1}
+C {lab_pin.sym} 820 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l43 lab=MB}
-C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VDD}
-T {MM2P: master output inverter drives slave input} 860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MM2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MM3Pd l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=M}
-C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=XM2_n1}
-C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=MB}
-C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VSS}
-T {MM2N1: min-L NMOS, 2-stack: cuts off-current (R14)} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MM2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=XM3_x}
+C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=M}
+C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
+T {master keeper} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MM3Pc l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=XM2_n1}
-C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=MB}
-C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {MM2N2: min-L NMOS, 2-stack: cuts off-current (R14)} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MM3Pd l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=XM3_x}
+C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=MB}
+C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=CKB}
+C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MM3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=XM3_x}
-C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=M}
-C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VDD}
-T {MM3Pd: master keeper, on CLK high; weakest device set} 2060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MM3Pc l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=MB}
+C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=XM3_y}
+C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=CLK}
+C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MM3Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=XM3_x}
-C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=MB}
-C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=CKB}
-C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VDD}
-T {MM3Pc: clock PMOS, same size as data PMOS} 2460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MM3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=MB}
-C {lab_pin.sym} 2820 430 0 0 {name=l62 lab=XM3_y}
-C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=CKI}
-C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=VSS}
-T {MM3Nc: clock NMOS, min L: 2-stack with data NMOS} 2860 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MM3Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XM3_y}
-C {lab_pin.sym} 20 730 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} -20 700 0 0 {name=l67 lab=M}
-C {lab_pin.sym} 20 700 0 0 {name=l68 lab=VSS}
-T {MM3Nd: data NMOS, min W: gate tunnelling when on (R14)} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MS1Pd l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 420 670 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 420 730 0 0 {name=l70 lab=XS1_x}
-C {lab_pin.sym} 380 700 0 0 {name=l71 lab=M}
-C {lab_pin.sym} 420 700 0 0 {name=l72 lab=VDD}
-T {MS1Pd: slave input, on CLK high: CLK->Q path, wider} 460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MS1Pc l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 820 670 0 0 {name=l73 lab=XS1_x}
-C {lab_pin.sym} 820 730 0 0 {name=l74 lab=SB}
-C {lab_pin.sym} 780 700 0 0 {name=l75 lab=CKB}
-C {lab_pin.sym} 820 700 0 0 {name=l76 lab=VDD}
-T {MS1Pc: clock PMOS, same size as data PMOS} 860 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MS1Nc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=XM3_y}
+C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=M}
+C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MS1Pd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=SB}
-C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=XS1_y}
-C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=CKI}
-C {lab_pin.sym} 1220 700 0 0 {name=l80 lab=VSS}
-T {MS1Nc: clock NMOS, min L: 2-stack with data NMOS} 1260 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MS1Nd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 2820 430 0 0 {name=l62 lab=XS1_x}
+C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=M}
+C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=VDD}
+T {CLK to Q path} 2860 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MS1Pc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1620 670 0 0 {name=l81 lab=XS1_y}
-C {lab_pin.sym} 1620 730 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1580 700 0 0 {name=l83 lab=M}
+C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XS1_x}
+C {lab_pin.sym} 20 730 0 0 {name=l66 lab=SB}
+C {lab_pin.sym} -20 700 0 0 {name=l67 lab=CKB}
+C {lab_pin.sym} 20 700 0 0 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MS1Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 420 670 0 0 {name=l69 lab=SB}
+C {lab_pin.sym} 420 730 0 0 {name=l70 lab=XS1_y}
+C {lab_pin.sym} 380 700 0 0 {name=l71 lab=CLK}
+C {lab_pin.sym} 420 700 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MS1Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 820 670 0 0 {name=l73 lab=XS1_y}
+C {lab_pin.sym} 820 730 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 780 700 0 0 {name=l75 lab=M}
+C {lab_pin.sym} 820 700 0 0 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MQP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=Q}
+C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=SB}
+C {lab_pin.sym} 1220 700 0 0 {name=l80 lab=VDD}
+T {10 fF in 0.5 ns at ss} 1260 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MQN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1620 670 0 0 {name=l81 lab=Q}
+C {lab_pin.sym} 1620 730 0 0 {name=l82 lab=XQ_n1}
+C {lab_pin.sym} 1580 700 0 0 {name=l83 lab=SB}
 C {lab_pin.sym} 1620 700 0 0 {name=l84 lab=VSS}
-T {MS1Nd: data NMOS, min W: gate tunnelling when on (R14)} 1660 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 700 0 0 {name=MQP l=0.3u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MQN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {lab_pin.sym} 2020 670 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 2020 730 0 0 {name=l86 lab=Q}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2020 670 0 0 {name=l85 lab=XQ_n1}
+C {lab_pin.sym} 2020 730 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1980 700 0 0 {name=l87 lab=SB}
-C {lab_pin.sym} 2020 700 0 0 {name=l88 lab=VDD}
-T {MQP: Q driver: about 10 fF of decoder or sequencer input in 0.2 ns at ss} 2060 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MQN1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {lab_pin.sym} 2420 670 0 0 {name=l89 lab=Q}
-C {lab_pin.sym} 2420 730 0 0 {name=l90 lab=XQ_n1}
-C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=SB}
-C {lab_pin.sym} 2420 700 0 0 {name=l92 lab=VSS}
-T {MQN1: min-L NMOS, 2-stack: cuts off-current (R14)} 2460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 700 0 0 {name=MQN2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=XQ_n1}
-C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=SB}
-C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VSS}
-T {MQN2: min-L NMOS, 2-stack: cuts off-current (R14)} 2860 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MS3Pd l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2020 700 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=MS3Pd l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 20 970 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 20 1030 0 0 {name=l98 lab=XS3_x}
-C {lab_pin.sym} -20 1000 0 0 {name=l99 lab=Q}
-C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VDD}
-T {MS3Pd: slave keeper, on CLK low (standby): weakest set} 60 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MS3Pc l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2420 670 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 2420 730 0 0 {name=l90 lab=XS3_x}
+C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=Q}
+C {lab_pin.sym} 2420 700 0 0 {name=l92 lab=VDD}
+T {slave keeper, on in standby} 2460 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MS3Pc l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 420 970 0 0 {name=l101 lab=XS3_x}
-C {lab_pin.sym} 420 1030 0 0 {name=l102 lab=SB}
-C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=CKI}
-C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VDD}
-T {MS3Pc: clock PMOS, same size as data PMOS} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=XS3_x}
+C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=SB}
+C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=CLK}
+C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MS3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 820 970 0 0 {name=l105 lab=SB}
-C {lab_pin.sym} 820 1030 0 0 {name=l106 lab=XS3_y}
-C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=CKB}
+C {lab_pin.sym} 20 970 0 0 {name=l97 lab=SB}
+C {lab_pin.sym} 20 1030 0 0 {name=l98 lab=XS3_y}
+C {lab_pin.sym} -20 1000 0 0 {name=l99 lab=CKB}
+C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MS3Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 420 970 0 0 {name=l101 lab=XS3_y}
+C {lab_pin.sym} 420 1030 0 0 {name=l102 lab=XS3_z}
+C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=Q}
+C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VSS}
+T {Q stacked: Q = 0 in standby} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 820 970 0 0 {name=l105 lab=XS3_z}
+C {lab_pin.sym} 820 1030 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=Q}
 C {lab_pin.sym} 820 1000 0 0 {name=l108 lab=VSS}
-T {MS3Nc: clock NMOS, min L: 2-stack with data NMOS} 860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MS3Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1220 970 0 0 {name=l109 lab=XS3_y}
-C {lab_pin.sym} 1220 1030 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 1180 1000 0 0 {name=l111 lab=Q}
-C {lab_pin.sym} 1220 1000 0 0 {name=l112 lab=VSS}
-T {MS3Nd: data NMOS, min W: gate tunnelling when on (R14)} 1260 1040 0 0 0.2 0.2 {}
-C {ipin.sym} -300 1400 0 0 {name=p1 lab=D}
-C {ipin.sym} -300 1440 0 0 {name=p2 lab=CLK}
-C {opin.sym} -300 1480 0 0 {name=p3 lab=Q}
-C {iopin.sym} -300 1520 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 1560 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -300 1300 0 0 {name=p1 lab=D}
+C {ipin.sym} -300 1340 0 0 {name=p2 lab=CLK}
+C {opin.sym} -300 1380 0 0 {name=p3 lab=Q}
+C {iopin.sym} -300 1420 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -300 1460 0 0 {name=p5 lab=VSS}

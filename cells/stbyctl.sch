@@ -4,17 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {stbyctl: the one owner of the standby state (R8). Header VDD->VDDP (2-stacked PMOS), its driver, a VDDP level sense and the control; standby follows SLEEPQ with self-timed completions.} -200 -200 0 0 0.3 0.3 {}
-T {ports: SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS. Entry: ISO, then (delay) STBY, then (delay) header off. Wake: header on and STBY low at once; READY = RST_N = !ISO when VDDP is sensed good and the delayed STBY is low.} -200 -170 0 0 0.3 0.3 {}
-T {sizes: header from the header gate (doc/gates/header.rst); logic at min-L NMOS stacks and PMOS L>=0.2 for standby leakage (R12, R14); delays from L=1 PMOS into MIM caps (no MOS cap on an always-on net).} -200 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=2.04p ad=2.04p ps=13.36u pd=13.36u}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 130 0 0 {name=l2 lab=VGB}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=VDDP}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VDD}
-T {MSP1: strong pull-up, 6 um (was 1 um): with the L=0.8 stack below it VGB trips above 90% of VDD (READY came at 85% of VDD at tt and ff with 1 um and L=0.13, stbyctl bench); off (Vgs=0) when awake; its gate area costs about 0.3 nA in standby at ff 85 C} 60 140 0 0 0.2 0.2 {}
+T {VDDP sense: 6 um against the long stack trips above 90% of VDD} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MSP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -22,7 +19,7 @@ C {lab_pin.sym} 420 70 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 420 130 0 0 {name=l6 lab=VGB}
 C {lab_pin.sym} 380 100 0 0 {name=l7 lab=HON}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VDD}
-T {MSP2: holds VGB=1 while the header is off (no crowbar at a half VDDP)} 460 140 0 0 0.2 0.2 {}
+T {holds VGB high while the header is off} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MSN1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -30,7 +27,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l9 lab=VGB}
 C {lab_pin.sym} 820 130 0 0 {name=l10 lab=XS_n1}
 C {lab_pin.sym} 780 100 0 0 {name=l11 lab=VDDP}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
-T {MSN1: weak 3-stack pull-down, L=0.8: high trip point (VDDP at READY 1.11 V tt, 1.23 V ff, 1.20 V fs against 90% of VDD); on only when awake, so its longer L leaks little} 860 140 0 0 0.2 0.2 {}
+T {L 0.8: high trip} 860 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=MSN2 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -38,7 +35,6 @@ C {lab_pin.sym} 1220 70 0 0 {name=l13 lab=XS_n1}
 C {lab_pin.sym} 1220 130 0 0 {name=l14 lab=XS_n2}
 C {lab_pin.sym} 1180 100 0 0 {name=l15 lab=VDDP}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VSS}
-T {MSN2: second of the 3-stack, L=0.8 as MSN1} 1260 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MSN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -46,7 +42,7 @@ C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=XS_n2}
 C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=HON}
 C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VSS}
-T {MSN3: enable: off while the header is off, so a residual VDDP draws nothing} 1660 140 0 0 0.2 0.2 {}
+T {off with the header, so a low VDDP draws nothing} 1660 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MRP1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -54,23 +50,22 @@ C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XR_p1}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=SLEEPQ}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VDD}
-T {MRP1: 3-stack pull-up, L=0.2: off in standby, stack cuts its leak} 2060 140 0 0 0.2 0.2 {}
+T {NR = NOR(SLEEPQ, STBYD, VGB)} 2060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MRP2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XR_p1}
 C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XR_p2}
-C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=VGB}
+C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=STBYD}
 C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VDD}
-T {MRP2: second of the 3-stack} 2460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MRP3 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XR_p2}
 C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=NR}
-C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=STBYD}
+C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=VGB}
 C {lab_pin.sym} 2820 100 0 0 {name=l32 lab=VDD}
-T {MRP3: third of the 3-stack} 2860 140 0 0 0.2 0.2 {}
+T {VGB comes last at a wake, so it sits next to NR} 2860 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MRN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -78,7 +73,6 @@ C {lab_pin.sym} 20 370 0 0 {name=l33 lab=NR}
 C {lab_pin.sym} 20 430 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l35 lab=SLEEPQ}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VSS}
-T {MRN1: min size: gate on in standby tunnels (R14)} 60 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MRN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -86,7 +80,6 @@ C {lab_pin.sym} 420 370 0 0 {name=l37 lab=NR}
 C {lab_pin.sym} 420 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 380 400 0 0 {name=l39 lab=VGB}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-T {MRN2: min size} 460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MRN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -94,7 +87,6 @@ C {lab_pin.sym} 820 370 0 0 {name=l41 lab=NR}
 C {lab_pin.sym} 820 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l43 lab=STBYD}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VSS}
-T {MRN3: min size} 860 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MIP l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}
@@ -102,31 +94,30 @@ C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=ISO}
 C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=NR}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
-T {MIP: ISO driver: ~150 fF of keepers and clamps; rises in ~0.2 ns at ss} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {ISO into 150 fF of keepers and clamps} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=ISO}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=XI_n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=NR}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {MIN1: min-L NMOS, 2-stack: cuts off-current (R14)} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {wake path} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=XI_n1}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=NR}
 C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
-T {MIN2: min-L NMOS, 2-stack: cuts off-current (R14)} 2060 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MRDP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MRDP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=READY}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=ISO}
 C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VDD}
-T {MRDP: READY driver: ~20 fF} 2460 440 0 0 0.2 0.2 {}
+T {READY into 20 fF} 2460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MRDN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -134,7 +125,6 @@ C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=READY}
 C {lab_pin.sym} 2820 430 0 0 {name=l62 lab=XRD_n1}
 C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=ISO}
 C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=VSS}
-T {MRDN1: min-L NMOS, 2-stack: cuts off-current (R14)} 2860 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MRDN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -142,15 +132,14 @@ C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XRD_n1}
 C {lab_pin.sym} 20 730 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 700 0 0 {name=l67 lab=ISO}
 C {lab_pin.sym} 20 700 0 0 {name=l68 lab=VSS}
-T {MRDN2: min-L NMOS, 2-stack: cuts off-current (R14)} 60 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MRSP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MRSP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 420 670 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 420 730 0 0 {name=l70 lab=RST_N}
 C {lab_pin.sym} 380 700 0 0 {name=l71 lab=ISO}
 C {lab_pin.sym} 420 700 0 0 {name=l72 lab=VDD}
-T {MRSP: RST_N driver: sequencer's async resets, ~20 fF} 460 740 0 0 0.2 0.2 {}
+T {RST_N into 20 fF} 460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MRSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -158,7 +147,6 @@ C {lab_pin.sym} 820 670 0 0 {name=l73 lab=RST_N}
 C {lab_pin.sym} 820 730 0 0 {name=l74 lab=XRS_n1}
 C {lab_pin.sym} 780 700 0 0 {name=l75 lab=ISO}
 C {lab_pin.sym} 820 700 0 0 {name=l76 lab=VSS}
-T {MRSN1: min-L NMOS, 2-stack: cuts off-current (R14)} 860 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MRSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -166,7 +154,6 @@ C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=XRS_n1}
 C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=ISO}
 C {lab_pin.sym} 1220 700 0 0 {name=l80 lab=VSS}
-T {MRSN2: min-L NMOS, 2-stack: cuts off-current (R14)} 1260 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MD1P l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -174,7 +161,7 @@ C {lab_pin.sym} 1620 670 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1620 730 0 0 {name=l82 lab=ID1}
 C {lab_pin.sym} 1580 700 0 0 {name=l83 lab=ISO}
 C {lab_pin.sym} 1620 700 0 0 {name=l84 lab=VDD}
-T {MD1P: delay stage 1 (fast fall)} 1660 740 0 0 0.2 0.2 {}
+T {entry delay ISO to STBY} 1660 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MD1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -182,7 +169,6 @@ C {lab_pin.sym} 2020 670 0 0 {name=l85 lab=ID1}
 C {lab_pin.sym} 2020 730 0 0 {name=l86 lab=XD1_n1}
 C {lab_pin.sym} 1980 700 0 0 {name=l87 lab=ISO}
 C {lab_pin.sym} 2020 700 0 0 {name=l88 lab=VSS}
-T {MD1N1: min-L NMOS, 2-stack: cuts off-current (R14)} 2060 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=MD1N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -190,15 +176,14 @@ C {lab_pin.sym} 2420 670 0 0 {name=l89 lab=XD1_n1}
 C {lab_pin.sym} 2420 730 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=ISO}
 C {lab_pin.sym} 2420 700 0 0 {name=l92 lab=VSS}
-T {MD1N2: min-L NMOS, 2-stack: cuts off-current (R14)} 2460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MD2P l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MD2P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=ISOD}
 C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=ID1}
 C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VDD}
-T {MD2P: delay stage 2: L=1 PMOS into MIM: slow rise = entry delay ~1 ns} 2860 740 0 0 0.2 0.2 {}
+T {L 1 into CCD2: about 1 ns} 2860 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -206,7 +191,6 @@ C {lab_pin.sym} 20 970 0 0 {name=l97 lab=ISOD}
 C {lab_pin.sym} 20 1030 0 0 {name=l98 lab=XD2_n1}
 C {lab_pin.sym} -20 1000 0 0 {name=l99 lab=ID1}
 C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VSS}
-T {MD2N1: min-L NMOS, 2-stack: cuts off-current (R14)} 60 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MD2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -214,285 +198,265 @@ C {lab_pin.sym} 420 970 0 0 {name=l101 lab=XD2_n1}
 C {lab_pin.sym} 420 1030 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=ID1}
 C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VSS}
-T {MD2N2: min-L NMOS, 2-stack: cuts off-current (R14)} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CCD2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 970 0 0 {name=l105 lab=ISOD}
-C {lab_pin.sym} 800 1030 0 0 {name=l106 lab=VSS}
-T {CCD2: MIM 2x2 um delay load (no leakage)} 860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MBP1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MBP1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1220 970 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 1220 1030 0 0 {name=l108 lab=SBN}
-C {lab_pin.sym} 1180 1000 0 0 {name=l109 lab=SLEEPQ}
-C {lab_pin.sym} 1220 1000 0 0 {name=l110 lab=VDD}
-T {MBP1: NAND pull-up, off in standby: L=0.3} 1260 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MBP2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 820 970 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 820 1030 0 0 {name=l106 lab=SBN}
+C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=SLEEPQ}
+C {lab_pin.sym} 820 1000 0 0 {name=l108 lab=VDD}
+T {SBN = NAND(SLEEPQ, ISOD): wake path} 860 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MBP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 970 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 1030 0 0 {name=l110 lab=SBN}
+C {lab_pin.sym} 1180 1000 0 0 {name=l111 lab=ISOD}
+C {lab_pin.sym} 1220 1000 0 0 {name=l112 lab=VDD}
+T {entry only} 1260 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1620 970 0 0 {name=l111 lab=VDD}
-C {lab_pin.sym} 1620 1030 0 0 {name=l112 lab=SBN}
-C {lab_pin.sym} 1580 1000 0 0 {name=l113 lab=ISOD}
-C {lab_pin.sym} 1620 1000 0 0 {name=l114 lab=VDD}
-T {MBP2: NAND pull-up} 1660 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 970 0 0 {name=l113 lab=SBN}
+C {lab_pin.sym} 1620 1030 0 0 {name=l114 lab=XB_n1}
+C {lab_pin.sym} 1580 1000 0 0 {name=l115 lab=SLEEPQ}
+C {lab_pin.sym} 1620 1000 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2020 970 0 0 {name=l115 lab=SBN}
-C {lab_pin.sym} 2020 1030 0 0 {name=l116 lab=XB_n1}
-C {lab_pin.sym} 1980 1000 0 0 {name=l117 lab=SLEEPQ}
-C {lab_pin.sym} 2020 1000 0 0 {name=l118 lab=VSS}
-T {MBN1: NAND 2-stack; wake: SQ falls, SBN rises through PMOS} 2060 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2420 970 0 0 {name=l119 lab=XB_n1}
-C {lab_pin.sym} 2420 1030 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 2380 1000 0 0 {name=l121 lab=ISOD}
-C {lab_pin.sym} 2420 1000 0 0 {name=l122 lab=VSS}
-T {MBN2: NAND 2-stack} 2460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1000 0 0 {name=MBSP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2020 970 0 0 {name=l117 lab=XB_n1}
+C {lab_pin.sym} 2020 1030 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1980 1000 0 0 {name=l119 lab=ISOD}
+C {lab_pin.sym} 2020 1000 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1000 0 0 {name=MBSP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2820 970 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 2820 1030 0 0 {name=l124 lab=STBY}
-C {lab_pin.sym} 2780 1000 0 0 {name=l125 lab=SBN}
-C {lab_pin.sym} 2820 1000 0 0 {name=l126 lab=VDD}
-T {MBSP: STBY driver: 16 rows' gate load ~50 fF; falls in ~0.15 ns at ss} 2860 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2420 970 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 2420 1030 0 0 {name=l122 lab=STBY}
+C {lab_pin.sym} 2380 1000 0 0 {name=l123 lab=SBN}
+C {lab_pin.sym} 2420 1000 0 0 {name=l124 lab=VDD}
+T {STBY into 16 rows, 50 fF} 2460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 20 1270 0 0 {name=l127 lab=STBY}
-C {lab_pin.sym} 20 1330 0 0 {name=l128 lab=XBS_n1}
-C {lab_pin.sym} -20 1300 0 0 {name=l129 lab=SBN}
-C {lab_pin.sym} 20 1300 0 0 {name=l130 lab=VSS}
-T {MBSN1: min-L NMOS, 2-stack: cuts off-current (R14)} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MBSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 970 0 0 {name=l125 lab=STBY}
+C {lab_pin.sym} 2820 1030 0 0 {name=l126 lab=XBS_n1}
+C {lab_pin.sym} 2780 1000 0 0 {name=l127 lab=SBN}
+C {lab_pin.sym} 2820 1000 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 420 1270 0 0 {name=l131 lab=XBS_n1}
-C {lab_pin.sym} 420 1330 0 0 {name=l132 lab=VSS}
-C {lab_pin.sym} 380 1300 0 0 {name=l133 lab=SBN}
-C {lab_pin.sym} 420 1300 0 0 {name=l134 lab=VSS}
-T {MBSN2: min-L NMOS, 2-stack: cuts off-current (R14)} 460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MBSNP l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 1270 0 0 {name=l129 lab=XBS_n1}
+C {lab_pin.sym} 20 1330 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=SBN}
+C {lab_pin.sym} 20 1300 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MBSNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 820 1270 0 0 {name=l135 lab=VDD}
-C {lab_pin.sym} 820 1330 0 0 {name=l136 lab=STBY_N}
-C {lab_pin.sym} 780 1300 0 0 {name=l137 lab=STBY}
-C {lab_pin.sym} 820 1300 0 0 {name=l138 lab=VDD}
-T {MBSNP: STBY_N driver: 16 rows ~50 fF} 860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MBSNN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 420 1270 0 0 {name=l133 lab=VDD}
+C {lab_pin.sym} 420 1330 0 0 {name=l134 lab=STBY_N}
+C {lab_pin.sym} 380 1300 0 0 {name=l135 lab=STBY}
+C {lab_pin.sym} 420 1300 0 0 {name=l136 lab=VDD}
+T {STBY_N into 16 rows and the footer} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MBSNN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1220 1270 0 0 {name=l139 lab=STBY_N}
-C {lab_pin.sym} 1220 1330 0 0 {name=l140 lab=XBSN_n1}
-C {lab_pin.sym} 1180 1300 0 0 {name=l141 lab=STBY}
-C {lab_pin.sym} 1220 1300 0 0 {name=l142 lab=VSS}
-T {MBSNN1: min-L NMOS, 2-stack: cuts off-current (R14)} 1260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MBSNN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 820 1270 0 0 {name=l137 lab=STBY_N}
+C {lab_pin.sym} 820 1330 0 0 {name=l138 lab=XBSN_n1}
+C {lab_pin.sym} 780 1300 0 0 {name=l139 lab=STBY}
+C {lab_pin.sym} 820 1300 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MBSNN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1620 1270 0 0 {name=l143 lab=XBSN_n1}
-C {lab_pin.sym} 1620 1330 0 0 {name=l144 lab=VSS}
-C {lab_pin.sym} 1580 1300 0 0 {name=l145 lab=STBY}
-C {lab_pin.sym} 1620 1300 0 0 {name=l146 lab=VSS}
-T {MBSNN2: min-L NMOS, 2-stack: cuts off-current (R14)} 1660 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=ME1P l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1220 1270 0 0 {name=l141 lab=XBSN_n1}
+C {lab_pin.sym} 1220 1330 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1180 1300 0 0 {name=l143 lab=STBY}
+C {lab_pin.sym} 1220 1300 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=ME1P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2020 1270 0 0 {name=l147 lab=VDD}
-C {lab_pin.sym} 2020 1330 0 0 {name=l148 lab=E1}
-C {lab_pin.sym} 1980 1300 0 0 {name=l149 lab=STBY}
-C {lab_pin.sym} 2020 1300 0 0 {name=l150 lab=VDD}
-T {ME1P: wake delay: L=1 PMOS into MIM, slow rise of E1 ~1 ns: rows return to ground} 2060 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=ME1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1620 1270 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 1620 1330 0 0 {name=l146 lab=E1}
+C {lab_pin.sym} 1580 1300 0 0 {name=l147 lab=STBY}
+C {lab_pin.sym} 1620 1300 0 0 {name=l148 lab=VDD}
+T {L 1 into CCE1: entry delay STBY to header off} 1660 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=ME1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2420 1270 0 0 {name=l151 lab=E1}
-C {lab_pin.sym} 2420 1330 0 0 {name=l152 lab=XE1_n1}
-C {lab_pin.sym} 2380 1300 0 0 {name=l153 lab=STBY}
-C {lab_pin.sym} 2420 1300 0 0 {name=l154 lab=VSS}
-T {ME1N1: min-L NMOS, 2-stack: cuts off-current (R14)} 2460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 0 {name=ME1N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 1270 0 0 {name=l149 lab=E1}
+C {lab_pin.sym} 2020 1330 0 0 {name=l150 lab=XE1_n1}
+C {lab_pin.sym} 1980 1300 0 0 {name=l151 lab=STBY}
+C {lab_pin.sym} 2020 1300 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=ME1N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 2820 1270 0 0 {name=l155 lab=XE1_n1}
-C {lab_pin.sym} 2820 1330 0 0 {name=l156 lab=VSS}
-C {lab_pin.sym} 2780 1300 0 0 {name=l157 lab=STBY}
-C {lab_pin.sym} 2820 1300 0 0 {name=l158 lab=VSS}
-T {ME1N2: min-L NMOS, 2-stack: cuts off-current (R14)} 2860 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CCE1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l159 lab=E1}
-C {lab_pin.sym} 0 1630 0 0 {name=l160 lab=VSS}
-T {CCE1: MIM 2x2 um delay load} 60 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=ME2P l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 2420 1270 0 0 {name=l153 lab=XE1_n1}
+C {lab_pin.sym} 2420 1330 0 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 2380 1300 0 0 {name=l155 lab=STBY}
+C {lab_pin.sym} 2420 1300 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=ME2P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 420 1570 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 420 1630 0 0 {name=l162 lab=STBYD}
-C {lab_pin.sym} 380 1600 0 0 {name=l163 lab=E1}
-C {lab_pin.sym} 420 1600 0 0 {name=l164 lab=VDD}
-T {ME2P: entry: slow rise = header off after STBY} 460 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=ME2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 1270 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 2820 1330 0 0 {name=l158 lab=STBYD}
+C {lab_pin.sym} 2780 1300 0 0 {name=l159 lab=E1}
+C {lab_pin.sym} 2820 1300 0 0 {name=l160 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=ME2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 820 1570 0 0 {name=l165 lab=STBYD}
-C {lab_pin.sym} 820 1630 0 0 {name=l166 lab=XE2_n1}
-C {lab_pin.sym} 780 1600 0 0 {name=l167 lab=E1}
-C {lab_pin.sym} 820 1600 0 0 {name=l168 lab=VSS}
-T {ME2N1: min-L NMOS, 2-stack: cuts off-current (R14)} 860 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=ME2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=STBYD}
+C {lab_pin.sym} 20 1630 0 0 {name=l162 lab=XE2_n1}
+C {lab_pin.sym} -20 1600 0 0 {name=l163 lab=E1}
+C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=ME2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 1220 1570 0 0 {name=l169 lab=XE2_n1}
-C {lab_pin.sym} 1220 1630 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 1180 1600 0 0 {name=l171 lab=E1}
-C {lab_pin.sym} 1220 1600 0 0 {name=l172 lab=VSS}
-T {ME2N2: min-L NMOS, 2-stack: cuts off-current (R14)} 1260 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CCE2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 0 {name=l173 lab=STBYD}
-C {lab_pin.sym} 1600 1630 0 0 {name=l174 lab=VSS}
-T {CCE2: MIM 2x2 um delay load} 1660 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=MHP1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 420 1570 0 0 {name=l165 lab=XE2_n1}
+C {lab_pin.sym} 420 1630 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 380 1600 0 0 {name=l167 lab=E1}
+C {lab_pin.sym} 420 1600 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MHP1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2020 1570 0 0 {name=l175 lab=VDD}
-C {lab_pin.sym} 2020 1630 0 0 {name=l176 lab=HON}
-C {lab_pin.sym} 1980 1600 0 0 {name=l177 lab=SLEEPQ}
-C {lab_pin.sym} 2020 1600 0 0 {name=l178 lab=VDD}
-T {MHP1: wake path: HON rises first} 2060 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1600 0 0 {name=MHP2 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 820 1570 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 820 1630 0 0 {name=l170 lab=HON}
+C {lab_pin.sym} 780 1600 0 0 {name=l171 lab=SLEEPQ}
+C {lab_pin.sym} 820 1600 0 0 {name=l172 lab=VDD}
+T {HON = NAND(SLEEPQ, STBYD): rises first at a wake} 860 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MHP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 2420 1570 0 0 {name=l179 lab=VDD}
-C {lab_pin.sym} 2420 1630 0 0 {name=l180 lab=HON}
-C {lab_pin.sym} 2380 1600 0 0 {name=l181 lab=STBYD}
-C {lab_pin.sym} 2420 1600 0 0 {name=l182 lab=VDD}
-T {MHP2: NAND pull-up} 2460 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MHN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2820 1570 0 0 {name=l183 lab=HON}
-C {lab_pin.sym} 2820 1630 0 0 {name=l184 lab=XH_n1}
-C {lab_pin.sym} 2780 1600 0 0 {name=l185 lab=SLEEPQ}
-C {lab_pin.sym} 2820 1600 0 0 {name=l186 lab=VSS}
-T {MHN1: NAND 2-stack} 2860 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MHN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 1220 1570 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 1220 1630 0 0 {name=l174 lab=HON}
+C {lab_pin.sym} 1180 1600 0 0 {name=l175 lab=STBYD}
+C {lab_pin.sym} 1220 1600 0 0 {name=l176 lab=VDD}
+T {entry only} 1260 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MHN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 1870 0 0 {name=l187 lab=XH_n1}
-C {lab_pin.sym} 20 1930 0 0 {name=l188 lab=VSS}
-C {lab_pin.sym} -20 1900 0 0 {name=l189 lab=STBYD}
-C {lab_pin.sym} 20 1900 0 0 {name=l190 lab=VSS}
-T {MHN2: NAND 2-stack} 60 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MH1P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 1570 0 0 {name=l177 lab=HON}
+C {lab_pin.sym} 1620 1630 0 0 {name=l178 lab=XH_n1}
+C {lab_pin.sym} 1580 1600 0 0 {name=l179 lab=SLEEPQ}
+C {lab_pin.sym} 1620 1600 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MHN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 420 1870 0 0 {name=l191 lab=VDD}
-C {lab_pin.sym} 420 1930 0 0 {name=l192 lab=H1}
-C {lab_pin.sym} 380 1900 0 0 {name=l193 lab=HON}
-C {lab_pin.sym} 420 1900 0 0 {name=l194 lab=VDD}
-T {MH1P: header predriver 1: falls fast on wake} 460 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=MH1N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 1570 0 0 {name=l181 lab=XH_n1}
+C {lab_pin.sym} 2020 1630 0 0 {name=l182 lab=VSS}
+C {lab_pin.sym} 1980 1600 0 0 {name=l183 lab=STBYD}
+C {lab_pin.sym} 2020 1600 0 0 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1600 0 0 {name=MH1P l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2420 1570 0 0 {name=l185 lab=VDD}
+C {lab_pin.sym} 2420 1630 0 0 {name=l186 lab=H1}
+C {lab_pin.sym} 2380 1600 0 0 {name=l187 lab=HON}
+C {lab_pin.sym} 2420 1600 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MH1N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 820 1870 0 0 {name=l195 lab=H1}
-C {lab_pin.sym} 820 1930 0 0 {name=l196 lab=XH1_n1}
-C {lab_pin.sym} 780 1900 0 0 {name=l197 lab=HON}
-C {lab_pin.sym} 820 1900 0 0 {name=l198 lab=VSS}
-T {MH1N1: min-L NMOS, 2-stack: cuts off-current (R14)} 860 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MH1N2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2820 1570 0 0 {name=l189 lab=H1}
+C {lab_pin.sym} 2820 1630 0 0 {name=l190 lab=XH1_n1}
+C {lab_pin.sym} 2780 1600 0 0 {name=l191 lab=HON}
+C {lab_pin.sym} 2820 1600 0 0 {name=l192 lab=VSS}
+T {falls fast at a wake} 2860 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MH1N2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 1220 1870 0 0 {name=l199 lab=XH1_n1}
-C {lab_pin.sym} 1220 1930 0 0 {name=l200 lab=VSS}
-C {lab_pin.sym} 1180 1900 0 0 {name=l201 lab=HON}
-C {lab_pin.sym} 1220 1900 0 0 {name=l202 lab=VSS}
-T {MH1N2: min-L NMOS, 2-stack: cuts off-current (R14)} 1260 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1900 0 0 {name=MH2P1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 20 1870 0 0 {name=l193 lab=XH1_n1}
+C {lab_pin.sym} 20 1930 0 0 {name=l194 lab=VSS}
+C {lab_pin.sym} -20 1900 0 0 {name=l195 lab=HON}
+C {lab_pin.sym} 20 1900 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MH2P1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1620 1870 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 1620 1930 0 0 {name=l204 lab=XH2_p}
-C {lab_pin.sym} 1580 1900 0 0 {name=l205 lab=H1}
-C {lab_pin.sym} 1620 1900 0 0 {name=l206 lab=VDD}
-T {MH2P1: predriver 2 pull-up, 2-stack L=0.3: off in standby, ~0.4 nA at ff 85C} 1660 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MH2P2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 420 1870 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 420 1930 0 0 {name=l198 lab=XH2_p}
+C {lab_pin.sym} 380 1900 0 0 {name=l199 lab=H1}
+C {lab_pin.sym} 420 1900 0 0 {name=l200 lab=VDD}
+T {stacked: off in standby} 460 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=MH2P2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 2020 1870 0 0 {name=l207 lab=XH2_p}
-C {lab_pin.sym} 2020 1930 0 0 {name=l208 lab=H2}
-C {lab_pin.sym} 1980 1900 0 0 {name=l209 lab=H1}
-C {lab_pin.sym} 2020 1900 0 0 {name=l210 lab=VDD}
-T {MH2P2: second of the stack} 2060 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MH2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 820 1870 0 0 {name=l201 lab=XH2_p}
+C {lab_pin.sym} 820 1930 0 0 {name=l202 lab=H2}
+C {lab_pin.sym} 780 1900 0 0 {name=l203 lab=H1}
+C {lab_pin.sym} 820 1900 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=MH2N1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2420 1870 0 0 {name=l211 lab=H2}
-C {lab_pin.sym} 2420 1930 0 0 {name=l212 lab=XH2_n}
-C {lab_pin.sym} 2380 1900 0 0 {name=l213 lab=H1}
-C {lab_pin.sym} 2420 1900 0 0 {name=l214 lab=VSS}
-T {MH2N1: predriver 2 pull-down (entry, not timed)} 2460 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1900 0 0 {name=MH2N2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 1220 1870 0 0 {name=l205 lab=H2}
+C {lab_pin.sym} 1220 1930 0 0 {name=l206 lab=XH2_n}
+C {lab_pin.sym} 1180 1900 0 0 {name=l207 lab=H1}
+C {lab_pin.sym} 1220 1900 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1900 0 0 {name=MH2N2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2820 1870 0 0 {name=l215 lab=XH2_n}
-C {lab_pin.sym} 2820 1930 0 0 {name=l216 lab=VSS}
-C {lab_pin.sym} 2780 1900 0 0 {name=l217 lab=H1}
-C {lab_pin.sym} 2820 1900 0 0 {name=l218 lab=VSS}
-T {MH2N2: 2-stack} 2860 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MHGP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1620 1870 0 0 {name=l209 lab=XH2_n}
+C {lab_pin.sym} 1620 1930 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 1580 1900 0 0 {name=l211 lab=H1}
+C {lab_pin.sym} 1620 1900 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MHGP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 2170 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 20 2230 0 0 {name=l220 lab=HG}
-C {lab_pin.sym} -20 2200 0 0 {name=l221 lab=H2}
-C {lab_pin.sym} 20 2200 0 0 {name=l222 lab=VDD}
-T {MHGP: turns the header off at entry (not timed): L=0.3} 60 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MHGN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 2020 1870 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 2020 1930 0 0 {name=l214 lab=HG}
+C {lab_pin.sym} 1980 1900 0 0 {name=l215 lab=H2}
+C {lab_pin.sym} 2020 1900 0 0 {name=l216 lab=VDD}
+T {header off at entry, not timed} 2060 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MHGN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 420 2170 0 0 {name=l223 lab=HG}
-C {lab_pin.sym} 420 2230 0 0 {name=l224 lab=XHG_n}
-C {lab_pin.sym} 380 2200 0 0 {name=l225 lab=H2}
-C {lab_pin.sym} 420 2200 0 0 {name=l226 lab=VSS}
-T {MHGN1: header gate pull-down, 2-stack 6 um (2 fingers): ~0.3 pF gate low in ~0.2 ns at ss} 460 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2200 0 0 {name=MHGN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+C {lab_pin.sym} 2420 1870 0 0 {name=l217 lab=HG}
+C {lab_pin.sym} 2420 1930 0 0 {name=l218 lab=XHG_n}
+C {lab_pin.sym} 2380 1900 0 0 {name=l219 lab=H2}
+C {lab_pin.sym} 2420 1900 0 0 {name=l220 lab=VSS}
+T {off in standby: 2.9 nA at 6 um (ff)} 2460 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1900 0 0 {name=MHGN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {lab_pin.sym} 820 2170 0 0 {name=l227 lab=XHG_n}
-C {lab_pin.sym} 820 2230 0 0 {name=l228 lab=VSS}
-C {lab_pin.sym} 780 2200 0 0 {name=l229 lab=H2}
-C {lab_pin.sym} 820 2200 0 0 {name=l230 lab=VSS}
-T {MHGN2: 2-stack: off in standby (HG=1), stack cuts the leak} 860 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MHD1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+C {lab_pin.sym} 2820 1870 0 0 {name=l221 lab=XHG_n}
+C {lab_pin.sym} 2820 1930 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 2780 1900 0 0 {name=l223 lab=H2}
+C {lab_pin.sym} 2820 1900 0 0 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MHD1 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 1220 2170 0 0 {name=l231 lab=VDD}
-C {lab_pin.sym} 1220 2230 0 0 {name=l232 lab=XHD_m}
-C {lab_pin.sym} 1180 2200 0 0 {name=l233 lab=HG}
-C {lab_pin.sym} 1220 2200 0 0 {name=l234 lab=VDD}
-T {MHD1: header: L=0.3 2-stack is the best ioff x ron (doc/gates/header.rst); 40 um in 8 fingers of 5 um (one 40 um finger gives 2.5x less current in the model): ~8 nA at ff 85C, 0.26 kohm at ss} 1260 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2200 0 0 {name=MHD2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+as=13.6p ad=13.6p ps=85.44u pd=85.44u}
+C {lab_pin.sym} 20 2170 0 0 {name=l225 lab=VDD}
+C {lab_pin.sym} 20 2230 0 0 {name=l226 lab=XHD_m}
+C {lab_pin.sym} -20 2200 0 0 {name=l227 lab=HG}
+C {lab_pin.sym} 20 2200 0 0 {name=l228 lab=VDD}
+T {header: L 0.3 stacked has the best off-current against on-resistance} 60 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=MHD2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=13.6p ad=13.6p ps=80.68u pd=80.68u}
-C {lab_pin.sym} 1620 2170 0 0 {name=l235 lab=XHD_m}
-C {lab_pin.sym} 1620 2230 0 0 {name=l236 lab=VDDP}
-C {lab_pin.sym} 1580 2200 0 0 {name=l237 lab=HG}
-C {lab_pin.sym} 1620 2200 0 0 {name=l238 lab=VDD}
-T {MHD2: second of the stack, 8 fingers} 1660 2240 0 0 0.2 0.2 {}
+as=13.6p ad=13.6p ps=85.44u pd=85.44u}
+C {lab_pin.sym} 420 2170 0 0 {name=l229 lab=XHD_m}
+C {lab_pin.sym} 420 2230 0 0 {name=l230 lab=VDDP}
+C {lab_pin.sym} 380 2200 0 0 {name=l231 lab=HG}
+C {lab_pin.sym} 420 2200 0 0 {name=l232 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CCD2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 0 {name=l233 lab=ISOD}
+C {lab_pin.sym} 800 2230 0 0 {name=l234 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CCE1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2170 0 0 {name=l235 lab=E1}
+C {lab_pin.sym} 1200 2230 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CCE2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2170 0 0 {name=l237 lab=STBYD}
+C {lab_pin.sym} 1600 2230 0 0 {name=l238 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=CCW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2000 2170 0 0 {name=l239 lab=HG}
 C {lab_pin.sym} 2000 2230 0 0 {name=l240 lab=VSS}
-T {CCW1: header gate wire: ~100 um of metal at ~0.2 fF/um (estimate)} 2060 2240 0 0 0.2 0.2 {}
-C {ipin.sym} -300 2600 0 0 {name=p1 lab=SLEEPQ}
-C {opin.sym} -300 2640 0 0 {name=p2 lab=STBY}
-C {opin.sym} -300 2680 0 0 {name=p3 lab=STBY_N}
-C {opin.sym} -300 2720 0 0 {name=p4 lab=ISO}
-C {opin.sym} -300 2760 0 0 {name=p5 lab=READY}
-C {opin.sym} -300 2800 0 0 {name=p6 lab=RST_N}
-C {iopin.sym} -300 2840 0 0 {name=p7 lab=VDDP}
-C {iopin.sym} -300 2880 0 0 {name=p8 lab=VDD}
-C {iopin.sym} -300 2920 0 0 {name=p9 lab=VSS}
+T {header gate wire, about 100 um} 2060 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2200 0 0 {name=CDEC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2170 0 0 {name=l241 lab=VDDP}
+C {lab_pin.sym} 2400 2230 0 0 {name=l242 lab=VSS}
+T {VDDP decoupling, 3 pF (2025 um2): off with the domain, so its leakage is gone in standby} 2460 2240 0 0 0.2 0.2 {}
+C {ipin.sym} -300 2500 0 0 {name=p1 lab=SLEEPQ}
+C {opin.sym} -300 2540 0 0 {name=p2 lab=STBY}
+C {opin.sym} -300 2580 0 0 {name=p3 lab=STBY_N}
+C {opin.sym} -300 2620 0 0 {name=p4 lab=ISO}
+C {opin.sym} -300 2660 0 0 {name=p5 lab=READY}
+C {opin.sym} -300 2700 0 0 {name=p6 lab=RST_N}
+C {iopin.sym} -300 2740 0 0 {name=p7 lab=VDDP}
+C {iopin.sym} -300 2780 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 2820 0 0 {name=p9 lab=VSS}

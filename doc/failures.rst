@@ -50,7 +50,7 @@ Row controller: stacked-diode clamp set the standby level too high at cold slow 
   row's current rises 2%.
 
 Row controller: the wake grounded VSB ahead of VS (the write-lift state)
------------------------------------------------------------------------
+------------------------------------------------------------------------
 - Seen: ``entry`` at ss, wake soon after entry: with the VS-VSB join gated by STBY or by GN (on
   VDDP), it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS: a
   stored 0 then saw VS high and VSB grounded, the state that writes a 1.
@@ -86,7 +86,7 @@ Write of a 1 at ss and sf, -40 C: the lift cannot raise A past INV2's trip (writ
   assist of the next entry (attempt 2).
 
 Write assist on INV2's pull-up supply (attempt 2 on write_time, development copy only)
-------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------------
 - Tried: P12's source on a new per-row node VDDB (n-well on VDD), driven by NAND2(WL, LIFT) on VDD
   in rowctl, so that the selected row's INV2 loses its pull-up during the lift; the lift gated by
   NOT VDDB so that VS rises only after VDDB has fallen. Runs: write1 with two samples a corner on a
@@ -128,6 +128,53 @@ Standby: the array leaks four times its line (standby_current)
 - Fix: open (standby_current pending). The remaining choices are a clamp whose level tracks the
   corner or the lowered array PMOS rail VDDA (R10), both changes of the row's ports.
 
+Standby: the array's clamp lifted on VGA (standby_current, attempts 2 and 3)
+----------------------------------------------------------------------------
+The record above is attempt 1. The rows' clamps and ground stacks now return to VGA, which the
+array's own current lifts through the footer's rhigh resistor RGA, and the always-on periphery was
+cut (inlat, stbyctl). Runs are ``standby --corner ff`` on the whole macro, three stored words a run.
+
+- Attempt 2 (RGA 0.5 x 3400 um, new inlat, first stbyctl trims): 104.37 nA, all 0 the worst
+  (checkerboard 99.94, all 1 95.64); array 67.06, columns 7.07, latches 9.73, control 20.50 nA;
+  VS 542 mV, VGA 333 mV. Missed. With RGA at 1700 um and the old periphery a development
+  operating point gave 126 nA (array 77.8 nA, VGA 209 mV), at 2550 um 68.6 nA in the array.
+- Cause of the remainder: above 5 Mohm the array falls slowly (77.8, 68.6, 62.6 nA at 1700, 2550
+  and 3400 um), and the control block still held two avoidable lines: the header gate's 6 um
+  pull-down stack (2.9 nA) and the 0.6/0.2 um READY and RST_N pull-ups (0.7 nA each).
+- Attempt 3 (RGA 0.5 x 5100 um, the HG pull-down 4 um, READY and RST_N pull-ups at L = 0.3 um):
+  **94.78 nA**, all 0 the worst (checkerboard 90.71, all 1 86.88); array 59.31, columns 7.07,
+  latches 9.73, control 18.67 nA; VS 618 mV, VGA 405 mV, VDDP 9 mV, no stored bit changed. Met.
+- Cost: RGA is 11100 squares of rhigh (about 15 Mohm typical, 10 Mohm at ff and 85 C), a body of
+  2550 um2 before the meander's spacing, several times the cell array's area. It also makes VGA
+  slow, which the next entry records.
+
+Entry: VGA's time constant keeps VS far below its settled level for microseconds (clamp_startup)
+------------------------------------------------------------------------------------------------
+- Seen: ``entry --corner ff`` on the whole array (attempt 1 on this row since VGA): the start-up
+  takes every row's VS to 327 mV within a few ns, but the settled level is 576 mV (VGA 365 mV);
+  after the start-up ends VS drains into VGA through the clamp and 2.5 us after STBY it is at
+  19.5% of settled, so no settle_ns is printed. A development run to 10 us showed VS at 254, 178,
+  130 and 314 mV at 0.2, 1, 3 and 9.9 us, VGA at 57, 104, 96 and 156 mV.
+- Cause: VGA is RGA (10 Mohm at ff) against about 0.5 pF (sixteen rows' 40 um ground switches'
+  junctions, the footer's and RGA's own body capacitance), a time constant of about 5 us, while
+  the start-up stops on an absolute level near the NMOS threshold (0.33 V at ff). Any resistor that
+  lifts VGA enough for the standby row is too slow for a 1 us start-up.
+- Fix: open (clamp_startup pending at ff; ss is shown by the same bench). Next: return only the
+  clamps to a small resistor node and the row switches to the footer (a four-high off stack, and
+  tens of femtofarads on the resistor node), or a VGA start-up that ends on VS - VGA.
+
+Input latch: 2.93 nA a latch at D = 0
+-------------------------------------
+- Seen: a development deck at ff (one inlat, CLK low): 2.93 nA with D = Q = 0, 1.57 nA with
+  D = Q = 1; the standby bench's latches drew 19.3 nA for seven.
+- Cause: the local second clock inverter and the Q stage's 0.8/0.3 um PMOS and 0.4 um NMOS stack,
+  and the single data NMOS in the master and in the slave keeper, which sits off at full Vds when
+  D = 0.
+- Fix: CLK drives the clocked devices directly (one clock inverter), data NMOS stacked, every
+  PMOS that is off in standby at L = 0.5-1 um and 0.15 um wide, Q stage 0.3/0.3 and 2 x 0.15 um.
+  1.39 nA at D = 0 and 1.28 nA at D = 1 (ff); CLK to Q into 10 fF at ss, -40 C: 0.46 ns rising,
+  0.54 ns falling. The bench's seven latches now draw 9.73 nA.
+
 Standby bench: the operating point lost the stored data (bench fault)
 ---------------------------------------------------------------------
 - Seen: with node sets alone, ngspice fell back to gmin stepping and every cell came out
@@ -168,13 +215,23 @@ Row controller: the start-up held VS at its trip level while VDDP stayed up
 - Bench: node sets on su, x and done (and VS, VSB at 0.2 V): without them the fs operating point
   lost the word (VS 0.55 V, every cell near 0.9 V).
 
+Standby bench: three copies took 28 minutes, and node sets alone changed the word
+---------------------------------------------------------------------------------
+- Seen: the three-copy operating point took 28 minutes. One copy with the word in parameterised
+  node sets converges in under a minute but, at ff with RGA at 2550 um, came out through gmin
+  stepping with the checkerboard's cells flipped (node A of row 0, cell 1 at VDD).
+- Fix (bench): one copy and three sequential runs in one control block; each stored word is an
+  .if branch of .ic (the high nodes) and node sets (the low nodes), chosen by alterparam and reset.
+  The deck counts changed bits against the word it meant and quits when one differs. One run at ff
+  takes about 3 minutes alone on a core and 5.5 minutes beside other jobs.
+
 Header gate: the operating point failed at ss (bench fault)
 -----------------------------------------------------------
 - Seen: the ss operating point failed and the fallback left the header's middle node at 1.2 V.
 - Fix: node sets for stbyctl's standby state; READY moved from 6.15 to 6.20 ns after release.
 
 func: the next cycle's data reached a lifted row (write-data latch opened too early)
-----------------------------------------------------------------------------------
+------------------------------------------------------------------------------------
 - Seen: ``func`` at tt (schematic): 48 wrong bits, all in the three reads of row 3 after 0x0000 was
   written over 0x5555 (read back 0xFFFF); the checkerboard, its inverse, the all-1 word, every
   sleep and release read, and the write on a release edge (not performed) were right.
