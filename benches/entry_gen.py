@@ -86,6 +86,8 @@ def deck():
     L.append(".if (ph == 0)")
     for n, v in settled.items():
         L.append(f"V{n} {n}_S 0 {v}")
+    L.append("VFS FS 0 0")
+    L += [f"RFS{r} FS xarr.xrow{r}.vs 1m" for r in range(WORDS)]
     L.append(".else")
     for n, pts in seq.items():
         L.append(f"V{n} {n}_S 0 {pwl(pts)}")
@@ -117,7 +119,7 @@ def deck():
                f"v({row}.xctl.su)=0", f"v({row}.xctl.x)={{vdd*ph}}", f"v({row}.xctl.done)=0"]
     L += wrap(ic, ".ic")
     L += wrap(ns, ".nodeset")
-    sv = ["v(STBY)", "v(STBY_N)", "v(VDDP)", "v(xarr.vga)"]
+    sv = ["v(STBY)", "v(STBY_N)", "v(VDDP)", "v(xarr.vga)", "i(VFS)"]
     for r in range(WORDS):
         sv += [f"v(xarr.xrow{r}.vs)", f"v(xarr.xrow{r}.vsb)", f"v(xarr.xrow{r}.xctl.su)"]
         sv += [f"v({cell(r, c)}.a)" for c in range(BITS)]
@@ -127,13 +129,25 @@ def deck():
     L.append(".csparam vddc = {vdd}")
     C = [".control",
          "let vddv = vddc",
-         "* SETTLED STANDBY: the DC solution behind a short transient",
+         "* SETTLED STANDBY",
+         "* A free operating point fails at slow and cold, where the balance is femtoamperes, so every",
+         "* row's VS is swept from one bench source and the settled level is where its current is zero.",
          "alterparam ph = 0",
          "reset",
-         "tran 0.1n 2n",
-         "let vga_mv = v(xarr.vga)[0]*1000"]
+         "dc VFS 0 $&vddv 5m",
+         "let ifs = i(vfs)",
+         "if ifs[0] lt 0",
+         "  echo entry: VS draws current from the bench even at 0 V",
+         "  quit 1",
+         "end",
+         "meas dc vs_z when ifs=0 fall=1",
+         "meas dc vga_z find v(xarr.vga) when ifs=0 fall=1",
+         "set vsz = $&vs_z",
+         "alter VFS dc = $vsz",
+         "op",
+         "let vga_mv = v(xarr.vga)*1000"]
     for r in range(WORDS):
-        C.append(f"let vs{r} = v(xarr.xrow{r}.vs)[0]")
+        C.append(f"let vs{r} = v(xarr.xrow{r}.vs)")
         C.append(f"set vss{r} = $&vs{r}")
     C += ["let vsx = vs0", "let vsn = vs0"]
     for r in range(1, WORDS):
@@ -143,7 +157,7 @@ def deck():
           "let lost = 0"]
     for r in range(WORDS):
         for c in (0, 7, 15):
-            a = f"v({cell(r, c)}.a)[0]"
+            a = f"v({cell(r, c)}.a)"
             C.append(f"let lost = lost + ({a} gt vddv/2)" if not bit(word(r), c) else
                      f"let lost = lost + ({a} lt vddv/2)")
     C += ["if lost > 0",

@@ -28,7 +28,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {about 5 Mohm: the array's standby current lifts VGA} 340 20 0 0 0.2 0.2 {}
+T {11100 squares, about 15 Mohm (10 Mohm at ff and 85 C): lifts VGA 0.4 V at ff; body 2550 um2} 340 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 30 0 0 {name=l9 lab=VGA}
 C {lab_pin.sym} 300 90 0 0 {name=l10 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p1 lab=VGA}

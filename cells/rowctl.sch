@@ -114,7 +114,7 @@ C {lab_pin.sym} 920 220 0 0 {name=l49 lab=hs}
 C {lab_pin.sym} 880 250 0 0 {name=l50 lab=STBY_N}
 C {lab_pin.sym} 920 280 0 0 {name=l51 lab=VGA}
 C {lab_pin.sym} 920 250 0 0 {name=l52 lab=VSS}
-T {join VS-VSB 2 um, gate LN (always on, VDD): on in standby, in the wake and in every cycle but this row's lift, so a wake grounds VS and VSB together (entry bench, wake at the start-up peak with VDDP still up: VSB at most 141 mV above VS at ss, 116 mV sf, 79 mV tt, 60 mV fs, 52 mV ff; word kept); gated by STBY or GN (VDDP) it opened at the wake before GN came up, and VSB reached ground 0.2 V ahead of VS at ss (a stored 0 at VS then sees the write-lift state). One on gate in standby, as before} 1200 70 0 0 0.15 0.15 {}
+T {VS-VSB join, gate LN: on in standby and at the wake, so VS and VSB reach ground together; gated by STBY or GN it let VSB ground first at a wake (write-lift state)} 1200 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MJ2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1220 220 0 0 {name=l57 lab=VS}
 C {lab_pin.sym} 1180 250 0 0 {name=l58 lab=LN}
 C {lab_pin.sym} 1220 280 0 0 {name=l59 lab=VSB}
 C {lab_pin.sym} 1220 250 0 0 {name=l60 lab=VSS}
-T {clamp: two stacked minimum NMOS, both gates on VS (one diode of twice the length). Two stacked diodes (lower on its own drain) left the level to the leakage balance at ss and sf, -40 C: VS settled at 0.49 V, above the start-up's sensed stop (peak 0.42 V), so entry never reached 90% of it, and the cell rail fell to 0.59 V. This holds VS at 0.29 V (ss) and 0.28 V (sf); at ff 85 C the ground stacks' leakage holds VS near 85 mV and the row's current rises 2% (one minimum diode: 0.28 V at ss, +4% at ff)} 0 330 0 0 0.15 0.15 {}
+T {clamp: two stacked minimum NMOS, gates on VS, to VGA; VS 0.29 V at ss, -40 C} 0 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VGA}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {start-up limiter SU = NOR(STBY_N, VS, DONE) on VDDP: a weak long PMOS on VS (MSP2, 0.15/2 um) against a 2 um NMOS on VS lowers the follower gate as VS nears the NMOS threshold, which bounds the start-up peak; MSP1 (STBY_N) 0.15/1 um keeps SU rising as fast as before with MSP3 in the stack (VS at 90% of settled in 4.1 ns at ss); DONE (below) then holds SU at 0} 300 330 0 0 0.15 0.15 {}
+T {SU = NOR(STBY_N, VS, DONE) on VDDP; the long MSP2 on VS bounds the start-up peak} 300 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 320 570 0 0 {name=l81 lab=SU}
 C {lab_pin.sym} 280 600 0 0 {name=l82 lab=VS}
 C {lab_pin.sym} 320 630 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l84 lab=VSS}
-T {start-up follower 1 um from VDD: charges VS and VSB (about 0.3 pF with the wire) to 0.3 V in 2-4 ns; gate at 0 once VDDP is off, so Vgs = -VS in settled standby} 600 330 0 0 0.15 0.15 {}
+T {start-up follower: VS and VSB to 0.3 V in 2-4 ns; gate at 0 once VDDP is off} 600 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l86 lab=SU}
 C {lab_pin.sym} 620 430 0 0 {name=l87 lab=VS}
 C {lab_pin.sym} 620 400 0 0 {name=l88 lab=VSS}
-T {start-up latch (all on VDDP, which is off in settled standby): X = NOR(VS, DONE) is the sense, high while awake (VS grounded), so entry cannot set the latch before VS rises (X recovers in 3.5 ns at ss after VS returns to ground); its 4 um NMOS on VS against a weak long PMOS stack trips just below SU's limiter, so the latch sets at the start-up peak. DONE = NOR(STBY_N, X) rises when X falls and holds X low: the start-up stays off with VDDP still up (without it the limiter held VS at its trip, 0.18-0.25 V at tt, ff and fs, while VDDP lingered). STBY_N (wake) clears it} 0 700 0 0 0.15 0.15 {}
+T {start-up latch on VDDP: X = NOR(VS, DONE) senses VS, DONE = NOR(STBY_N, X) keeps SU off while VDDP lingers (without it SU held VS at its trip)} 0 700 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.057p ad=0.102p ps=0.98u pd=1.28u}
@@ -245,4 +245,4 @@ C {lab_pin.sym} 1370 770 0 0 {name=l125 lab=DONE}
 C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
 C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
-T {MSP3/MSN3: DONE input of SU's NOR (minimum: SU's weak stack sets its speed); MXP1/MXP2: weak X pull-up (0.15/2 um each) so the 4 um MXN1 trips below SU's limiter; MXN2: DONE holds X low; MDP1/MDP2 (0.3 um) and MDN1/MDN2 (minimum): DONE NOR, fast against X's fall} 0 880 0 0 0.15 0.15 {}
+T {X pull-up weak (0.15/2 um), so the 4 um sense trips just below SU's limit; DONE NOR fast against X} 0 880 0 0 0.15 0.15 {}

@@ -47,23 +47,50 @@ NMOS      1.0      1.0      gate current, on at VDD (pA/um2)                    
 PMOS      1.0      1.0      gate current, on at VDD (pA/um2)                   434.7         79.95
 ========  =======  =======  ==========================================  ============  ============
 
-Standby budget from the table, and what the standby bench found
------------------------------------------------------------------
-The array's line (55 nA of the 100 nA row) written as off paths x width x off-current, ff 1.32 V
-85 C, from the rows above (hand arithmetic on this table, not a simulation):
+Standby ledger
+--------------
 
-- each cell has one off PMOS at Vgs = 0 (P11 in a stored 0, P12 in a stored 1): 0.15 um at
-  L = 0.5 um, 805 pA/um -> 0.12 nA; at L = 0.13 um it was 0.70 nA, 256 cells 180 nA (R10);
-- each cell has one off NMOS of its inverters with the clamp lifting its source: taken from the row
-  "source lifted, gate and body at 0" (about 0.1-0.2 nA/um at 100-200 mV): N11 0.45 um or N12
-  0.30 um -> 0.03-0.09 nA; the access device of a stored 0 (BL at VDD) 0.15 um -> about 0.02 nA;
-- about 0.16-0.18 nA a cell, 256 cells about 44 nA: inside the 55 nA line, so the array's PMOS
-  sources stay on VDD (no VDDA rail; R10's decision, on this estimate).
+Each always-on line is written as off paths x width x the table's current (ff, 1.32 V, 85 C), and
+set beside the standby bench's split (``standby --corner ff``, all 0, the worst word: 94.78 nA).
+Gate currents are the on devices' gate area x 4836 pA/um2 (NMOS) or 435 pA/um2 (PMOS). Where the
+macro's own operating point gave a device's current, that figure is in the last column.
 
-The standby bench (benches/standby.sp, whole macro, ff, three stored patterns) disagrees: the
-array draws 186-199 nA (11.6 nA a row), the whole macro 246.5 nA (doc/failures.rst). Two terms of
-the estimate were wrong: a cell's off NMOS has its gate on the other storage node, which sits at
-VS, so it sees Vgs = 0 with only body effect (the "gate at 0" row is the wrong row: at VS = 0.3 V
-N11 still leaks 0.23 nA and N12 0.15 nA), and each row's ground stack leaks 10-13 nA out of VS at
-ff, so VS settles at 78-86 mV, not near 0.3 V. The decision on VDDA is therefore reopened
-(standby_current is pending).
+Input latches (seven, CLK low; six hold 0 and the SLEEP latch holds 1):
+
+- off NMOS stacks: clock inverter, master input, master keeper, slave input, slave keeper: 5 x
+  0.15 um x 401 pA/um = 0.30 nA;
+- off PMOS: master inverter 0.15/1.0 um, 0.06 nA; Q stage 0.3/0.3 um, about 0.3 nA;
+- on NMOS gates: six of 0.15/0.13 um, 6 x 0.094 = 0.57 nA;
+- about 1.23 nA a latch; measured 1.39 nA (D = 0) and 1.28 nA (D = 1) alone, 9.73 nA for the seven
+  in the bench, against the budget's 8.4 nA.
+
+Control (stbyctl with the header, and liftgen, 18.67 nA in the bench):
+
+- header, two stacked 40/0.3 um PMOS: 7.6 nA (the macro's operating point);
+- header gate pull-down, two stacked 4 um NMOS: 4 x 0.48 nA = 1.9 nA;
+- ISO's loads, about 50 keeper and clamp NMOS gates on in standby: 2.1 nA through ISO's driver;
+- VDDP sense PMOS 6/0.13 um, on with its gate on the collapsed VDDP: 0.59 nA of gate current and
+  0.53 nA through the sense stack;
+- output drivers off in standby (READY, RST_N 0.6/0.3 um, STBY_N 1/0.3 um): about 1.2 nA;
+- the rest of the FSM, eleven gates with stacked or long off devices: about 3 nA;
+- liftgen's PMOS from VDDP: 1.9 nA;
+- about 18.3 nA against the budget's 6 nA for stbyctl with the header and 4 nA for the FSM: the
+  header alone is above its line, and a smaller header slows the wake (READY at ss).
+
+Columns (sixteen, 7.07 nA in the bench, 0.44 nA a column through the precharge PMOS):
+
+- write driver's output stack, three 0.9 um NMOS off: 0.9 x 228 pA/um = 0.21 nA (0.195 nA
+  measured);
+- write driver's 1/0.13 um output PMOS on with its gate on the collapsed VDDP: 0.09 nA of gate
+  current;
+- sixteen cells' access devices (0.45/0.5 um, gate at 0, drain at VDD): 9 pA each, 0.15 nA;
+- against the budget's 4 nA: the write driver's stack is sized for the write of a 0 and stays.
+
+Array (cells, row controllers, WL keepers; 59.31 nA in the bench, VS 618 mV, VGA 405 mV): the
+clamp's level follows the array's own current through RGA, so the array's line is the bench's
+figure and not a sum of off paths. At VS = 0.6 V a cell's off PMOS (P11 0.15/0.5 um for a stored 0,
+P12 0.15/1.0 um for a stored 1) carries most of it: 0.12 and 0.06 nA at full drain voltage.
+
+What the first cut's estimate missed (standby_current attempt 1, doc/failures.rst): a cell's off
+NMOS has its gate on the other storage node, which sits at VS, so it sees Vgs = 0 with body effect
+only, and each row's ground stack drained VS while it was off at Vgs = 0.
