@@ -175,6 +175,22 @@ Input latch: 2.93 nA a latch at D = 0
   1.39 nA at D = 0 and 1.28 nA at D = 1 (ff); CLK to Q into 10 fF at ss, -40 C: 0.46 ns rising,
   0.54 ns falling. The bench's seven latches now draw 9.73 nA.
 
+stbyctl: READY 7.4 ns after the release at ss, with the 3 pF decoupling inside
+------------------------------------------------------------------------------
+- Seen: ``stbyctl`` at five corners with the decoupling now a 45 x 45 um MIM capacitor in stbyctl
+  (3.04 pF, 2025 um2), the bench's VDDP domain on kit devices and STBY_N loaded by the footer and
+  the sixteen rows' ground switches (0.9 pF): READY 5.41 (tt), 7.44 (ss), 4.51 (ff), 5.99 (sf),
+  5.20 ns (fs) after the release, order_errors 0 at all five. The first cut gave 7.13 ns at ss.
+- Cause: at ss VDDP reaches 90% of VDD 6.0 ns after the release (the header's 385 ohm into about
+  4 pF, after a 0.9 ns driver chain), and the sense's output VGB then falls slowly, because the
+  6 um sense PMOS's own drain loads the weak long NMOS stack that pulls it down. The header gate's
+  pull-down, cut from 6 to 4 um for standby, added 0.14 ns.
+- Tried (development copy): READY and RST_N driven from NR through a small inverter instead of
+  from the loaded ISO, and the sense PMOS at 8 um so that it trips nearer 90%: 7.20 ns at ss
+  (order_errors 0), a release 20 ns into an entry 4.72 ns. Not taken for 0.24 ns.
+- Fix: open. The ramp alone is 6.0 ns, so READY near 5 ns needs a header about 1.4 times wider
+  (about 3 nA more at ff) or less capacitance on VDDP, and a two-stage VDDP sense.
+
 Standby bench: the operating point lost the stored data (bench fault)
 ---------------------------------------------------------------------
 - Seen: with node sets alone, ngspice fell back to gmin stepping and every cell came out

@@ -29,3 +29,29 @@ What they decide:
   so the header's resistance into CDEC sets it, after the driver chain's delay.
 - READY senses VDDP ahead of the decoupling's 50 ohm: with 8 pF READY comes before VDDP reaches
   90% (9.2 ns against 10.9 ns at ss) and the read issued at READY sees VDDP at 0.89 V.
+
+The decoupling in the macro
+---------------------------
+
+The 3 pF is now a 45 x 45 um MIM capacitor (3.04 pF, 2025 um2) inside stbyctl, on VDDP, so it is
+off with the domain and its leakage is gone in standby. The deck was rerun with kit devices in
+place of the ideal stand-ins: the domain as 1 pF of cparasitic and a 20 kohm rppd resistor, each
+read as an rppd resistor switched by an NMOS (about 0.3 mA at 1.2 V), and the ramp through
+stbyctl with its own capacitor. ``signoff sim doc/gates/gates.toml header``, schematic:
+
+==========================================================  ====================  ====================
+figure                                                      ff                    ss
+==========================================================  ====================  ====================
+off-current into VDDP, VDDP = 0 (nA)                        8.26                  0.0047
+on-resistance at 1 mA (ohm)                                 241                   385
+read droop, 3 ns read, MIM 1 / 3 / 8 pF (mV)                79 / 77 / 65          63 / 59 / 44
+read droop, 1 ns read, MIM 1 / 3 / 8 pF (mV)                72 / 57 / 35          51 / 37 / 21
+SLEEPQ 50% to VDDP 90%, stbyctl's 3 pF (ns)                 3.64                  6.08
+SLEEPQ 50% to READY 50% (ns)                                4.51                  7.48
+lowest VDDP, 3 ns read at READY (V)                         1.23                  1.01
+==========================================================  ====================  ====================
+
+The switched-resistor read draws less than the ideal current source did where VDDP sags, so its
+droops are smaller than the table above; the ramp and READY are slower than with the ideal
+decoupling behind 50 ohm, because the MIM now sits on VDDP itself and the header gate's pull-down
+is 4 um instead of 6 um.
