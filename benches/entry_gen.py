@@ -201,17 +201,22 @@ def deck():
           "",
           "* WAKE: VSB - VS of the all-0 and all-1 rows, and both below 50 mV"]
     rows = list(ZERO_ROWS)[:1] + list(ONE_ROWS)[:1]
-    C += ["let dmin = 1", "let dmax = -1"]
+    C += ["let dmin = 1", "let dmax = -1", "let emin = 1", "let emax = -1"]
     for r in list(ZERO_ROWS) + list(ONE_ROWS):
         C += [f"let d{r} = v(xarr.xrow{r}.vsb) - v(xarr.xrow{r}.vs)",
               f"meas tran dn{r} min d{r} from=60n to=100n",
               f"meas tran dx{r} max d{r} from=60n to=100n",
-              smaller("dmin", f"dn{r}"), bigger("dmax", f"dx{r}")]
+              f"meas tran en{r} min d{r} from=20n to=60n",
+              f"meas tran ex{r} max d{r} from=20n to=60n",
+              smaller("dmin", f"dn{r}"), bigger("dmax", f"dx{r}"),
+              smaller("emin", f"en{r}"), bigger("emax", f"ex{r}")]
     C += ["let vsmx = max(v(xarr.xrow6.vs), v(xarr.xrow6.vsb))",
           "meas tran m_wake trig v(STBY) val=$&vh fall=1 targ vsmx val=0.05 fall=1 td=60n",
           "let wake_ns = m_wake*1e9",
           "let vsb_vs_min_mv = dmin*1000",
           "let vsb_vs_max_mv = dmax*1000",
+          "let vsb_vs_entry_min_mv = emin*1000",
+          "let vsb_vs_entry_max_mv = emax*1000",
           "",
           "* STORED WORDS after the wake and at the end",
           "let iend = length(time) - 1",
@@ -234,7 +239,8 @@ def deck():
           f"  echo entry: VS of late rows below 90% of settled at {T_END_NS} ns", "end"]
     for f in ["vs_end_frac", "vs_settled_mv", "vs_settled_min_mv", "vga_mv", "vs_peak_mv",
               "vs_peak_write_mv", "vs_peak_first_min_mv", "wake_ns", "vsb_vs_min_mv",
-              "vsb_vs_max_mv", "startup_off_v", "errors"]:
+              "vsb_vs_max_mv", "vsb_vs_entry_min_mv", "vsb_vs_entry_max_mv", "startup_off_v",
+              "errors"]:
         C.append(f"print {f}")
     C += [".endc", ".end"]
     return "\n".join(L + C) + "\n"
