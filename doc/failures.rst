@@ -191,6 +191,15 @@ stbyctl: READY 7.4 ns after the release at ss, with the 3 pF decoupling inside
 - Fix: open. The ramp alone is 6.0 ns, so READY near 5 ns needs a header about 1.4 times wider
   (about 3 nA more at ff) or less capacitance on VDDP, and a two-stage VDDP sense.
 
+hsnm: a fresh operating point at the settled level lost the word (bench fault)
+------------------------------------------------------------------------------
+- Seen: ``hsnm --corner ss`` with 40 samples a temperature: sample 31 at -40 C quit with "the
+  word is lost at the settled standby level" (VS 339 mV), while 79 runs held the word, the worst
+  at 233 mV of hold SNM with VS at 505 mV. The operating point solved again at that level went
+  through gmin stepping and came out in another state.
+- Fix (bench): the word, VSB and VGA are read from the VS sweep itself at its zero-current point,
+  where continuation from VS = 0 holds the word; no second operating point.
+
 Standby bench: the operating point lost the stored data (bench fault)
 ---------------------------------------------------------------------
 - Seen: with node sets alone, ngspice fell back to gmin stepping and every cell came out
