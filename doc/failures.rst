@@ -159,9 +159,14 @@ Entry: VGA's time constant keeps VS far below its settled level for microseconds
   junctions, the footer's and RGA's own body capacitance), a time constant of about 5 us, while
   the start-up stops on an absolute level near the NMOS threshold (0.33 V at ff). Any resistor that
   lifts VGA enough for the standby row is too slow for a 1 us start-up.
-- Fix: open (clamp_startup pending at ff; ss is shown by the same bench). Next: return only the
-  clamps to a small resistor node and the row switches to the footer (a four-high off stack, and
-  tens of femtofarads on the resistor node), or a VGA start-up that ends on VS - VGA.
+- The same bench at the other corners: settle_ns 4.28 (tt), 4.98 (ss), 4.69 ns (sf), met; at fs VS
+  is at 31% of its 412 mV settled level (VGA 220 mV) 2.5 us after STBY, so no figure. Where VGA
+  stays low (ss, sf) the start-up peak (463 and 448 mV) is above the settled level and the row is
+  settled at once.
+- Fix: open (clamp_startup pending at ff and fs). The resistor's own body capacitance alone gives
+  a distributed time constant near 2.5 us at 10 Mohm, so moving the row switches off VGA does not
+  reach 1 us either. A VGA start-up would have to end on a level that tracks the array's leakage,
+  high when hot and near zero when cold, and no such sense has been found yet.
 
 Input latch: 2.93 nA a latch at D = 0
 -------------------------------------
