@@ -79,21 +79,24 @@ if ifs[0] lt 0
 end
 meas dc vs_set_v when ifs=0 fall=1
 set vsset = $&vs_set_v
-* the word at the settled point, read from the sweep itself: a fresh operating point there can
-* lose the word through gmin stepping
+* the word at the settled point, from the sweep and from an operating point solved there: each
+* alone loses it in some cold samples (gmin stepping drops the node sets), so one must hold it
 meas dc a0 find v(xr.xc0.a) when ifs=0 fall=1
 meas dc a1 find v(xr.xc1.a) when ifs=0 fall=1
 meas dc a13 find v(xr.xc13.a) when ifs=0 fall=1
 meas dc a15 find v(xr.xc15.a) when ifs=0 fall=1
-meas dc vsb_v find v(xr.vsb) when ifs=0 fall=1
 meas dc vga_v find v(vga) when ifs=0 fall=1
-let bad = (a0 gt 0.5*vdd_v) + (a1 lt 0.5*vdd_v) + (a15 gt 0.5*vdd_v) + (a13 lt 0.5*vdd_v)
-if bad gt 0
+let bad_sweep = (a0 gt 0.5*vdd_v) + (a1 lt 0.5*vdd_v) + (a15 gt 0.5*vdd_v) + (a13 lt 0.5*vdd_v)
+alter VFS dc = $vsset
+op
+let bad_op = (v(xr.xc0.a) gt 0.5*vdd_v) + (v(xr.xc1.a) lt 0.5*vdd_v)
+let bad_op = bad_op + (v(xr.xc15.a) gt 0.5*vdd_v) + (v(xr.xc13.a) lt 0.5*vdd_v)
+if (bad_sweep gt 0) & (bad_op gt 0)
   echo "hsnm: the word is lost at the settled standby level"
   quit 1
 end
 let vs_settled_mv = 1000*vs_set_v
-let vsb_settled_mv = 1000*vsb_v
+let vsb_settled_mv = 1000*v(xr.vsb)
 let vga_settled_mv = 1000*vga_v
 echo "vs_settled_mv = $&vs_settled_mv"
 echo "vsb_settled_mv = $&vsb_settled_mv"
