@@ -205,6 +205,18 @@ hsnm: a fresh operating point at the settled level lost the word (bench fault)
 - Fix (bench): the word, VSB and VGA are read from the VS sweep itself at its zero-current point,
   where continuation from VS = 0 holds the word; no second operating point.
 
+Entry with mismatch: the array's settled solution comes out in another state (bench, open)
+------------------------------------------------------------------------------------------
+- Seen: ``entry --corner ss --samples 3``: sample 1's swept operating point fell back to a
+  transient operating point that had not finished after 12 minutes; ``entry --corner tt --samples
+  2``: in sample 1 both the operating point solved at the settled level and the VS sweep itself
+  held node A of every checked cell near VDD (1.02-1.04 V), not the stored words. The nominal runs
+  hold the words at all five corners.
+- Fix: open. VSB - VS at the entry and the wake is printed at five corners without mismatch
+  (case-wake-mismatch stays on the pending list). The array's DC needs the words held through the
+  first operating point of the sweep, for example by writing them through the bitlines in a first
+  step.
+
 Standby bench: the operating point lost the stored data (bench fault)
 ---------------------------------------------------------------------
 - Seen: with node sets alone, ngspice fell back to gmin stepping and every cell came out
