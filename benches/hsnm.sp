@@ -87,17 +87,22 @@ meas dc a13 find v(xr.xc13.a) when ifs=0 fall=1
 meas dc a15 find v(xr.xc15.a) when ifs=0 fall=1
 meas dc vga_v find v(vga) when ifs=0 fall=1
 let bad_sweep = (a0 gt 0.5*vdd_v) + (a1 lt 0.5*vdd_v) + (a15 gt 0.5*vdd_v) + (a13 lt 0.5*vdd_v)
+let vs_settled_mv = 1000*vs_set_v
+let vga_settled_mv = 1000*vga_v
+set vsmv = $&vs_settled_mv
+set vgamv = $&vga_settled_mv
+set bsw = $&bad_sweep
 alter VFS dc = $vsset
 op
 let bad_op = (v(xr.xc0.a) gt 0.5*vdd_v) + (v(xr.xc1.a) lt 0.5*vdd_v)
 let bad_op = bad_op + (v(xr.xc15.a) gt 0.5*vdd_v) + (v(xr.xc13.a) lt 0.5*vdd_v)
-if (bad_sweep gt 0) & (bad_op gt 0)
+if ($bsw gt 0) & (bad_op gt 0)
   echo "hsnm: the word is lost at the settled standby level"
   quit 1
 end
-let vs_settled_mv = 1000*vs_set_v
+let vs_settled_mv = $vsmv
+let vga_settled_mv = $vgamv
 let vsb_settled_mv = 1000*v(xr.vsb)
-let vga_settled_mv = 1000*vga_v
 echo "vs_settled_mv = $&vs_settled_mv"
 echo "vsb_settled_mv = $&vsb_settled_mv"
 echo "vga_settled_mv = $&vga_settled_mv"
