@@ -202,8 +202,11 @@ hsnm: a fresh operating point at the settled level lost the word (bench fault)
   word is lost at the settled standby level" (VS 339 mV), while 79 runs held the word, the worst
   at 233 mV of hold SNM with VS at 505 mV. The operating point solved again at that level went
   through gmin stepping and came out in another state.
-- Fix (bench): the word, VSB and VGA are read from the VS sweep itself at its zero-current point,
-  where continuation from VS = 0 holds the word; no second operating point.
+- Then: reading the word from the VS sweep alone failed in 10 of 40 cold samples (the sweep's
+  first point had come out of gmin stepping in another state).
+- Fix (bench): the word must hold either in the sweep at its zero-current point or in the
+  operating point solved there. ``hsnm --corner ss --at temp=-40``, 40 samples: 233.19 mV worst
+  (sample 24, VS 514 mV), no run lost.
 
 Entry with mismatch: the array's settled solution comes out in another state (bench, open)
 ------------------------------------------------------------------------------------------
