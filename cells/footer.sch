@@ -21,14 +21,14 @@ C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 300 60 0 0 {name=RGA
 w=0.5e-6
-l=1700e-6
+l=5100e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-T {about 5 Mohm: the array's standby current lifts VGA} 340 20 0 0 0.2 0.2 {}
+T {11100 squares, about 15 Mohm (10 Mohm at ff and 85 C): lifts VGA 0.4 V at ff; body 2550 um2} 340 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 30 0 0 {name=l9 lab=VGA}
 C {lab_pin.sym} 300 90 0 0 {name=l10 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p1 lab=VGA}
