@@ -19,67 +19,67 @@ C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
 T {GN: NAND2 on VDDP, 1 um: drives the 40 um VS ground gate and the join in about 0.1 ns} 0 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=WL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MGP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MGP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 170 -30 0 0 {name=l5 lab=VDDP}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=LIFT}
 C {lab_pin.sym} 170 30 0 0 {name=l7 lab=GN}
 C {lab_pin.sym} 170 0 0 0 {name=l8 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MGN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MGN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.19p ps=2.68u pd=2.38u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 70 0 0 {name=l9 lab=GN}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=WL}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=gx}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MGN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MGN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.19p ad=0.34p ps=2.38u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 20 170 0 0 {name=l13 lab=gx}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=LIFT}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 T {LN: NAND2 on VDD (always on), 0.5 um: drives the 8 um lift gate and the 2 um join gate; in standby its NMOS stack is off at Vds = VDD (stacked, minimum L, R14)} 300 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=LN}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MLP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MLP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 430 0 0 0 {name=l22 lab=LIFT}
 C {lab_pin.sym} 470 30 0 0 {name=l23 lab=LN}
 C {lab_pin.sym} 470 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MLN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MLN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.095p ps=1.68u pd=1.38u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 320 70 0 0 {name=l25 lab=LN}
 C {lab_pin.sym} 280 100 0 0 {name=l26 lab=WL}
 C {lab_pin.sym} 320 130 0 0 {name=l27 lab=lx}
 C {lab_pin.sym} 320 100 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MLN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MLN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.095p ad=0.17p ps=1.38u pd=1.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 320 170 0 0 {name=l29 lab=lx}
 C {lab_pin.sym} 280 200 0 0 {name=l30 lab=LIFT}
-C {lab_pin.sym} 320 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 320 230 0 0 {name=l31 lab=VGA}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=VSS}
 T {lift switch: PMOS 8 um from VLIFT (= VDDP when enabled) to VS; full gate drive at every corner (an NMOS or PMOS passing 0.5-0.6 V does not conduct at ss, -40 C); carries fifteen written-0 currents} 600 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=7.48p ad=6.8p ps=29.48u pd=26.8u}
 C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=VLIFT}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=LN}
 C {lab_pin.sym} 620 30 0 0 {name=l35 lab=VS}
@@ -246,3 +246,10 @@ C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
 C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
 T {MSP3/MSN3: DONE input of SU's NOR (minimum: SU's weak stack sets its speed); MXP1/MXP2: weak X pull-up (0.15/2 um each) so the 4 um MXN1 trips below SU's limiter; MXN2: DONE holds X low; MDP1/MDP2 (0.3 um) and MDN1/MDN2 (minimum): DONE NOR, fast against X's fall} 0 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MLS l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=0.85p ps=6.36u pd=3.18u}
+C {lab_pin.sym} 770 -30 0 0 {name=l1 lab=VDDP}
+C {lab_pin.sym} 730 0 0 0 {name=l2 lab=LN}
+C {lab_pin.sym} 770 30 0 0 {name=l3 lab=VS}
+C {lab_pin.sym} 770 0 0 0 {name=l4 lab=VDD}

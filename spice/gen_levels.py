@@ -27,7 +27,7 @@ def array():
          "*   VDDP VDD VSS.",
          wrap(BL.split() + WLIN.split() + "LIFT VLIFT STBY STBY_N ISO VDDP VDD VSS".split(), ".subckt array")]
     for r in range(N):
-        L.append(f"XWL{r} WL{r} WLIN{r} ISO VDDP VDD VSS wldrv")
+        L.append(f"XWL{r} WL{r} WLIN{r} LIFT ISO VDDP VDD VSS wldrv")
         L.append(wrap(BL.split() + f"WL{r} LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS row".split(), f"XROW{r}"))
     L.append("XFOOT VGA STBY_N VSS footer")
     L.append(".ends")
