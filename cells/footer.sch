@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=5.44p ps=48.8u pd=48.8u}
-T {one read row's sixteen cell currents; stacked, minimum L} 40 -40 0 0 0.2 0.2 {}
+T {VGA 34 mV under an all-zero read at ff 85 C; stacked, minimum L} 40 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VGA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=STBY_N}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=fm}

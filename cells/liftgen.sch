@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 
-T {LIFT inverter; the source gate and the pull-down} 40 -40 0 0 0.15 0.15 {}
+T {LIFT inverter} 40 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l5 lab=LB}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=LIFT}
 C {lab_pin.sym} 20 180 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l8 lab=VSS}
-T {current source, on while LIFT is high: 0.8 mA ss, 2.3 mA ff} 340 -40 0 0 0.15 0.15 {}
+T {current source, on while LIFT is high: 0.2 mA ss, 0.56 mA ff} 340 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPS l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=LB}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=VLIFT}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=VDDP}
-T {replica diode at N11's length: 0.62 V ss, 0.55 V ff with no load; takes what the written-0 columns leave} 640 -40 0 0 0.15 0.15 {}
+T {replica diode at N11's length and the source's current density: 0.62 V ss, 0.55 V ff; takes what the rows' lift sources and the written-0 columns leave} 640 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MDI l=0.13u w=20.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=3.4p ps=16.08u pd=13.4u}

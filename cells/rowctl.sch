@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {rowctl: per-row driver-source controller. VS (N11 sources): ground (idle, read, other rows' write), lifted to VLIFT (this row's write: WL and LIFT high), clamp + self-ending start-up (standby). VSB (N12 sources): ground, joined to VS whenever the row is not in a lift (standby and wake included).} -300 -420 0 0 0.25 0.25 {}
-T {ports: VS VSB WL LIFT VLIFT STBY STBY_N VDDP VDD VSS. GN = NAND(WL,LIFT) on VDDP (0 in standby: both ground stacks fully off); LN = NAND(WL,LIFT) on VDD (1 in standby and wake: lift PMOS off, join on); SU = NOR(STBY_N,VS,DONE) on VDDP gates the start-up follower; DONE = NOR(STBY_N,X), X = NOR(VS,DONE): a latch that the sense X sets when VS crosses its trip and STBY_N clears; STBY is not used (the join follows LN)} -300 -390 0 0 0.25 0.25 {}
-T {sizes: VS ground stack from sixteen read currents (VS 15 mV at ss, 22 mV tt); lift PMOS from fifteen written-0 currents (30-90 uA each); clamp from the cold slow corners' leakage balance (VS settles at 0.28-0.29 V at ss and sf, -40 C); start-up and VSB parts from standby leakage; NMOS at minimum L (R14)} -300 -360 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VS}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=VSB}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=WL}
@@ -18,7 +15,7 @@ C {iopin.sym} -300 -95 0 0 {name=p11 lab=VGA}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
-T {GN: NAND2 on VDDP, 1 um: drives the 40 um VS ground gate and the join in about 0.1 ns} 0 -70 0 0 0.15 0.15 {}
+T {GN: NAND2 on VDDP, NMOS 4 um: the VS ground stack off 0.2 ns after WL} 0 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -47,7 +44,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l13 lab=gx}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=LIFT}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
-T {LN: NAND2 on VDD (always on), 0.5 um: drives the 8 um lift gate and the 2 um join gate; in standby its NMOS stack is off at Vds = VDD (stacked, minimum L, R14)} 300 -70 0 0 0.15 0.15 {}
+T {LN: NAND2 on VDD, NMOS 4 um to VGA: drives MLS, MLIFT and the join; in standby VGA is above ground, so the off stack sees a negative Vgs} 300 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -76,7 +73,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l29 lab=lx}
 C {lab_pin.sym} 280 200 0 0 {name=l30 lab=LIFT}
 C {lab_pin.sym} 320 230 0 0 {name=l31 lab=VGA}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=VSS}
-T {lift switch: PMOS 8 um from VLIFT (= VDDP when enabled) to VS; full gate drive at every corner (an NMOS or PMOS passing 0.5-0.6 V does not conduct at ss, -40 C); carries fifteen written-0 currents} 600 -70 0 0 0.15 0.15 {}
+T {MLIFT 40 um: clamps VS to VLIFT at fast, hot corners; at ss -40 C it passes only 0.5 uA/um at Vsg = VLIFT} 600 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.48p ad=6.8p ps=29.48u pd=26.8u}
@@ -84,7 +81,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=VLIFT}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=LN}
 C {lab_pin.sym} 620 30 0 0 {name=l35 lab=VS}
 C {lab_pin.sym} 620 0 0 0 {name=l36 lab=VDD}
-T {VS ground stack 2 x 40 um (R4, R11): VS below 20 mV under sixteen read currents at ss; both gates low in standby} 600 70 0 0 0.15 0.15 {}
+T {VS ground stack 2 x 40 um: VS 68 mV with the footer under an all-zero read at ff 85 C} 600 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MGA l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.6p ad=7.6p ps=80.68u pd=80.38u}
@@ -99,7 +96,7 @@ C {lab_pin.sym} 620 220 0 0 {name=l41 lab=gs}
 C {lab_pin.sym} 580 250 0 0 {name=l42 lab=STBY_N}
 C {lab_pin.sym} 620 280 0 0 {name=l43 lab=VGA}
 C {lab_pin.sym} 620 250 0 0 {name=l44 lab=VSS}
-T {VSB ground stack 2 x 2 um: VSB carries only INV2 switching current (no read current); gates VDDP and STBY_N, both low in standby} 900 70 0 0 0.15 0.15 {}
+T {VSB ground stack 2 x 2 um: INV2 switching current only} 900 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MHA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.38p ps=4.68u pd=4.38u}
@@ -246,6 +243,7 @@ C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
 C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
 T {MSP3/MSN3: DONE input of SU's NOR (minimum: SU's weak stack sets its speed); MXP1/MXP2: weak X pull-up (0.15/2 um each) so the 4 um MXN1 trips below SU's limiter; MXN2: DONE holds X low; MDP1/MDP2 (0.3 um) and MDN1/MDN2 (minimum): DONE NOR, fast against X's fall} 0 880 0 0 0.15 0.15 {}
+T {MLS 5 um from VDDP: lifts VS at ss -40 C against fifteen written-0 columns (0.45 mA at VS 0.6 V); bulk on VDD} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MLS l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=0.85p ps=6.36u pd=3.18u}

@@ -6,7 +6,7 @@ S {}
 E {}
 
 T {INPUT INVERTER} 0 -100 0 0 0.2 0.2 {}
-T {drives the 2.4 um pull-up and 0.8 um pull-down} 40 -40 0 0 0.15 0.15 {}
+T {drives the 4 um pull-up and 0.8 um pull-down} 40 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.544p ps=3.88u pd=3.88u}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VDDP}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=ISO}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=w1}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=VDDP}
-T {two-high 4 um: WL (16 access gates, 40 fF) to 50% in 0.2 ns at ss} 340 160 0 0 0.15 0.15 {}
+T {two-high 4 um: WL (16 access gates, about 40 fF) to 50% in 0.2 ns at ss} 340 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=MPW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 920 120 0 0 {name=l29 lab=LB}
 C {lab_pin.sym} 880 150 0 0 {name=l30 lab=LIFT}
 C {lab_pin.sym} 920 180 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 150 0 0 {name=l32 lab=VSS}
-T {read leak against the pull-up: WL about 0.15 V under VDDP in a read, off in a write (LIFT)} 1240 160 0 0 0.15 0.15 {}
+T {read leak against the pull-up: WL 0.15-0.18 V under VDDP in a read at ff, off in a write (LIFT)} 1240 160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MRD l=0.4u w=0.55u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.187p ad=0.187p ps=1.78u pd=1.78u}

@@ -82,8 +82,8 @@ Write of a 1 at ss and sf, -40 C: the lift cannot raise A past INV2's trip (writ
 - Tried: a more skewed INV2 (N12 0.6-1.0 um, P12 L 0.5-2 um, nominal sf): V_T2 floors near Vtn
   (0.48-0.50 V at sf) and falls to 0.38-0.41 V at ff, under A0 there; the all-ones word then
   writes in 3.9-5.2 ns and case A still fails. Closes neither side.
-- Fix: open (write_time pending); attempts so far: the skewed INV2 above (attempt 1) and the write
-  assist of the next entry (attempt 2).
+- Fix: open (write_time pending); attempts so far: the skewed INV2 above (attempt 1), the write
+  assist of the next entry (attempt 2) and the real lift with the revised cell (attempt 3).
 
 Write assist on INV2's pull-up supply (attempt 2 on write_time, development copy only)
 ------------------------------------------------------------------------------------
@@ -102,6 +102,71 @@ Write assist on INV2's pull-up supply (attempt 2 on write_time, development copy
   on): about four times the array's standby current, which already misses its row. Not taken.
 - Left to try: something else that raises A in a write (a boosted wordline) without long NMOS in
   the cell.
+
+Write of a 1 at ss and sf with the real lift (attempt 3 on write_time)
+---------------------------------------------------------------------
+- Tried: the revised plan's cell (N11 0.45/0.13, N12 0.50/0.13, N13 0.45/0.5, P11 0.15/0.5,
+  P12 0.15/1.0 um), the shunt liftgen at the diode level, a lift source and clamp in each row (next
+  entry), a faster ground-stack and lift gate, and the WL driver at 4 um.
+- Seen: ``signoff sim signoff/bogret.toml write1 --corner ss,sf --samples 40 -j 2`` (schematic):
+  at ss 21 of 40 samples do not write the 1 before the lift ends (errors up to 4), and the other
+  19 reach 90% of VDD 4.08-5.22 ns after WL, after VS is grounded; at sf 38 of 40 write, in
+  2.81-4.27 ns (two samples fail). Nominal (``--samples 0``) ss 3.56 ns, sf 2.37 ns. VS in the lift
+  0.53-0.59 V (ss), VDDP down to 0.96 V (ss) and 0.93 V (sf).
+- Cause: A of a stored 0 still tops out near WL - Vtn. With WL at the drooped VDDP (0.96-1.0 V at
+  ss) A stands 20-40 mV above INV2's trip, so N12 takes B down in 2-3 ns instead of a few hundred
+  picoseconds. Development runs of the same bench at ss (nominal) with WL fed from an ideal source:
+  at VDD (1.08 V) the 1 is still not written in time, at VDD + 0.15 V it is written in 1.31 ns
+  even with VS at 0.21 V. The WL level decides the write at slow and cold corners; the lift only
+  has to get out of the way.
+- Also tried (development copy, nominal ss): writing the whole word to 1 with the bitlines still
+  precharged and then the 0s with VS grounded (no written-0 current during the lift): 3.0 ns.
+- Fix: open. A WL above VDD can only be bounded at 1.32 V by knowing the supply, because at ff and
+  fs VDD is 1.32 V already; no such detector is in the design. This is the third recorded miss.
+
+Row lift switch: a PMOS at Vsg = VLIFT does not lift VS at ss
+--------------------------------------------------------------
+- Seen: ``write1`` at ss (nominal, 1.08 V, -40 C) with the shunt liftgen and only the row's lift
+  PMOS MLIFT between VLIFT and VS: VS stayed at 45 mV with MLIFT 40 um (n-well on VDD), and reached
+  only 0.15 V 2 ns after WL with MLIFT 120 um and its n-well on VLIFT. The 1 was not written.
+- Cause: with its gate at VSS the switch sees Vsg = VLIFT, about 0.6 V, against |Vtp| with body
+  effect near 0.65 V at ss -40 C. A DC run at ss gave 0.5-0.7 uA/um at Vsd 0.1-0.3 V with the well
+  on VDD and 2.0-2.9 uA/um with the well on VLIFT, while fifteen written-0 columns draw about
+  0.45 mA at VS = 0.6 V (N13 at 0.45/0.5 um draws more than the first cut's). That asks for
+  150-600 um a row.
+- Fix: each row gets its own lift source MLS, a 5 um PMOS from VDDP gated by LN (full Vsg), and
+  MLIFT (40 um) stays as the path to the shared replica diode, which clamps VS where the source
+  gives more than the zeros draw (fast, hot). The liftgen source went from 8 to 2 um with the diode
+  from 80 to 20 um (same level, 0.62 V ss and 0.55 V ff unloaded), since it no longer carries the
+  row's current. After: VS 0.57 V at ss and 0.65 V at ff in the middle of the lift (nominal).
+- Cost: MLS adds a second gate on LN, so LN's NMOS went to 4 um, returned to VGA so that the stack
+  sees a negative Vgs in standby; GN's NMOS went to 4 um so that the ground stack opens 0.2 ns after WL.
+
+VDDP droops under the lift current, and WL with it
+--------------------------------------------------
+- Seen: ``write1`` at ss (nominal) with the liftgen source at 8 um: VDDP fell from 1.08 to 0.94 V
+  during the lift, and WL (driven from VDDP) to 0.95 V; at ff VDDP fell to 1.04 V with MLS at 6 um.
+  With MLS at 8 um instead of 5 um, ss wrote in 3.94 ns against 3.56 ns: the lower WL cost more than
+  the higher VS gained.
+- Cause: the lift current (the written-0 columns and what the shunt takes) comes through the
+  header, about 385 ohm at ss, and the cell's A of a stored 0 tops out near WL - Vtn.
+- Fix (partial): liftgen's own source at 2 um and MLS at 5 um. VDDP still falls to 0.96 V at ss
+  (``vddp_min_mv`` in write1). Open: a stronger header or a lift source that does not load VDDP.
+
+rsnm: the operating point fell into the all-1 solution (bench fault)
+--------------------------------------------------------------------
+- Seen: ``rsnm`` at ff 85 C, 40 samples: sample 31 stopped because cell 0 held a 1 at the
+  operating point, and so did every other cell (VS at 4 uV, no read current): a valid solution
+  that draws no current and would have given an optimistic margin.
+- Fix: B of cells 1-15 held at VDD through 1 kohm, so they read 0 and draw their read current in
+  every solution; the curves of cell 0 are swept as before. After: 40 of 40 samples ran.
+
+write1: one run took 114 s (bench cost)
+----------------------------------------
+- Seen: ngspice's own accounting of one ss run: 60 of 114 s in matrix factoring with the default
+  sparse solver; 200 runs would take 380 core-minutes.
+- Fix: ``.option klu`` in the deck (as func has), 25 s a run at ss; the transient also starts
+  from a DC solution and ends 6.2 ns later.
 
 write1 bench: a loop variable read as a name (bench fault)
 ----------------------------------------------------------
