@@ -112,13 +112,15 @@ Write of a 1 at ss and sf with the real lift (attempt 3 on write_time)
   at ss 21 of 40 samples do not write the 1 before the lift ends (errors up to 4), and the other
   19 reach 90% of VDD 4.08-5.22 ns after WL, after VS is grounded; at sf 38 of 40 write, in
   2.81-4.27 ns (two samples fail). Nominal (``--samples 0``) ss 3.56 ns, sf 2.37 ns. VS in the lift
-  0.53-0.59 V (ss), VDDP down to 0.96 V (ss) and 0.93 V (sf).
+  0.53-0.59 V (ss), VDDP down to 0.96 V (ss) and 0.93 V (sf). The write-margin gate
+  (doc/gates/wmargin.rst, 40 samples) puts A 1 ns after WL only 21-38 mV (ss) and 2-35 mV (sf)
+  above the cell's own INV2 trip, against the 100 mV it asks for.
 - Cause: A of a stored 0 still tops out near WL - Vtn. With WL at the drooped VDDP (0.96-1.0 V at
   ss) A stands 20-40 mV above INV2's trip, so N12 takes B down in 2-3 ns instead of a few hundred
-  picoseconds. Development runs of the same bench at ss (nominal) with WL fed from an ideal source:
-  at VDD (1.08 V) the 1 is still not written in time, at VDD + 0.15 V it is written in 1.31 ns
-  even with VS at 0.21 V. The WL level decides the write at slow and cold corners; the lift only
-  has to get out of the way.
+  picoseconds. Development copies of write1 at ss, 10 samples, with only the wordline driver's
+  supply taken from an ideal source: at VDD + 0.12 V (1.20 V) every sample writes in 1.37-1.53 ns,
+  at 1.32 V in 0.97-1.04 ns, with VS at 0.37-0.46 V. The WL level decides the write at slow and cold
+  corners; the lift only has to get out of the way.
 - Also tried (development copy, nominal ss): writing the whole word to 1 with the bitlines still
   precharged and then the 0s with VS grounded (no written-0 current during the lift): 3.0 ns.
 - Fix: open. A WL above VDD can only be bounded at 1.32 V by knowing the supply, because at ff and

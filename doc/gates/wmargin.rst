@@ -1,52 +1,47 @@
 Write-margin gate
 =================
 
-What it measures (R1): the static margins of the lifted-source write on one bitcell (N11 0.45/0.13,
-N13 0.15/0.13, P11 0.15/0.5, N12 0.30/0.13, P12 0.15/0.5), each cell's loop broken by a source on
-one storage node, VS at VLIFT = VDD (liftgen passes VDDP), WL at VDD, VSB at ground, the bitline
-driven by a write driver (wdrv)::
+The gate asks whether the cell written 1 over a 0 stands clear of its own INV2 trip while the row
+is lifted, in a real write. It runs one row with liftgen, rowctl, wldrv, the footer and sixteen
+columns (the write1 slice with one 1 among fifteen 0s), from a DC start through the sequencer's
+order (precharge off, WDEN, LIFT, WL), and reads A of the written cell (bit 7) and of a written 0
+(bit 6) 1 ns after WL rises through 50%. After the transient each of the two cells has its A
+forced by a source for a DC sweep of its own INV2 with VSB grounded, so the trip and the levels
+come from the same mismatch draw::
 
-    signoff sim doc/gates/gates.toml wmargin --corner sf,ss --samples 40 -j 2 --out build/gates
-    signoff sim doc/gates/gates.toml wmargin --corner ff,fs --samples 40 -j 2 --out build/gates
+    signoff sim doc/gates/gates.toml wmargin --corner sf,ss --samples 40 -j 1 --out build/runs/g1
+    signoff sim doc/gates/gates.toml wmargin --corner ff,fs --samples 40 -j 1 --out build/runs/g2
 
-``doc/gates/wmargin.sp`` is the deck; ``doc/gates/gates.toml`` names it as bench ``wmargin`` and
-holds three gate rows (margin above 0 in every sample). Schematic, DC, sf and ss at 1.08 V and
--40 C (the gate's corners), ff and fs at 1.32 V and 85 C (the zero side's worst), 40 mismatch
-samples each (one cell draw a run). Run on 2026-12-25.
+``doc/gates/wmargin.sp`` is the deck. ``doc/gates/gates.toml`` holds the gate's two rows: A at
+least 100 mV above V_T2 (enough for N12 to take B's 2 fF down within the lift) and a written 0's
+A below its trip. Schematic, 40 mismatch samples a corner, one run about 19 s.
 
-- V_T2: INV2's trip (B = A).
-- A_lift: A of a stored 0 (B held at VDD) with the row lifted and BL at 1, where the current N11
-  and N13 push into A has fallen to 1 uA (A's 2 fF then moves 0.1 V in 0.2 ns). Both are NMOS
-  sources, so A stalls near B - Vtn (with body effect); in DC it creeps on to 0.86-0.95 V by
-  subthreshold current, which no write has time for.
-- A0: A of a written 0 (B held at VDD) with the row lifted and BL driven to 0.
+- V_T2: INV2's trip of the written cell (B = A).
+- A_lift: A of the cell written 1, 1 ns after WL.
+- A0: A of a written 0 at the same time.
+- VS: the lifted source node at the same time.
 
-===============================  =================  =================  =================  =================
-figure (mV), least .. greatest   sf, 40 samples     ss, 40 samples     ff, 40 samples     fs, 40 samples
-===============================  =================  =================  =================  =================
-V_T2                             516 .. 573         504 .. 557         460 .. 526         458 .. 523
-A_lift (1 uA)                    491 .. 543         461 .. 511         874 .. 927         843 .. 894
-A0                               233 .. 284         224 .. 275         435 .. 490         417 .. 473
-VLIFT - V_T2                     507 .. 564         523 .. 576         794 .. 860         797 .. 862
-A_lift - V_T2 (write of a 1)     **-65 .. -5**      **-81 .. -22**     367 .. 435         338 .. 407
-V_T2 - A0 (a written 0 stays)    249 .. 325         245 .. 320         **-8 .. 69**       **6 .. 83**
-BL of a written 0                66 .. 93           59 .. 86           137 .. 162         127 .. 152
-===============================  =================  =================  =================  =================
+=================================  =================  =================  =================  =================
+figure (mV), least .. greatest     sf, 40 samples     ss, 40 samples     ff, 40 samples     fs, 40 samples   
+=================================  =================  =================  =================  =================
+V_T2                               493 .. 533         488 .. 525         405 .. 448         409 .. 452       
+A_lift                             520 .. 541         517 .. 549         1317 .. 1318       1310 .. 1315     
+A0                                 215 .. 259         204 .. 250         334 .. 373         331 .. 362       
+VS                                 626 .. 642         631 .. 654         593 .. 616         562 .. 591       
+A_lift - V_T2 (write of a 1)       **2 .. 35**        **21 .. 38**       869 .. 913         859 .. 905       
+V_T2 - A0 (a written 0 stays)      232 .. 319         238 .. 324         56 .. 88           67 .. 111        
+=================================  =================  =================  =================  =================
 
-What it sets:
+We read it as follows.
 
-- Lift level: VLIFT - V_T2 is over 0.5 V, but it is not the margin that flips the cell. A follows
-  VS only through N11 (gate B) and N13 (gate WL), so a higher lift gains nothing at the slow cold
-  corners; the level sets A0 (the zero margin), which is wide there and gone at ff and fs, where
-  VLIFT = VDDP = 1.32 V through N11 holds a written 0's A at 0.42-0.49 V against a V_T2 of
-  0.46-0.53 V (and the write driver leaves that bitline at 0.13-0.16 V).
-- N11 / N13: the zero margin leaves room at sf and ss (V_T2 - A0 >= 245 mV), none at ff and fs;
-  N11 stays at 0.45 um for the read margin at ff. A wider N11 would raise A_lift only by its
-  subthreshold slope (an estimate, not simulated: some 20 mV for twice the width), short of the
-  81 mV missing.
-- Result: the write of a 1 misses in all 80 slow cold samples (A_lift below V_T2): with this cell
-  and lift, no N11, N13 or lift level writes a 1 at 1.08 V and -40 C. A more skewed INV2 (N12
-  0.6-1.0 um, P12 L 1-2 um; nominal runs, no mismatch) lowers V_T2 at sf only to 0.48-0.50 V (it
-  floors near Vtn) and at ff to 0.38-0.41 V, under the written 0's A0 there; it closes neither
-  side. The write1 bench agrees: at sf, 2 to 11 of 17 timed cells a sample reach 90% of VDD while
-  the lift is on (none within 2 ns), at ss 1 of 34 in two samples.
+- At ss and sf the written cell's A stands only tens of millivolts above its trip, so B falls in
+  nanoseconds (write1: 4.1-5.2 ns at ss where the 1 is written at all). A is held near WL - Vtn,
+  and WL sits at VDDP, which the lift current pulls down to 0.93-0.96 V. A higher VS does not
+  help once it is above A.
+- At ff and fs the written cell has flipped within 1 ns (A_lift is VDD). A written 0 keeps its
+  least margin at ff and fs, where VS at about 0.6 V through N11 holds A0 near 0.35 V; it is wide
+  at ss and sf, so the lift level is not what limits the write of a 1 there.
+- Development runs of write1 at ss with the wordline driver on an ideal source (not the product):
+  at 1.32 V, the highest gate voltage allowed, 10 of 10 samples write in 0.97-1.04 ns, and at
+  VDD + 0.12 V in 1.37-1.53 ns. A write-only WL level above the drooped VDDP is therefore the
+  lever, but at ff and fs VDD is already 1.32 V, so a boost above VDD needs to know the supply.
