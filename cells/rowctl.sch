@@ -73,10 +73,10 @@ C {lab_pin.sym} 320 170 0 0 {name=l29 lab=lx}
 C {lab_pin.sym} 280 200 0 0 {name=l30 lab=LIFT}
 C {lab_pin.sym} 320 230 0 0 {name=l31 lab=VGA}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=VSS}
-T {MLIFT 40 um: clamps VS to VLIFT at fast, hot corners; at ss -40 C it passes only 0.5 uA/um at Vsg = VLIFT} 600 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+T {MLIFT 8 um: clamps VS to VLIFT at fast, hot corners; 40 um added 9 nA of standby current at ff} 600 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MLIFT l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.48p ad=6.8p ps=29.48u pd=26.8u}
+as=1.5p ad=1.36p ps=5.9u pd=5.36u}
 C {lab_pin.sym} 620 -30 0 0 {name=l33 lab=VLIFT}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=LN}
 C {lab_pin.sym} 620 30 0 0 {name=l35 lab=VS}

@@ -215,6 +215,19 @@ cut (inlat, stbyctl). Runs are ``standby --corner ff`` on the whole macro, three
   2550 um2 before the meander's spacing, several times the cell array's area. It also makes VGA
   slow, which the next entry records.
 
+Standby: the write path's lift clamp leaked 9 nA
+------------------------------------------------
+- Seen: ``standby --corner ff`` on the merged design (write path with MLIFT 40 um and MLS, the
+  clock gate and the VDDP clear): 105.81 nA, all 0 the worst (checkerboard 101.74, all 1 97.90);
+  array 69.44 nA against 59.31 before the write path was merged; VGA 420 mV. Missed.
+- Cause: MLIFT, the row's PMOS from VLIFT to VS, had grown from 8 to 40 um. In standby its gate
+  sits at VDD and VLIFT near ground, so each row's 40 um leaks from the n-well and VS into VLIFT
+  (sixteen rows, about 9 nA at ff and 85 C).
+- Fix: MLIFT back to 8 um. ``standby --corner ff``: 96.44 nA (all 0; checkerboard 92.37, all 1
+  88.53), array 60.07 nA, VGA 407 mV. Met. ``write1 --corner ff,fs,tt,ss --samples 8`` with it:
+  t_ns 0.63-0.66 (ff), 0.69-0.72 (fs), 0.90-0.99 ns (tt), no wrong cell; at ss it misses as
+  before (write_time). Both runs were made on a development copy of the merged tree.
+
 Entry: VGA's time constant keeps VS far below its settled level for microseconds (clamp_startup)
 ------------------------------------------------------------------------------------------------
 - Seen: ``entry --corner ff`` on the whole array (attempt 1 on this row since VGA): the start-up
