@@ -1,25 +1,4 @@
 #!/usr/bin/env python3
-"""Reads the whole-macro bench's waveforms and prints its figures.
-
-    python3 benches/func_check.py [DATA] [OPS]
-
-DATA: the file the func deck writes with wrdata (default $SIGNOFF_DIR/func.dat): a header line of
-vector names, then one row a time point: time, v(clk), v(q0) .. v(q15), v(vdd), i(vvdd).
-OPS: benches/func_ops.csv (written by benches/func_gen.py): what each rising edge does.
-
-Definitions (limits file rows function, access_time, wake_time, read_energy):
-- an edge is the rising crossing of CLK through VDD/2 nearest the nominal edge time (within 2 ns);
-- a read at edge k owns the window from its edge to the next edge; a Q bit is read as its level at
-  the end of the window (above VDD/2 is 1); errors = bits that differ from the word expected;
-- a bit is valid at its last crossing of VDD/2 in the window, or at the edge if it does not cross;
-  a read's access time is the latest valid bit after its edge; a read with a wrong bit counts as
-  the whole window (it never became valid);
-- a read whose previous edge slept is a wake read: wake_t_ns is the worst of those, access_t_ns
-  the worst of the others;
-- read_e_pj is the supply energy, integral of v(vdd) * -i(vvdd), over a read's window, averaged
-  over the reads that are not wake reads.
-Exits non-zero on a missing or garbled input, or when a figure cannot be formed.
-"""
 import csv
 import os
 import sys
@@ -39,7 +18,7 @@ def load_data(path):
     with open(path) as f:
         header = f.readline().split()
     names = [h.lower().replace("v(", "").replace(")", "").replace("i(", "i_") for h in header]
-    need = ["time", "clk", "vdd", "i_vvdd"] + [f"q{b}" for b in range(BITS)]
+    need = ["time", "clk", "vdd", "i_vvdd", "vddp"] + [f"q{b}" for b in range(BITS)]
     missing = [n for n in need if n not in names]
     if missing:
         raise CheckError(f"{path}: header lacks {missing}")
@@ -75,7 +54,6 @@ def load_ops(path):
 
 
 def crossings(t, v, level):
-    """Times where v crosses level (either way), by linear interpolation."""
     s = v - level
     idx = np.nonzero((s[:-1] < 0) != (s[1:] < 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
@@ -91,14 +69,22 @@ def rising_edge(t, clk, level, t_nom):
     return near[np.argmin(np.abs(near - t_nom))]
 
 
+def integrate(y, x):
+    return np.trapezoid(y, x) if hasattr(np, "trapezoid") else np.trapz(y, x)
+
+
 def figures(data, ops):
     t = data["time"]
-    vdd = float(np.median(data["vdd"][t > ops[0]["t_ns"] * 1e-9]))
+    vdd = float(np.median(data["vdd"]))
     if not vdd > 0.5:
         raise CheckError(f"supply {vdd} V is not up")
     half = vdd / 2
     edges = [rising_edge(t, data["clk"], half, o["t_ns"] * 1e-9) for o in ops]
     power = data["vdd"] * -data["i_vvdd"]
+    fig = {}
+
+    # READS
+    # Every deck starts asleep, so edge 0 is a release edge.
     errors, access, wake, energy = 0, [], [], []
     for k, op in enumerate(ops):
         if op["kind"] != "read":
@@ -120,22 +106,56 @@ def figures(data, ops):
             if c.size:
                 latest = max(latest, c[-1])
         errors += wrong
+        # a read with a wrong bit never became valid: it counts as the whole cycle
         t_acc = (t1 - t0) if wrong else (latest - t0)
-        woke = k > 0 and ops[k - 1]["kind"] == "sleep"
-        (wake if woke else access).append(t_acc)
-        if not woke:
+        if k == 0 or ops[k - 1]["kind"] == "sleep":
+            wake.append(t_acc)
+            if k == 0:
+                fig["wake_long_t_ns"] = t_acc * 1e9
+        else:
+            access.append(t_acc)
             m = (t >= t0) & (t <= t1)
-            energy.append(np.trapezoid(power[m], t[m]) if hasattr(np, "trapezoid")
-                          else np.trapz(power[m], t[m]))
-    if not access or not wake:
-        raise CheckError("the sequence has no ordinary read or no wake read")
-    return dict(errors=errors, access_t_ns=max(access) * 1e9, wake_t_ns=max(wake) * 1e9,
-                read_e_pj=float(np.mean(energy)) * 1e12, reads=len(access) + len(wake))
+            energy.append(integrate(power[m], t[m]))
+    if not access:
+        raise CheckError("the sequence has no ordinary read")
+    fig = dict(errors=errors, access_t_ns=max(access) * 1e9, **fig)
+    if wake:
+        fig["wake_t_ns"] = max(wake) * 1e9
+    fig["read_e_pj"] = float(np.mean(energy)) * 1e12
+    fig["reads"] = len(access) + len(wake)
+
+    # VDDP IN EACH SLEEP
+    # from the entering edge to the release edge
+    n = 0
+    above = None
+    for k, op in enumerate(ops):
+        if op["kind"] != "sleep" or (k > 0 and ops[k - 1]["kind"] == "sleep"):
+            continue
+        end = k
+        while end < len(ops) and ops[end]["kind"] == "sleep":
+            end += 1
+        if end >= len(ops):
+            raise CheckError(f"the sleep from edge {k} has no release edge")
+        m = (t >= edges[k]) & (t <= edges[end])
+        n += 1
+        fig[f"vddp_sleep{n}_mv"] = float(np.max(data["vddp"][m])) * 1e3
+        fig[f"vddp_release{n}_mv"] = float(np.interp(edges[end], t, data["vddp"])) * 1e3
+        over = float(np.max(data["vddp"][m] - data["vdd"][m])) * 1e3
+        above = over if above is None else max(above, over)
+    if above is not None:
+        fig["vddp_above_vdd_mv"] = above
+    return fig
 
 
 def main(argv):
-    data_path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "func.dat")
-    ops_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(__file__), "func_ops.csv")
+    if len(argv) == 2:
+        data_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{argv[1]}.dat")
+        ops_path = os.path.join(os.path.dirname(os.path.abspath(__file__)), f"{argv[1]}_ops.csv")
+    elif len(argv) == 3:
+        data_path, ops_path = argv[1], argv[2]
+    else:
+        print("usage: func_check.py NAME | DATA OPS", file=sys.stderr)
+        return 2
     try:
         fig = figures(load_data(data_path), load_ops(ops_path))
     except CheckError as e:

@@ -1,26 +1,18 @@
 #!/usr/bin/env python3
-"""Generator of the whole-macro bench's stimulus: writes benches/func_stim.sp (input sources) and
-benches/func_ops.csv (what each clock edge does and which word a read must return).
-
-Both outputs are generated files: edit this script, then run `python3 benches/func_gen.py`.
-
-Sequence (architecture, "Benches", func; design review R3, R4, R8, R9 and the plan's wake cases):
-power-up ramp with SLEEP high (the macro comes up asleep), release, checkerboard written to all
-words, a three-cycle sleep with a read on the release edge, all words read, the inverse written
-with neighbour reads in the middle, a one-cycle sleep with a write on the release edge (must not be
-performed), all words read, all-0 and all-1 words written and read with their neighbours, then a
-one-cycle and a two-cycle sleep, each released by a read.
-"""
+"""Writes the stimulus, initial state and operation tables of the two whole-macro decks:
+benches/func_stim.sp and func_ops.csv (bench func), benches/cases_stim.sp and cases_ops.csv
+(bench cases). The outputs are generated: edit this script and run it."""
 import csv
 import pathlib
 
-PERIOD_NS = 20.0        # 50 MHz
-T0_NS = 200.0           # first rising edge; VDD ramps from 0 over RAMP_NS before it
-RAMP_NS = 100.0
-EDGE_NS = 0.1           # 10-90 % edges of every bench source
-R_SRC = 200             # ohms: the source impedance of each input pin's driver
+PERIOD_NS = 20.0
+T0_NS = 20.0            # first rising edge; the run starts from the asleep DC solution
+EDGE_NS = 0.1           # 10-90 % edges of every source
+R_SRC = 200             # ohm, each input pin's driver
 WORDS = 16
 BITS = 16
+VS_SET = 0.30           # V, node set of the rows' clamped sources
+MACRO = "xmacro.xcore"
 
 
 def checkerboard(row):
@@ -31,84 +23,136 @@ def inverse(word):
     return ~word & 0xFFFF
 
 
-def sequence():
-    """One dict per rising edge k: sleep, en, we, addr, data, expect (word a read must return or None)."""
-    mem = {}
-    ops = []
+class Sequence:
+    def __init__(self, stored):
+        self.mem = dict(stored)
+        self.ops = []
 
-    def op(kind, addr=0, data=0, sleep=0, note=""):
+    def op(self, kind, addr=0, data=0, note=""):
         en = 1 if kind in ("read", "write", "write_release") else 0
         we = 1 if kind in ("write", "write_release") else 0
-        expect = None
-        if kind == "read":
-            expect = mem.get(addr)
+        expect = self.mem.get(addr) if kind == "read" else None
         if kind == "write":
-            mem[addr] = data
-        ops.append(dict(kind=kind, sleep=sleep, en=en, we=we, addr=addr, data=data,
-                        expect=expect, note=note))
+            self.mem[addr] = data
+        self.ops.append(dict(kind=kind, sleep=1 if kind == "sleep" else 0, en=en, we=we, addr=addr,
+                             data=data, expect=expect, note=note))
 
-    op("release", note="first release after power-up")
-    for r in range(WORDS):
-        op("write", r, checkerboard(r))
+    def read_all(self, note):
+        self.op("read", 0, note=note)
+        for r in range(1, WORDS):
+            self.op("read", r)
+
+    def write_all(self, word_of):
+        for r in range(WORDS):
+            self.op("write", r, word_of(r))
+
+
+def main_sequence():
+    """Long sleep (the DC start) holding the inverse, then the checkerboard and its inverse each
+    written, read, kept through a sleep and read again."""
+    stored = {r: inverse(checkerboard(r)) for r in range(WORDS)}
+    s = Sequence(stored)
+    s.read_all("release after a long sleep")
+    s.write_all(checkerboard)
+    s.read_all("")
+    s.op("sleep")
+    s.read_all("release edge read")
+    s.write_all(lambda r: inverse(checkerboard(r)))
+    s.read_all("")
+    s.op("sleep")
+    s.read_all("release edge read")
+    s.op("idle")
+    return stored, s.ops
+
+
+def case_sequence():
+    """Release-edge write, all-0 and all-1 words with their neighbours, reads of 0 then 1 in every
+    column, and sleeps of one, two and three cycles."""
+    stored = {r: checkerboard(r) for r in range(WORDS)}
+    s = Sequence(stored)
+    s.op("write_release", 5, 0x0F0F, note="write on the release edge, not performed")
+    s.op("read", 5)
+    s.op("write", 3, 0x0000)
+    s.op("write", 12, 0xFFFF)
+    for r in (2, 4, 11, 13):
+        s.op("read", r, note="neighbour after a write")
+    s.op("read", 3)
+    s.op("read", 12, note="0 then 1 in every column")
+    s.op("sleep")
+    s.op("read", 3, note="release after one cycle")
+    s.op("read", 12)
+    s.op("sleep")
+    s.op("sleep")
+    s.op("read", 12, note="release after two cycles")
+    s.op("read", 3)
     for _ in range(3):
-        op("sleep", sleep=1)
-    op("read", 0, note="release edge read (wake)")
-    for r in range(1, WORDS):
-        op("read", r)
-    for r in range(WORDS):
-        op("write", r, inverse(checkerboard(r)))
-        if r == 7:
-            op("read", 6, note="neighbour after write")
-            op("read", 8, note="neighbour after write")
-    op("sleep", sleep=1)
-    op("write_release", 5, 0x0F0F, note="write on release edge: not performed")
-    for r in range(WORDS):
-        op("read", r)
-    op("write", 3, 0x0000)
-    op("write", 12, 0xFFFF)
-    for r in (3, 12, 2, 4, 11, 13):
-        op("read", r)
-    op("sleep", sleep=1)
-    op("read", 3, note="release edge read after a one-cycle sleep")
-    op("read", 12)
-    op("sleep", sleep=1)
-    op("sleep", sleep=1)
-    op("read", 12, note="release edge read after a two-cycle sleep")
-    op("read", 3)
-    op("idle")
-    return ops
+        s.op("sleep")
+    s.op("read", 5, note="release after three cycles")
+    s.op("idle")
+    return stored, s.ops
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.4f}n {v}" for t, v in points) + ")"
 
 
-def level_wave(values, initial, ramp_initial=False):
-    """Values set at the falling edge before each rising edge k (10 ns of set-up and hold)."""
-    pts = [(0.0, "0")]
-    if ramp_initial and initial:
-        pts.append((RAMP_NS, "{vdd}"))
+def level_wave(values, initial):
+    """Each value is set at the falling edge before its rising edge."""
+    pts = [(0.0, "{vdd}" if initial else "0")]
     cur = initial
     for k, v in enumerate(values):
         if v != cur:
             t = T0_NS + k * PERIOD_NS - PERIOD_NS / 2
-            a = "{vdd}" if cur else "0"
-            b = "{vdd}" if v else "0"
-            pts += [(t, a), (t + EDGE_NS / 0.8, b)]
+            pts += [(t, "{vdd}" if cur else "0"), (t + EDGE_NS / 0.8, "{vdd}" if v else "0")]
             cur = v
     return pts
 
 
-def write_stim(ops, path):
+def wrap(items, head, width=100):
+    lines, cur = [], head
+    for it in items:
+        if len(cur) + 1 + len(it) > width:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + it
+    lines.append(cur)
+    return lines
+
+
+def initial_state(stored):
+    """Asleep with CLK low: .ic on every bistable node's high side, node sets for the rest. Node
+    sets alone were lost in gmin stepping in the standby bench and left the cells metastable."""
+    ic, ns = [], []
+    for r in range(WORDS):
+        row = f"{MACRO}.xarray.xrow{r}"
+        for c in range(BITS):
+            a, b = f"v({row}.xc{c}.a)", f"v({row}.xc{c}.b)"
+            hi, lo = (a, b) if (stored[r] >> c) & 1 else (b, a)
+            ic.append(f"{hi}={{vdd}}")
+            ns.append(f"{lo}={VS_SET}")
+        ns += [f"v({row}.vs)={VS_SET}", f"v({row}.vsb)={VS_SET}", f"v({MACRO}.xarray.wl{r})=0"]
+    ns += [f"v({MACRO}.bl{c})={{vdd}}" for c in range(BITS)]
+    ns += [f"v({MACRO}.{n})=0" for n in ("vddp", "pre_n", "lift", "clkg", "ready", "rst_n", "stby_n")]
+    ns += [f"v({MACRO}.{n})={{vdd}}" for n in ("iso", "stby")]
+    st = {"nr": 0, "id1": 0, "isod": 1, "sbn": 0, "e1": 0, "stbyd": 1, "hon": 0, "h1": 1, "h2": 0,
+          "hg": 1, "vgb": 1}
+    ns += [f"v({MACRO}.xstby.{n})=" + ("{vdd}" if v else "0") for n, v in st.items()]
+    for inst, q, d in [("xlsleep", "sleepq", 1), ("xlen", "enq", 0), ("xlwe", "weq", 0),
+                       ("xla0", "aq0", 0), ("xla1", "aq1", 0), ("xla2", "aq2", 0), ("xla3", "aq3", 0)]:
+        hi, lo = ("{vdd}", "0") if d else ("0", "{vdd}")
+        ic += [f"v({MACRO}.{q})={hi}", f"v({MACRO}.{inst}.sb)={lo}"]
+        ns += [f"v({MACRO}.{inst}.m)={hi}", f"v({MACRO}.{inst}.mb)={lo}"]
+    return wrap(ic, ".ic") + wrap(ns, ".nodeset")
+
+
+def write_stim(stored, ops, path):
     n = len(ops)
-    lines = ["* generated by benches/func_gen.py: do not edit by hand",
-             f"* {n} rising edges from {T0_NS} ns, period {PERIOD_NS} ns; inputs change at the falling edge",
-             f"* every input is driven through {R_SRC} ohm with {EDGE_NS * 1000:.0f} ps edges",
-             "VVDD VDD 0 pwl(0 0 {0}n {{vdd}})".format(RAMP_NS),
+    lines = ["* generated by benches/func_gen.py",
+             "VVDD VDD 0 {vdd}",
              "VCLK CLK_S 0 pulse(0 {{vdd}} {0}n {1}n {1}n {2}n {3}n)".format(
                  T0_NS - EDGE_NS / 1.6, EDGE_NS / 0.8, PERIOD_NS / 2 - EDGE_NS / 0.8, PERIOD_NS),
              f"RCLK CLK_S CLK {R_SRC}"]
-    waves = {"SLEEP": level_wave([o["sleep"] for o in ops], 1, ramp_initial=True),
+    waves = {"SLEEP": level_wave([o["sleep"] for o in ops], 1),
              "EN": level_wave([o["en"] for o in ops], 0),
              "WE": level_wave([o["we"] for o in ops], 0)}
     for b in range(4):
@@ -118,9 +162,8 @@ def write_stim(ops, path):
     for pin, pts in waves.items():
         lines.append(f"V{pin} {pin}_S 0 {pwl(pts)}")
         lines.append(f"R{pin} {pin}_S {pin} {R_SRC}")
-    # largest step 200 ps: the solver's own error control still refines every edge (100 ps); a
-    # forced 50 ps step cost 2.7 times the run time (400 ns of this run: 905 s against 330 s with
-    # the options in func.sp) for supply energies equal within 0.1%
+    lines.append("* ASLEEP AT THE START")
+    lines += initial_state(stored)
     lines.append(f".tran 200p {T0_NS + n * PERIOD_NS:.1f}n")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -137,7 +180,8 @@ def write_ops(ops, path):
 
 if __name__ == "__main__":
     here = pathlib.Path(__file__).parent
-    ops = sequence()
-    write_stim(ops, here / "func_stim.sp")
-    write_ops(ops, here / "func_ops.csv")
-    print(f"{len(ops)} edges, {sum(o['kind'] == 'read' for o in ops)} reads")
+    for name, make in (("func", main_sequence), ("cases", case_sequence)):
+        stored, ops = make()
+        write_stim(stored, ops, here / f"{name}_stim.sp")
+        write_ops(ops, here / f"{name}_ops.csv")
+        print(f"{name}: {len(ops)} edges, {sum(o['kind'] == 'read' for o in ops)} reads")
