@@ -26,9 +26,10 @@ build/xschem/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
-# Whole macro at typical: prints errors, access_t_ns, wake_t_ns, read_e_pj (schematic).
+# whole macro at typical, both decks
 func: netlist seq
 	signoff sim signoff/bogret.toml func --corner tt
+	signoff sim signoff/bogret.toml cases --corner tt
 
 pytest:
 	@rc=0; python3 -m pytest -q tests || rc=$$?; \

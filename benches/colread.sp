@@ -1,20 +1,4 @@
 colread: one column with 16 real 5T cells on its bitline, read 0 / read 1 / write 1 / write 0
-* Measures, on one column (spice/column.sp: prech, sense, wdrv, 10 fF BL wire) with 16 bitcells
-* on BL and rows 0 and 1 driven by wldrv (WL load: its cell plus 15 access gates and 9 fF wire):
-*   t_bl_sense_ns  WL 50% rising to the sense node SN 50% rising (read of a 0: BL falls to trip)
-*   t_q_ns         WL 50% rising to Q 50% falling (read of a 0 after a 1), Q into 10 fF
-*   t_qle_q_ns     QLE 50% rising to Q 50% rising (read of a 1 after a 0: Q opens on the latch)
-*   bl_trip_pct    BL (in % of VDD) when SN crosses 50% (sense trip under the real slope)
-*   t_wbl0_ns      WDEN 50% rising to BL at 10% VDD (write 0 over a precharged BL)
-*   bl_w1_min_pct  lowest BL (% VDD) while writing 1 to a lifted row (driver holds BL high)
-*   bl_w0_max_mv   highest BL in the second half of the write-0 phase (lifted cells' current into the driver)
-*   t_a1_ns / t_a0_ns  WL 50% rising to node A at 90% / 10% VDD in the writes (cell flips)
-*   t_prech_ns     PRE_N 50% falling to BL at 90% VDD after the write of a 0
-*   errors         wrong Q at the end of each of 4 reads, wrong A after the writes, disturbed rows 2-15
-* Cycle: 20 ns (50 MHz), CLK high half = access. Row sources VS0/VS1 stand in for rowctl: ground,
-* or VLIFT = 0.65 VDD (a stand-in for liftgen, whose level is helper A's) through 300 ohm in a write (lift from WL rise to 1 ns before WL falls).
-* VSB (INV2 source) stays at ground. Rows 2-15 store 0 (worst leakage onto a BL that reads 1), their WL and sources at ground.
-* Controls from sources through 200 ohm, 100 ps edges; VDDP tied to VDD; ISO = 0.
 .include $ROOT/spice/column.sp
 .param vl = {0.65*vdd}
 VDD VDD 0 {vdd}

@@ -1,10 +1,4 @@
 decode: row decoder + 16 WL drivers, WLEN to WL timing and address-change glitches
-* Measures t_wl_ns (WLEN 50% rising to the selected WL 50% rising, worst of 8 addresses that
-* flip all four bits in turn), t_wlfall_ns (WLEN falling to WL 50% falling), and wl_glitch_pct:
-* the highest WL (in % of VDD) of every row while the address changes with WLEN low, and of
-* every unselected row while WLEN is high. Load per row: 16 access NMOS gates (0.15/0.13, BL at
-* VDD, node A at 0) and 9 fF of WL wire (16 cells x ~2.8 um on Metal1, ~0.2 fF/um).
-* Pins driven by sources through 200 ohm with 100 ps edges; VDDP tied to VDD (no header here).
 .include $ROOT/spice/decoder.sp
 .subckt wlload WL VDD VSS
 XN0 VDD WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -1,34 +1,24 @@
 seqtr: the synthesized sequencer as transistors with the always-on input latches and stbyctl
-* Measures the ordering margins (ns, 50% crossings) of build/seq/seq.spice (kit stdcells on VDDP from stbyctl's
-* header) with inlat_s (SLEEP) and inlats (EN, WE, A0) on CLK driven through 100 ohm with 100 ps edges:
-*  edge 1 (100 ns): release edge from power-up (VDDP = 0) carrying a WRITE: must not be performed (R9):
-*    rel_wr_wlen_max_v / rel_wr_lift_max_v / rel_wr_wden_max_v stay near 0;
-*  edge 2 (120 ns): write: LIFT after WLEN, LIFT falls before WLEN, WDEN off before precharge, precharge after WL;
-*  edge 3 (140 ns): read with A0 changing: WLEN after PRE_N and after A0's latch output, QLE falls before WLEN;
-*  edge 4 (160 ns): EN 1->0: the delayed clock rises after EN_Q has fallen (no window from the old EN_Q);
-*  edge 5 (180 ns): SLEEP=1 entry; edge 6 (200 ns): release with a READ: WLEN after READY, QLE served.
-* fail_checks counts the margins below 0 and the release-write outputs above 10% of VDD.
-* Loads: PRE_N 40 fF (16 precharge gates), WLEN 30 fF (decoder), LIFT 10 fF, WDEN 40 fF, QLE 40 fF, DCAP 40 fF;
-* VDDP: 2 pF + 20 kohm as in benches/stbyctl.sp; STBY/STBY_N 50 fF, ISO 150 fF.
 .include $ROOT/build/seq/seq.spice
 XSL SLP CLKI SQ VDD 0 inlat_s
 XEN EN CLKI ENQ VDD 0 inlat
 XWE WE CLKI WEQ VDD 0 inlat
 XA0 A0 CLKI A0Q VDD 0 inlat
-CQ1 A0Q 0 10f
+XCQ1 A0Q 0 cparasitic C=10f
 XC SQ STBY STBY_N ISO READY RST_N VDDP VDD 0 stbyctl
-CST STBY 0 50f
-CSTN STBY_N 0 50f
-CISO ISO 0 150f
-CDP VDDP 0 2p
-RDP VDDP 0 20k
-XS CLKI RST_N ENQ WEQ READY PRE_N WLEN LIFT WDEN QLE DCAP VDDP 0 seq
-CL1 PRE_N 0 40f
-CL2 WLEN 0 30f
-CL3 LIFT 0 10f
-CL4 WDEN 0 40f
-CL5 QLE 0 40f
-CL6 DCAP 0 40f
+XCST STBY 0 cparasitic C=50f
+XCSTN STBY_N 0 cparasitic C=50f
+XCISO ISO 0 cparasitic C=150f
+XCDP VDDP 0 cparasitic C=2p
+XCLR VDDP STBY 0 vddpclr
+XCG CLKI SQ CLKG VDD 0 clkgate
+XS CLKG RST_N ENQ WEQ READY PRE_N WLEN LIFT WDEN QLE DCAP VDDP 0 seq
+XCL1 PRE_N 0 cparasitic C=40f
+XCL2 WLEN 0 cparasitic C=30f
+XCL3 LIFT 0 cparasitic C=10f
+XCL4 WDEN 0 cparasitic C=40f
+XCL5 QLE 0 cparasitic C=40f
+XCL6 DCAP 0 cparasitic C=40f
 VDD VDD 0 pwl(0 0 50n {vdd})
 RCK CLK CLKI 100
 VCK CLK 0 pulse(0 {vdd} 99.95n 0.1n 0.1n 9.9n 20n)
