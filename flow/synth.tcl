@@ -31,3 +31,24 @@ yosys setattr -mod -unset top seq
 yosys check -assert
 yosys write_verilog -noattr build/seq/seq.v
 yosys write_spice -neg VSS -pos VDD build/seq/seq.spice
+
+# estimated wire loads on the internal nets, about 5 um each inside the block
+set f [open build/seq/seq.spice]
+set text [read $f]
+close $f
+set ports {}
+set nets {}
+foreach line [split $text "\n"] {
+  if {[string match -nocase ".subckt seq *" $line]} { set ports [lrange $line 2 end] }
+  if {[string match "X*" $line]} {
+    foreach n [lrange $line 1 end-3] {
+      if {[lsearch -exact $ports $n] < 0 && [lsearch -exact $nets $n] < 0} { lappend nets $n }
+    }
+  }
+}
+set loads ""
+foreach n $nets { append loads "XCW_$n $n VSS cparasitic C=1f\n" }
+regsub -nocase {\n\.ENDS seq} $text "\n$loads.ENDS seq" text
+set f [open build/seq/seq.spice w]
+puts -nonewline $f $text
+close $f

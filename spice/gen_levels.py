@@ -34,6 +34,14 @@ def array():
     return "\n".join(L) + "\n"
 
 
+# top-level nets and their estimated lengths in um
+WIRES = [("CLK", 150), ("SLEEP", 10), ("EN", 10), ("WE", 10), ("A0", 10), ("A1", 10), ("A2", 10),
+         ("A3", 10), ("SLEEPQ", 20), ("ENQ", 30), ("WEQ", 30), ("AQ0", 30), ("AQ1", 30), ("AQ2", 30),
+         ("AQ3", 30), ("READY", 20), ("RST_N", 20), ("ISO", 150), ("STBY", 60), ("STBY_N", 60),
+         ("PRE_N", 70), ("QLE", 70), ("WDEN", 70), ("DCAP", 70), ("WLEN", 20), ("LIFT", 60),
+         ("VLIFT", 60), ("VDDP", 500)]
+
+
 def top():
     D = [f"D{c}" for c in range(N)]
     Q = [f"Q{c}" for c in range(N)]
@@ -64,6 +72,11 @@ def top():
           wrap(BL.split() + WLIN.split() + "LIFT VLIFT STBY STBY_N ISO VDDP VDD_ARR VSS array".split(), "XARRAY")]
     for c in range(N):
         L.append(f"XCOL{c} BL{c} D{c} Q{c} PRE_N QLE WDEN DCAP ISO VDDP VDD_COL VSS column")
+    L.append("* estimated wire loads, 0.2 fF/um")
+    for net, um in WIRES:
+        L.append(f"XCW_{net} {net} VSS cparasitic C={um * 0.2:g}f")
+    for c in range(N):
+        L.append(f"XCW_D{c} D{c} VSS cparasitic C=4f")
     L.append(".ends")
     L += ["", wrap(sig + ["VDD", "VSS"], ".subckt bogret"),
           wrap(sig + ["VDD", "VDD", "VDD", "VDD", "VSS", "bogret_core"], "XCORE"),
