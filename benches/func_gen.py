@@ -48,17 +48,15 @@ class Sequence:
 
 
 def main_sequence():
-    """Long sleep (the DC start) holding the inverse, then the checkerboard and its inverse each
-    written, read, kept through a sleep and read again."""
+    """Long sleep (the DC start) holding the inverse, all words read after it, then the checkerboard
+    and its inverse each written, kept through a sleep and read on its release."""
     stored = {r: inverse(checkerboard(r)) for r in range(WORDS)}
     s = Sequence(stored)
     s.read_all("release after a long sleep")
     s.write_all(checkerboard)
-    s.read_all("")
     s.op("sleep")
     s.read_all("release edge read")
     s.write_all(lambda r: inverse(checkerboard(r)))
-    s.read_all("")
     s.op("sleep")
     s.read_all("release edge read")
     s.op("idle")
