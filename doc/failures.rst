@@ -196,9 +196,51 @@ func: the run did not finish, then stopped at the one-cycle sleep (bench)
 - Fix: KLU, reltol 1e-3, 200 ps largest step and rshunt = 1e12 ohm in func only: the run ends in
   about 31 minutes at tt.
 
-func: the run stops at ss and sf, -40 C (open)
-----------------------------------------------
-- Seen: first whole CI run: func at ss and sf (1.08 V, -40 C) stopped with timestep too small at
-  CLK, at 88 ns (in the supply ramp) and 558 ns; the same bench without rshunt ran through at ss
-  (352 wrong bits). tt, ff, fs and ss at 85 C ran through.
-- Fix: open (function, access_time and wake_time are pending).
+func: a clock toggling a floating VDDP domain (R24)
+---------------------------------------------------
+- Seen: first whole CI run: func stopped with timestep too small at ff, fs, sf and ss -40 C
+  (551 ns to 1.88 us into the run). A review run at ff with VDDP saved showed VDDP left floating
+  near 1.3 V after entry and climbing to 1.41 V, above VDD, by the next CLK fall.
+- Cause: after entry the header is off, but CLK still reached the sequencer's kit cells on VDDP at
+  every edge, and their input capacitance pumped the floating rail.
+- Fix: CLK reaches the sequencer through clkgate, an always-on NOR of CLK's complement and SLEEPQ,
+  so the sequencer's clock stays low from the entering edge to the release edge. On the release
+  edge the gated clock rises one latch delay after CLK, while RST_N is still low, so wr_ok stays 0
+  and a write issued on that edge is still not performed, while the read issued on it starts at
+  READY as before. vddpclr, a minimum NMOS gated by STBY, empties VDDP in standby.
+- Run: ``cases`` (schematic, no samples) at tt: VDDP highest in the three sleeps 1201, 1201 and
+  1208 mV (VDD 1200 mV, the highest at the entering edge while the header is still on), VDDP at
+  the release 823, 10.5 and 2.7 mV after one, two and three cycles; at ss -40 C: 1081, 1081 and
+  1084 mV (VDD 1080 mV), errors 0 at both corners.
+
+func: the specification's sequence with reads before each sleep did not finish in 30 minutes
+-------------------------------------------------------------------------------------------
+- Seen: ``func --corner tt --at temp=25`` and ``--corner ff --at temp=85`` (schematic) with 115
+  edges (all words read after the long sleep, then the checkerboard and its inverse each written,
+  read, kept through a sleep and read again) had not finished after 30 minutes, with the machine's
+  eight cores busy. ``cases`` took 5 minutes for 22 edges at tt (about 13 s an edge with the
+  operating point taking 1 minute).
+- Fix: the reads between each write pass and its sleep go (83 edges). Every word of both patterns
+  is still written, kept through a sleep and read on its release, and all words are read after
+  the long sleep.
+
+func: the run stops at the end of a write at ss, -40 C (open)
+-------------------------------------------------------------
+- Seen: ``func --corner ss --at temp=-40`` (schematic) with the clock gated: timestep too small,
+  trouble with node clk, at 374 ns, and at 354.3 ns once estimated wire loads were added to the
+  top level's nets and the sequencer's internal nets (attempt 1). Both times about 4 ns after CLK
+  fell in the first or second write of the checkerboard (every bit of the word flips). ``func
+  --corner tt --at temp=-40`` stopped the same way 1.4 ns after an entering edge (981 ns). The same
+  circuit ran ``cases`` through at ss and tt, and ``func`` at tt and ff.
+- Found with a run that saved every node up to the stop (ss, -40 C): at the stop the write
+  drivers' output stacks are switching off (ND falling as WDEN falls) and their midpoints o2, o3
+  are pushed to -0.40 V by charge injection, the data latches open as DCAP falls and their
+  feedback midpoint f1 is bootstrapped to 1.24 V (VDDP 1.04 V), and the precharge starts. The
+  default solver stops at the same time point (354.315 ns) as KLU (attempt 2), so the matrix
+  solver is not the cause.
+- With the configuration's own relative tolerance (1e-4 in place of func's 1e-3, attempt 3) the
+  same deck runs past the stop to 380 ns, in three times the CPU time (20 minutes to 380 ns against
+  6.5 minutes to 354 ns). The looser tolerance that func took for speed in the first cut steps over
+  these charge-injection events and lands where no Newton iteration converges.
+- Fix: open. At 1e-4 the whole func run would take about an hour at one core, against the 30
+  minutes a CI run may take. function, access_time and wake_time stay pending at ss.

@@ -1,7 +1,4 @@
 #!/bin/sh
-# seq_reset: compile rtl/seq.sv with the kit's stdcell Verilog (for the instantiated delay cells) and the
-# reset testbench in Icarus; prints unknown_outputs = N (outputs seen x or z from the reset onwards).
-# Exits non-zero when compiling or running fails, or when the run printed no count.
 set -e
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 V=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

@@ -1,10 +1,4 @@
-// seq_reset: Icarus reset test of rtl/seq.sv (the kit's delay cells from its stdcell Verilog).
-// Power-up: every input starts unknown, as on a rail that has just come up; RST_N and READY then fall
-// (asynchronous reset, CLK still low), CLK starts at 50 MHz and EN_Q / WE_Q change 0.4 ns after each
-// rising edge (the always-on input latches' CLK->Q) through all four combinations, in reset and after it.
-// RST_N and READY rise together 3 ns into a high phase, as stbyctl releases them on a wake edge, and the
-// run goes on for eight cycles. Every 0.5 ns from the reset onwards each output PRE_N WLEN LIFT WDEN QLE
-// DCAP is sampled; an output that is x or z at any sample counts once. Prints unknown_outputs = N (0..6).
+// Reset test of the sequencer: every output must be known from the reset onwards.
 `timescale 1ns/1ps
 module tb;
   logic CLK = 1'bx, RST_N = 1'bx, EN_Q = 1'bx, WE_Q = 1'bx, READY = 1'bx;
