@@ -211,7 +211,8 @@ func: a clock toggling a floating VDDP domain (R24)
 - Run: ``cases`` (schematic, no samples) at tt: VDDP highest in the three sleeps 1201, 1201 and
   1208 mV (VDD 1200 mV, the highest at the entering edge while the header is still on), VDDP at
   the release 823, 10.5 and 2.7 mV after one, two and three cycles; at ss -40 C: 1081, 1081 and
-  1084 mV (VDD 1080 mV), errors 0 at both corners.
+  1084 mV (VDD 1080 mV), errors 0 at both corners. ``func --corner tt --at temp=25``: VDDP at most
+  0.9 mV above VDD in either sleep, 858 mV at each release after one cycle.
 
 func: the specification's sequence with reads before each sleep did not finish in 30 minutes
 -------------------------------------------------------------------------------------------
@@ -222,7 +223,9 @@ func: the specification's sequence with reads before each sleep did not finish i
   operating point taking 1 minute).
 - Fix: the reads between each write pass and its sleep go (83 edges). Every word of both patterns
   is still written, kept through a sleep and read on its release, and all words are read after
-  the long sleep.
+  the long sleep. ``func --corner tt --at temp=25`` then ran through in 1818 s at one core (errors
+  0), still over the 20 minutes aimed at and at the 30 minutes a CI run may take; the bench entry
+  allows 45.
 
 func: the run stops at the end of a write at ss, -40 C (open)
 -------------------------------------------------------------
