@@ -212,7 +212,9 @@ func: a clock toggling a floating VDDP domain (R24)
   1208 mV (VDD 1200 mV, the highest at the entering edge while the header is still on), VDDP at
   the release 823, 10.5 and 2.7 mV after one, two and three cycles; at ss -40 C: 1081, 1081 and
   1084 mV (VDD 1080 mV), errors 0 at both corners. ``func --corner tt --at temp=25``: VDDP at most
-  0.9 mV above VDD in either sleep, 858 mV at each release after one cycle.
+  0.9 mV above VDD in either sleep, 858 mV at each release after one cycle. ``func --corner ff
+  --at temp=85``, the corner where the first cut stopped at 551 ns, runs through: errors 0, VDDP at
+  most 0.5 mV above VDD, 558 mV at each release (1996 s at one core).
 
 func: the specification's sequence with reads before each sleep did not finish in 30 minutes
 -------------------------------------------------------------------------------------------
