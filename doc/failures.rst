@@ -214,7 +214,8 @@ func: a clock toggling a floating VDDP domain (R24)
   1084 mV (VDD 1080 mV), errors 0 at both corners. ``func --corner tt --at temp=25``: VDDP at most
   0.9 mV above VDD in either sleep, 858 mV at each release after one cycle. ``func --corner ff
   --at temp=85``, the corner where the first cut stopped at 551 ns, runs through: errors 0, VDDP at
-  most 0.5 mV above VDD, 558 mV at each release (1996 s at one core).
+  most 0.5 mV above VDD, 558 mV at each release (1996 s at one core). ``cases`` at ff and sf,
+  with the wire loads: errors 0, VDDP at most 0.7 and 4.7 mV above VDD.
 
 func: the specification's sequence with reads before each sleep did not finish in 30 minutes
 -------------------------------------------------------------------------------------------
