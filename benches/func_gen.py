@@ -48,11 +48,12 @@ class Sequence:
 
 
 def main_sequence():
-    """Long sleep (the DC start) holding the inverse, all words read after it, then the checkerboard
-    and its inverse each written, kept through a sleep and read on its release."""
+    """Long sleep (the DC start) holding the inverse, one word read on its release, then the
+    checkerboard and its inverse each written, kept through a sleep and read on its release. The
+    other words after the long sleep are read in cases, to keep func within a CI run's time."""
     stored = {r: inverse(checkerboard(r)) for r in range(WORDS)}
     s = Sequence(stored)
-    s.read_all("release after a long sleep")
+    s.op("read", 0, note="release after a long sleep")
     s.write_all(checkerboard)
     s.op("sleep")
     s.read_all("release edge read")
@@ -69,7 +70,9 @@ def case_sequence():
     stored = {r: checkerboard(r) for r in range(WORDS)}
     s = Sequence(stored)
     s.op("write_release", 5, 0x0F0F, note="write on the release edge, not performed")
-    s.op("read", 5)
+    s.op("read", 0, note="every word after a long sleep")
+    for r in range(1, WORDS):
+        s.op("read", r)
     s.op("write", 3, 0x0000)
     s.op("write", 12, 0xFFFF)
     for r in (2, 4, 11, 13):
@@ -162,7 +165,8 @@ def write_stim(stored, ops, path):
         lines.append(f"R{pin} {pin}_S {pin} {R_SRC}")
     lines.append("* ASLEEP AT THE START")
     lines += initial_state(stored)
-    lines.append(f".tran 200p {T0_NS + n * PERIOD_NS:.1f}n")
+    # Let the step grow to 2 ns where nothing moves: a 200 ps cap cost 100 steps a quiet cycle.
+    lines.append(f".tran 200p {T0_NS + n * PERIOD_NS:.1f}n 0 2n")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {wdrv: write driver. D latch on VDDP transparent while DCAP = 0, holding while DCAP = 1 (D sampled at DCAP rising);
-predriver on VDDP; output stack on VDD drives BL to D while WDEN = 1, high impedance while WDEN = 0 or ISO = 1 (ISO-gated PMOS and ISO-held NMOS gate: safe whatever VDDP does).
-ports: BL D DCAP WDEN ISO VDDP VDD VSS. sizes: output stacks pull a 16-cell BL to 0 / VDD well inside 2 ns at ss; NMOS stack at minimum L for standby leakage (BL = VDD).} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -174,7 +171,7 @@ C {lab_pin.sym} 20 1030 0 0 {name=l81 lab=d1}
 C {lab_pin.sym} 20 970 0 0 {name=l82 lab=VDDP}
 C {lab_pin.sym} -20 1000 0 0 {name=l83 lab=ISO}
 C {lab_pin.sym} 20 1000 0 0 {name=l84 lab=VDDP}
-T {ND = NOR(ZN, ISO): pull-up cut under ISO; 2-stack 0.8 um drives 2 x 1.2 um output gates} 60 980 0 0 0.2 0.2 {}
+T {ND = NOR(ZN, ISO)} 60 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1000 0 0 {name=MPD2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.152p ad=0.272p ps=1.98u pd=2.28u}
@@ -222,23 +219,23 @@ C {lab_pin.sym} 860 1170 0 0 {name=l105 lab=BL}
 C {lab_pin.sym} 860 1230 0 0 {name=l106 lab=o2}
 C {lab_pin.sym} 820 1200 0 0 {name=l107 lab=ND}
 C {lab_pin.sym} 860 1200 0 0 {name=l108 lab=VSS}
-T {output pull-down: 3-stack at minimum L (standby leakage with BL = VDD, R12/R14: 2-stack 1.2 um 0.58 nA, 3-stack 1.2 um 0.37 nA at ff 85 C, stby_b2); 0.9 um each still pulls BL low in <0.7 ns at ss (colread)} 900 1180 0 0 0.2 0.2 {}
+T {output pull-down, only switching device: 0.9 um pulls BL low in < 0.7 ns at ss} 900 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1200 0 0 {name=MNO2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.171p ad=0.171p ps=2.18u pd=2.18u}
 C {lab_pin.sym} 1280 1170 0 0 {name=l109 lab=o2}
 C {lab_pin.sym} 1280 1230 0 0 {name=l110 lab=o3}
-C {lab_pin.sym} 1240 1200 0 0 {name=l111 lab=ND}
+C {lab_pin.sym} 1240 1200 0 0 {name=l111 lab=VDDP}
 C {lab_pin.sym} 1280 1200 0 0 {name=l112 lab=VSS}
-T {output pull-down 3-stack} 1320 1180 0 0 0.2 0.2 {}
+T {3-stack at minimum L for standby leakage (0.37 nA at ff 85 C). MNO2 and MNO3 are gated by VDDP, not ND: with ND on all three, o2 and o3 were left floating at -0.4 V by every write-0 turn-off and the ss -40 C run stopped there} 1320 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNO3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.306p ad=0.171p ps=2.48u pd=2.18u}
 C {lab_pin.sym} 20 1370 0 0 {name=l113 lab=o3}
 C {lab_pin.sym} 20 1430 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} -20 1400 0 0 {name=l115 lab=ND}
+C {lab_pin.sym} -20 1400 0 0 {name=l115 lab=VDDP}
 C {lab_pin.sym} 20 1400 0 0 {name=l116 lab=VSS}
-T {output pull-down 3-stack} 60 1380 0 0 0.2 0.2 {}
+T {off in standby, VDDP cleared} 60 1380 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=BL}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=D}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=DCAP}
