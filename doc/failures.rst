@@ -248,5 +248,41 @@ func: the run stops at the end of a write at ss, -40 C (open)
   same deck runs past the stop to 380 ns, in three times the CPU time (20 minutes to 380 ns against
   6.5 minutes to 354 ns). The looser tolerance that func took for speed in the first cut steps over
   these charge-injection events and lands where no Newton iteration converges.
-- Fix: open. At 1e-4 the whole func run would take about an hour at one core, against the 30
-  minutes a CI run may take. function, access_time and wake_time stay pending at ss.
+- Attempt 4 (circuit): the write driver's output stack is three NMOS in series, so that it leaks
+  little in standby with BL at VDD. Only the top one (MNO1) is now gated by ND, and the two below
+  it by VDDP. They are on whenever the macro is awake, so o2 and o3 stay at ground through every
+  write's turn-off, and they are off in standby (VDDP cleared), where the stack leaks as before.
+  ND now drives one gate instead of three. With it, ``func`` at ss -40 C (first 500 ns, reltol
+  1e-3, 200 ps largest step) runs past 354 ns and stops at 466.4 ns, 6.4 ns into the seventh
+  write of the checkerboard, again with trouble at node clk.
+- Attempt 5 (a run saving every node, ``cases`` at tt with a 2 ns largest step, which stopped the
+  same way at 373.3 ns, 3.3 ns after CLK fell at the end of the write of 0x0000): at the stop
+  the sixteen write-data latches are flipping at once as DCAP falls, with f1 at 1.22 V (VDDP
+  1.2 V) and the ZN stack's midpoint z1 at -0.15 V, while many other stacked midpoints sit
+  outside the rails. The worst are in the input latches (the clocked stages' midpoints at
+  -0.195 V, the master nodes of A2 and A3 at 1.417 V), in clkgate (xi at -0.21 V), in the
+  decoder (p1 at 1.28 V) and in rowctl (md at -0.20 V). Each is a real coupling effect, but
+  together they leave many nodes that only gmin and rshunt tie down, and clk, which gates most of
+  them, is where Newton fails. The same deck with the 200 ps largest step ran past that point.
+- Fix: open. The wdrv change stays (no floating midpoint in a write). The remaining nodes are
+  spread over cells of three owners. function, access_time and wake_time stay pending at ss.
+
+func: one run over the 25 minutes a CI run may take
+---------------------------------------------------
+- Seen: ``func --corner tt --at temp=25`` (83 edges, largest step 200 ps) took 1818 s at one core
+  and 2000 s at ff 85 C, and CI runs func seven times.
+- Cause: the 200 ps largest step (the default for a 200 ps print step) forced at least 100 steps
+  in each 20 ns cycle even where nothing moved, and 16 of the 83 edges read the words after the
+  long sleep, which the two patterns do not need.
+- Fix: the largest step is 2 ns in func. func keeps the long sleep's release and the read of
+  word 0 on it (wake_long_t_ns), and the other fifteen words after the long sleep are read in
+  cases (68 edges in func, 37 in cases). Every word of both patterns is still written, kept
+  through a sleep and read on its release.
+- Run: ``func --corner tt --at temp=25`` (schematic, with the wdrv change above): errors 0,
+  access 2.637 ns, wake 6.283 ns, read energy 1.302 pJ, 1289 s of wall time at one core with the
+  machine's other cores busy. Against the 83-edge run (2.634 ns, 6.262 ns, 1.354 pJ) the access
+  moved 3 ps and the wake 21 ps; the read energy, 3.8% lower, is a mean over a different set of
+  reads (the fifteen reads after the long sleep are gone) and includes the wdrv change, so the
+  step's own effect on it is not separated.
+- cases with the 2 ns largest step stopped at tt (373.3 ns, above), so it keeps 200 ps:
+  ``cases --corner tt --at temp=25``, 37 edges, errors 0, access 2.666 ns, wake 6.432 ns, 748 s.
