@@ -264,8 +264,17 @@ func: the run stops at the end of a write at ss, -40 C (open)
   decoder (p1 at 1.28 V) and in rowctl (md at -0.20 V). Each is a real coupling effect, but
   together they leave many nodes that only gmin and rshunt tie down, and clk, which gates most of
   them, is where Newton fails. The same deck with the 200 ps largest step ran past that point.
+- Attempt 6 (a run saving every node, ``func --corner ss --at temp=-40`` with 68 edges, 2 ns
+  largest step, reltol 1e-3): it stops at 86.1 ns, 6.1 ns into the write of 0x5555 over 0xAAAA
+  in row 2, as the lift rises (row 2's VS at 0.92 V, VLIFT 1.00 V). The eight cells taking a 1
+  flip together (B 1.20 to 0.60 V), and before the flip their B stood at 1.20 V with VDD at
+  1.08 V, raised by the lift's coupling; rowctl's node xp sits at 1.21 V, and stacked midpoints
+  of the input latches and stbyctl at -0.23 to -0.30 V. The first 500 ns at reltol 1e-4 stop in
+  the same phase of the first write (45.9 ns), and the old 83-edge order with the 200 ps step
+  at 466.4 ns, 6.4 ns into the seventh write. The wdrv change thus moved the stop from the write's
+  end to the lift of a write of 1s, in the bitcell and rowctl, where the write of a 1 at ss is already open (write_time).
 - Fix: open. The wdrv change stays (no floating midpoint in a write). The remaining nodes are
-  spread over cells of three owners. function, access_time and wake_time stay pending at ss.
+  spread over the input latches, stbyctl, clkgate, the decoder and rowctl. function, access_time and wake_time stay pending at ss.
 
 func: one run over the 25 minutes a CI run may take
 ---------------------------------------------------
