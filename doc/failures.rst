@@ -295,3 +295,18 @@ func: one run over the 25 minutes a CI run may take
   step's own effect on it is not separated.
 - cases with the 2 ns largest step stopped at tt (373.3 ns, above), so it keeps 200 ps:
   ``cases --corner tt --at temp=25``, 37 edges, errors 0, access 2.666 ns, wake 6.432 ns, 748 s.
+- cases at the two corners not run before (schematic, 200 ps largest step, no samples):
+  ``cases --corner fs --at temp=85`` errors 0, access 2.412 ns, wake 5.555 ns, 842 s;
+  ``cases --corner ss --at temp=85`` errors 0, access 4.293 ns, wake 10.14 ns, 767 s.
+
+Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
+---------------------------------------------------------------
+- Seen: ``cases --corner ss --at temp=85`` (schematic): the read on the release after the
+  three-cycle sleep, with VDDP down to 26.6 mV at the release, is valid 10.14 ns after the edge,
+  above wake_time's 10 ns. After the one- and two-cycle sleeps (VDDP 852 and 555 mV) it is
+  shorter. func's long-sleep wake at ss has not run through yet (the ss -40 C stop above), so
+  the func row has no figure at ss.
+- Cause: from a collapsed VDDP the wake is the header's whole ramp, then READY (7.13 ns after
+  the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
+- Fix: open. READY must come earlier (a VDDP sense near 90% of VDD that is fast at ss), or the
+  precharge and decode must start under the header's ramp.
