@@ -303,8 +303,8 @@ Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
 ---------------------------------------------------------------
 - Seen: ``cases --corner ss --at temp=85`` (schematic): the read on the release after the
   three-cycle sleep, with VDDP down to 26.6 mV at the release, is valid 10.14 ns after the edge,
-  above wake_time's 10 ns. After the one- and two-cycle sleeps (VDDP 852 and 555 mV) it is
-  shorter. func's long-sleep wake at ss has not run through yet (the ss -40 C stop above), so
+  above wake_time's 10 ns. After the one- and two-cycle sleeps (VDDP 852 and 555 mV at the
+  release) the release reads take 9.875 and 7.424 ns. func's long-sleep wake at ss has not run through yet (the ss -40 C stop above), so
   the func row has no figure at ss.
 - Cause: from a collapsed VDDP the wake is the header's whole ramp, then READY (7.13 ns after
   the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
