@@ -273,6 +273,8 @@ func: the run stops at the end of a write at ss, -40 C (open)
   the same phase of the first write (45.9 ns), and the old 83-edge order with the 200 ps step
   at 466.4 ns, 6.4 ns into the seventh write. The wdrv change thus moved the stop from the write's
   end to the lift of a write of 1s, in the bitcell and rowctl, where the write of a 1 at ss is already open (write_time).
+- ``func --corner sf --at temp=-40`` (same deck) stops the same way at 84.8 ns, 4.8 ns into the
+  write of row 2.
 - Fix: open. The wdrv change stays (no floating midpoint in a write). The remaining nodes are
   spread over the input latches, stbyctl, clkgate, the decoder and rowctl. function, access_time and wake_time stay pending at ss.
 
