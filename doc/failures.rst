@@ -378,9 +378,119 @@ func: the run did not finish, then stopped at the one-cycle sleep (bench)
 - Fix: KLU, reltol 1e-3, 200 ps largest step and rshunt = 1e12 ohm in func only: the run ends in
   about 31 minutes at tt.
 
-func: the run stops at ss and sf, -40 C (open)
-----------------------------------------------
-- Seen: first whole CI run: func at ss and sf (1.08 V, -40 C) stopped with timestep too small at
-  CLK, at 88 ns (in the supply ramp) and 558 ns; the same bench without rshunt ran through at ss
-  (352 wrong bits). tt, ff, fs and ss at 85 C ran through.
-- Fix: open (function, access_time and wake_time are pending).
+func: a clock toggling a floating VDDP domain (R24)
+---------------------------------------------------
+- Seen: first whole CI run: func stopped with timestep too small at ff, fs, sf and ss -40 C
+  (551 ns to 1.88 us into the run). A review run at ff with VDDP saved showed VDDP left floating
+  near 1.3 V after entry and climbing to 1.41 V, above VDD, by the next CLK fall.
+- Cause: after entry the header is off, but CLK still reached the sequencer's kit cells on VDDP at
+  every edge, and their input capacitance pumped the floating rail.
+- Fix: CLK reaches the sequencer through clkgate, an always-on NOR of CLK's complement and SLEEPQ,
+  so the sequencer's clock stays low from the entering edge to the release edge. On the release
+  edge the gated clock rises one latch delay after CLK, while RST_N is still low, so wr_ok stays 0
+  and a write issued on that edge is still not performed, while the read issued on it starts at
+  READY as before. vddpclr, a minimum NMOS gated by STBY, empties VDDP in standby.
+- Run: ``cases`` (schematic, no samples) at tt: VDDP highest in the three sleeps 1201, 1201 and
+  1208 mV (VDD 1200 mV, the highest at the entering edge while the header is still on), VDDP at
+  the release 823, 10.5 and 2.7 mV after one, two and three cycles; at ss -40 C: 1081, 1081 and
+  1084 mV (VDD 1080 mV), errors 0 at both corners. ``func --corner tt --at temp=25``: VDDP at most
+  0.9 mV above VDD in either sleep, 858 mV at each release after one cycle. ``func --corner ff
+  --at temp=85``, the corner where the first cut stopped at 551 ns, runs through: errors 0, VDDP at
+  most 0.5 mV above VDD, 558 mV at each release (1996 s at one core). ``cases`` at ff and sf,
+  with the wire loads: errors 0, VDDP at most 0.7 and 4.7 mV above VDD.
+
+func: the specification's sequence with reads before each sleep did not finish in 30 minutes
+-------------------------------------------------------------------------------------------
+- Seen: ``func --corner tt --at temp=25`` and ``--corner ff --at temp=85`` (schematic) with 115
+  edges (all words read after the long sleep, then the checkerboard and its inverse each written,
+  read, kept through a sleep and read again) had not finished after 30 minutes, with the machine's
+  eight cores busy. ``cases`` took 5 minutes for 22 edges at tt (about 13 s an edge with the
+  operating point taking 1 minute).
+- Fix: the reads between each write pass and its sleep go (83 edges). Every word of both patterns
+  is still written, kept through a sleep and read on its release, and all words are read after
+  the long sleep. ``func --corner tt --at temp=25`` then ran through in 1818 s at one core (errors
+  0), still over the 20 minutes aimed at and at the 30 minutes a CI run may take; the bench entry
+  allows 45.
+
+func: the run stops at the end of a write at ss, -40 C (open)
+-------------------------------------------------------------
+- Seen: ``func --corner ss --at temp=-40`` (schematic) with the clock gated: timestep too small,
+  trouble with node clk, at 374 ns, and at 354.3 ns once estimated wire loads were added to the
+  top level's nets and the sequencer's internal nets (attempt 1). Both times about 4 ns after CLK
+  fell in the first or second write of the checkerboard (every bit of the word flips). ``func
+  --corner tt --at temp=-40`` stopped the same way 1.4 ns after an entering edge (981 ns). The same
+  circuit ran ``cases`` through at ss and tt, and ``func`` at tt and ff.
+- Found with a run that saved every node up to the stop (ss, -40 C): at the stop the write
+  drivers' output stacks are switching off (ND falling as WDEN falls) and their midpoints o2, o3
+  are pushed to -0.40 V by charge injection, the data latches open as DCAP falls and their
+  feedback midpoint f1 is bootstrapped to 1.24 V (VDDP 1.04 V), and the precharge starts. The
+  default solver stops at the same time point (354.315 ns) as KLU (attempt 2), so the matrix
+  solver is not the cause.
+- With the configuration's own relative tolerance (1e-4 in place of func's 1e-3, attempt 3) the
+  same deck runs past the stop to 380 ns, in three times the CPU time (20 minutes to 380 ns against
+  6.5 minutes to 354 ns). The looser tolerance that func took for speed in the first cut steps over
+  these charge-injection events and lands where no Newton iteration converges.
+- Attempt 4 (circuit): the write driver's output stack is three NMOS in series, so that it leaks
+  little in standby with BL at VDD. Only the top one (MNO1) is now gated by ND, and the two below
+  it by VDDP. They are on whenever the macro is awake, so o2 and o3 stay at ground through every
+  write's turn-off, and they are off in standby (VDDP cleared), where the stack leaks as before.
+  ND now drives one gate instead of three. With it, ``func`` at ss -40 C (first 500 ns, reltol
+  1e-3, 200 ps largest step) runs past 354 ns and stops at 466.4 ns, 6.4 ns into the seventh
+  write of the checkerboard, again with trouble at node clk.
+- Attempt 5 (a run saving every node, ``cases`` at tt with a 2 ns largest step, which stopped the
+  same way at 373.3 ns, 3.3 ns after CLK fell at the end of the write of 0x0000): at the stop
+  the sixteen write-data latches are flipping at once as DCAP falls, with f1 at 1.22 V (VDDP
+  1.2 V) and the ZN stack's midpoint z1 at -0.15 V, while many other stacked midpoints sit
+  outside the rails. The worst are in the input latches (the clocked stages' midpoints at
+  -0.195 V, the master nodes of A2 and A3 at 1.417 V), in clkgate (xi at -0.21 V), in the
+  decoder (p1 at 1.28 V) and in rowctl (md at -0.20 V). Each is a real coupling effect, but
+  together they leave many nodes that only gmin and rshunt tie down, and clk, which gates most of
+  them, is where Newton fails. The same deck with the 200 ps largest step ran past that point.
+- Attempt 6 (a run saving every node, ``func --corner ss --at temp=-40`` with 68 edges, 2 ns
+  largest step, reltol 1e-3): it stops at 86.1 ns, 6.1 ns into the write of 0x5555 over 0xAAAA
+  in row 2, as the lift rises (row 2's VS at 0.92 V, VLIFT 1.00 V). The eight cells taking a 1
+  flip together (B 1.20 to 0.60 V), and before the flip their B stood at 1.20 V with VDD at
+  1.08 V, raised by the lift's coupling; rowctl's node xp sits at 1.21 V, and stacked midpoints
+  of the input latches and stbyctl at -0.23 to -0.30 V. The first 500 ns at reltol 1e-4 stop in
+  the same phase of the first write (45.9 ns), and the old 83-edge order with the 200 ps step
+  at 466.4 ns, 6.4 ns into the seventh write. The wdrv change thus moved the stop from the write's
+  end to the lift of a write of 1s, in the bitcell and rowctl, where the write of a 1 at ss is already open (write_time).
+- ``func --corner sf --at temp=-40`` (same deck) stops the same way at 84.8 ns, 4.8 ns into the
+  write of row 2.
+- Fix: open. The wdrv change stays (no floating midpoint in a write). The remaining nodes are
+  spread over the input latches, stbyctl, clkgate, the decoder and rowctl. function, access_time and wake_time stay pending at ss.
+
+func: one run over the 25 minutes a CI run may take
+---------------------------------------------------
+- Seen: ``func --corner tt --at temp=25`` (83 edges, largest step 200 ps) took 1818 s at one core
+  and 2000 s at ff 85 C, and CI runs func seven times.
+- Cause: the 200 ps largest step (the default for a 200 ps print step) forced at least 100 steps
+  in each 20 ns cycle even where nothing moved, and 16 of the 83 edges read the words after the
+  long sleep, which the two patterns do not need.
+- Fix: the largest step is 2 ns in func. func keeps the long sleep's release and the read of
+  word 0 on it (wake_long_t_ns), and the other fifteen words after the long sleep are read in
+  cases (68 edges in func, 37 in cases). Every word of both patterns is still written, kept
+  through a sleep and read on its release.
+- Run: ``func --corner tt --at temp=25`` (schematic, with the wdrv change above): errors 0,
+  access 2.637 ns, wake 6.283 ns, read energy 1.302 pJ, 1289 s of wall time at one core with the
+  machine's other cores busy. Against the 83-edge run (2.634 ns, 6.262 ns, 1.354 pJ) the access
+  moved 3 ps and the wake 21 ps; the read energy, 3.8% lower, is a mean over a different set of
+  reads (the fifteen reads after the long sleep are gone) and includes the wdrv change, so the
+  step's own effect on it is not separated.
+- cases with the 2 ns largest step stopped at tt (373.3 ns, above), so it keeps 200 ps:
+  ``cases --corner tt --at temp=25``, 37 edges, errors 0, access 2.666 ns, wake 6.432 ns, 748 s.
+- cases at the two corners not run before (schematic, 200 ps largest step, no samples):
+  ``cases --corner fs --at temp=85`` errors 0, access 2.412 ns, wake 5.555 ns, 842 s;
+  ``cases --corner ss --at temp=85`` errors 0, access 4.293 ns, wake 10.14 ns, 767 s.
+
+Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
+---------------------------------------------------------------
+- Seen: ``cases --corner ss --at temp=85`` (schematic): the read on the release after the
+  three-cycle sleep, with VDDP down to 26.6 mV at the release, is valid 10.14 ns after the edge,
+  above wake_time's 10 ns. After the one- and two-cycle sleeps (VDDP 852 and 555 mV at the
+  release) the release reads take 9.875 and 7.424 ns. func's long-sleep wake at ss has not run through yet (the ss -40 C stop above), so
+  the func row has no figure at ss.
+- Cause: from a collapsed VDDP the wake is the header's whole ramp, then READY (7.13 ns after
+  the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
+- Fix: open. READY must come earlier (a VDDP sense near 90% of VDD that is fast at ss), or the
+  precharge and decode must start under the header's ramp.
