@@ -35,8 +35,8 @@ VVS1 vs1s 0 PWL(0 0 62.9n 0 63.0n {vl} 70n {vl} 70.1n 0)
 RVS1 vs1s VS1 300
 XCOL BL D Q PRE_N QLE WDEN DCAP ISO VDDP VDD 0 column
 CQ Q 0 10f
-XWD0 WL0 IN0 ISO VDDP VDD 0 wldrv
-XWD1 WL1 IN1 ISO VDDP VDD 0 wldrv
+XWD0 WL0 IN0 0 ISO VDDP VDD 0 wldrv
+XWD1 WL1 IN1 0 ISO VDDP VDD 0 wldrv
 * the other 15 access gates and the wire of each driven WL (as in benches/decode.sp)
 .subckt wlrest WL VSS
 XN1 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -35,37 +35,37 @@ RWLEN wlens WLEN 200
 * measuring aid only (not a circuit input): 1 while the address changes with WLEN low
 VWIN win 0 PWL(0 0 0.69n 0 0.7n 1 2.5n 1 2.51n 0 5.69n 0 5.7n 1 7.5n 1 7.51n 0 10.69n 0 10.7n 1 12.5n 1 12.51n 0 15.69n 0 15.7n 1 17.5n 1 17.51n 0 20.69n 0 20.7n 1 22.5n 1 22.51n 0 25.69n 0 25.7n 1 27.5n 1 27.51n 0 30.69n 0 30.7n 1 32.5n 1 32.51n 0 35.69n 0 35.7n 1 37.5n 1 37.51n 0)
 XDEC A0 A1 A2 A3 WLEN WLIN0 WLIN1 WLIN2 WLIN3 WLIN4 WLIN5 WLIN6 WLIN7 WLIN8 WLIN9 WLIN10 WLIN11 WLIN12 WLIN13 WLIN14 WLIN15 VDDP 0 decoder
-XWD0 WL0 WLIN0 ISO VDDP VDD 0 wldrv
+XWD0 WL0 WLIN0 0 ISO VDDP VDD 0 wldrv
 XL0 WL0 VDD 0 wlload
-XWD1 WL1 WLIN1 ISO VDDP VDD 0 wldrv
+XWD1 WL1 WLIN1 0 ISO VDDP VDD 0 wldrv
 XL1 WL1 VDD 0 wlload
-XWD2 WL2 WLIN2 ISO VDDP VDD 0 wldrv
+XWD2 WL2 WLIN2 0 ISO VDDP VDD 0 wldrv
 XL2 WL2 VDD 0 wlload
-XWD3 WL3 WLIN3 ISO VDDP VDD 0 wldrv
+XWD3 WL3 WLIN3 0 ISO VDDP VDD 0 wldrv
 XL3 WL3 VDD 0 wlload
-XWD4 WL4 WLIN4 ISO VDDP VDD 0 wldrv
+XWD4 WL4 WLIN4 0 ISO VDDP VDD 0 wldrv
 XL4 WL4 VDD 0 wlload
-XWD5 WL5 WLIN5 ISO VDDP VDD 0 wldrv
+XWD5 WL5 WLIN5 0 ISO VDDP VDD 0 wldrv
 XL5 WL5 VDD 0 wlload
-XWD6 WL6 WLIN6 ISO VDDP VDD 0 wldrv
+XWD6 WL6 WLIN6 0 ISO VDDP VDD 0 wldrv
 XL6 WL6 VDD 0 wlload
-XWD7 WL7 WLIN7 ISO VDDP VDD 0 wldrv
+XWD7 WL7 WLIN7 0 ISO VDDP VDD 0 wldrv
 XL7 WL7 VDD 0 wlload
-XWD8 WL8 WLIN8 ISO VDDP VDD 0 wldrv
+XWD8 WL8 WLIN8 0 ISO VDDP VDD 0 wldrv
 XL8 WL8 VDD 0 wlload
-XWD9 WL9 WLIN9 ISO VDDP VDD 0 wldrv
+XWD9 WL9 WLIN9 0 ISO VDDP VDD 0 wldrv
 XL9 WL9 VDD 0 wlload
-XWD10 WL10 WLIN10 ISO VDDP VDD 0 wldrv
+XWD10 WL10 WLIN10 0 ISO VDDP VDD 0 wldrv
 XL10 WL10 VDD 0 wlload
-XWD11 WL11 WLIN11 ISO VDDP VDD 0 wldrv
+XWD11 WL11 WLIN11 0 ISO VDDP VDD 0 wldrv
 XL11 WL11 VDD 0 wlload
-XWD12 WL12 WLIN12 ISO VDDP VDD 0 wldrv
+XWD12 WL12 WLIN12 0 ISO VDDP VDD 0 wldrv
 XL12 WL12 VDD 0 wlload
-XWD13 WL13 WLIN13 ISO VDDP VDD 0 wldrv
+XWD13 WL13 WLIN13 0 ISO VDDP VDD 0 wldrv
 XL13 WL13 VDD 0 wlload
-XWD14 WL14 WLIN14 ISO VDDP VDD 0 wldrv
+XWD14 WL14 WLIN14 0 ISO VDDP VDD 0 wldrv
 XL14 WL14 VDD 0 wlload
-XWD15 WL15 WLIN15 ISO VDDP VDD 0 wldrv
+XWD15 WL15 WLIN15 0 ISO VDDP VDD 0 wldrv
 XL15 WL15 VDD 0 wlload
 .option method=gear reltol=1e-4
 .tran 5p 41n

@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {dec_inv: decoder inverter on VDDP (address complements, predecode polarity).
-ports: A (in), Y = not A, VDDP, VSS.
-sizes: drives 2-4 NAND2 inputs plus short wire (<5 fF); speed of the address path is not critical (WLEN waits for it).} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}

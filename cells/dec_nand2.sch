@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {dec_nand2: 2-input NAND on VDDP: 2-to-4 predecode (address pairs) and the WLEN enable stage (Y low = group selected and enabled).
-ports: A, B (in), Y = not(A and B), VDDP, VSS.
-sizes: the enable stage drives four row NOR inputs and the decoder column wire (~8 fF): NMOS 2-stack 1.0 um for a fast fall.} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}

@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {dec_nor2: 2-input NOR on VDDP, one per row: Y (WLIN) high when both active-low predecodes are low.
-ports: A, B (in), Y = not(A or B), VDDP, VSS.
-sizes: drives the WL driver's first inverter (~2 fF); PMOS 2-stack 1.2 um for the rising (enable) edge.} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.228p ps=3.08u pd=2.78u}

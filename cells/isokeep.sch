@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {isokeep: holds a global control from the switched rail (PRE_N, LIFT) low while ISO is high.
-Ports: Y (the held net) ISO (always-on, high = isolation) VSS.
-Sizes: minimum NMOS; it only holds a net whose driver is in reset or unpowered (no fight).} -200 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}

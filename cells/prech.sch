@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {prech: bitline precharge, one PMOS from always-on VDD; on while PRE_N is low (idle, precharge half, standby).
-ports: BL (bitline), PRE_N (low = precharge on), VDD (always on; n-well).
-sizes: restore a 20 fF bitline from 0 to 90% VDD in about 1 ns at ss, 1.08 V (colread t_prech_ns); gate area small for standby gate current.} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}

@@ -4,9 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {sense: single-ended bitline sense. Skewed inverter (high trip) SN = not BL, latch LN transparent while QLE = 1 and
-holding while QLE = 0, output Q = NOR(LN, ISO) = BL level (stored bit); the ISO NMOS is the always-on Q clamp (Q = 0 under ISO, VDDP may be off).
-ports: BL QLE ISO Q VDDP VDD VSS. sizes: wide sense PMOS / minimum NMOS for a trip near VDD - |Vtp| (fast read of a 0); Q stage for 10 fF in 0.3 ns at ss.} -40 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.51p ad=0.51p ps=3.68u pd=3.68u}

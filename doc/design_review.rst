@@ -1,10 +1,11 @@
 Design review table
 ===================
 
-Each fault found in the plan (R1-R14) and each case of the second review (C1-C4), with the test or
-run that shows it and its status on this commit. "Run" names the bench and corner; every figure is
-schematic (no block is drawn yet). Where a status says "open", the item is also a row of
-signoff/pending.
+Each fault found in the plan (R1-R14), in the review of the first cut (R15-R24), in this round's
+runs (R25), and each case of the second review (C1-C4), with the test or run that shows it and its
+status on this commit. Every figure is schematic (no block is drawn yet). "dev" marks a
+``signoff sim`` run on a development tree of the same design, before the last merge; "CI" marks
+the whole ``signoff run``. Where a status says open, the item is also a row of signoff/pending.
 
 Faults of the plan
 ------------------
@@ -19,79 +20,146 @@ Faults of the plan
      - shown by / status
    * - R1
      - write of a 1 cannot work with one source node for both inverters
-     - split sources: VS (N11) and VSB (N12) per row; the lift raises VS to VLIFT = VDDP (liftgen's
-       PMOS switch: no follower reaches V_T2 + 3 sigma at ss, doc/failures.rst); the zeros are
-       written by N13 over the weak P11; the lift starts with WL and VS is grounded before WL falls
-       (sequencer order)
-     - write1 (schematic, 2 samples a corner): 1.95 ns worst at tt; at ss and sf the 1 is not written (A stalls at VDD - Vtn, 0.46-0.54 V, below INV2's trip, 0.50-0.57 V); the write-margin gate (doc/gates/wmargin.rst, 40 samples) agrees and shows the written-0 margin gone at ff (-8 mV). **Open**: the plan's margin VLIFT - V_T2 was the wrong one; a write assist on INV2's pull-up supply is in development (write_time pending)
+     - split sources VS (N11) and VSB (N12) per row; the lift raises VS, the zeros are written by
+       N13 over the weak P11; the lift starts with WL and VS is grounded before WL falls
+     - write1 at five corners, 40 samples (dev): met at tt, ff, fs; **open** at ss and sf (R15)
    * - R2
      - the lift is data-dependent (written-0 columns draw current from VS)
-     - shared low-impedance VLIFT: 32 um PMOS switch from VDDP, on only in a write, through the row's
-       8 um lift PMOS
-     - write1 prints droop_mv: 54-57 mV at tt (VLIFT at least 1028 mV) with fifteen written 0s; shown at tt, the other corners print in CI's write1 runs
+     - shunt liftgen (2 um PMOS source into a 20 um replica diode) on the shared VLIFT, plus each
+       row's own 5 um lift source MLS from VDDP; MLIFT (8 um) clamps VS to VLIFT
+     - write1 prints VLIFT and its droop: vlift 595-678 mV, droop 56-109 mV over five corners,
+       40 samples (dev, MLIFT 40 um); with MLIFT 8 um 63-93 mV at ff, fs, tt (8 samples, dev)
    * - R3
      - phase races (WL before decode, precharge before the Q latch closes, VS after WL)
-     - sequencer orders each phase (rtl/seq.sv); iso gates on every VDDP signal into the
-       always-on side
-     - func (tt, schematic) reads the neighbour rows 6 and 8 after writing row 7, and every word
-       after each pattern: 0 wrong bits at tt. It found one more race of this kind: the write-data
-       latch opened at CLK fall while WDEN still drove the lifted row, so the next write's data
-       reached it; DCAP = CLK | WDEN now keeps it closed until WDEN falls (doc/failures.rst). The
-       reads of 0 then 1 in one column at ff print in CI's func run at ff
+     - sequencer orders each phase; DCAP = CLK | WDEN keeps the data latch closed while a lifted
+       row is driven
+     - cases reads the neighbour rows after a write and 0 then 1 in every column: 0 wrong bits at
+       tt, ss, ff, sf (dev, before the write path was merged); CI runs cases at tt, ss and ff
    * - R4
      - read disturb (weak N11, VS rising under sixteen read currents)
-     - N11/N13 = 3 (0.45/0.15 um), INV2 asymmetric (N12 wide, P12 long); ground stack sized for
-       sixteen read currents
-     - rsnm at ff, -40 and 85 C, 40 samples, with the row's ground stack carrying sixteen read-0 currents: 120.5 mV worst after N11 was widened (88 mV before, doc/failures.rst), 134.5 mV in the first whole CI run; VS under the all-zero read is about 42 mV, not the plan's 20 mV (read SNM met with it in the deck); func reads an all-zero word (row 3). Met on the schematic
+     - N11 0.45 um against N13 0.45/0.5 um, INV2 asymmetric; read assist (R20)
+     - rsnm at ff, both temperatures, 40 samples, with the row switch and the footer under an
+       all-zero read: 137.85 mV worst (dev); VS under that read 63-69 mV, not the plan's 20 mV,
+       and read SNM is met with it. Met
    * - R5
      - one header cannot be both small and strong
-     - two stacked PMOS 40/0.3 um (8 fingers each), VDDP decoupling 3 pF behind the header
-     - header gate (doc/gates/header.rst): 8.5 nA off at ff 85 C (channel and gate), 385 ohm at ss, read droop 74 mV (3 ns read) and 147 mV (1 ns read) with 3 pF; READY 6.2 ns after release at ss. **Open**: the 3 pF is not in the macro yet (pending vddp-decoupling), and the header's 8.5 nA is above its 8 nA line
+     - two stacked PMOS 40/0.3 um; 3 pF MIM decoupling on VDDP inside stbyctl (45 x 45 um)
+     - header gate on kit devices: 8.26 nA off at ff, VDDP ramp to 90% in 6.08 ns at ss. The
+       header's share is over its line (periphery-lines), the total standby row is met
    * - R6
      - the clamp level has three values (settled, start-up peak, lift)
-     - start-up ends on a sensed level (SU = NOR(STBY_N, VS), trip near the NMOS threshold); clamp of
-       two stacked minimum NMOS with both gates on VS (doc/failures.rst)
-     - entry prints peak, settled and end VS at every corner (ss 495 / 295 mV, tt 423 / 147, ff 329 / 86, sf 480 / 279, fs 353 / 66); the start-up now latches off (DONE) once it senses the level, so it cannot hold VS at its trip (doc/failures.rst); clamp_startup 2.0-4.1 ns, met at every corner. hsnm takes the settled level from its own standby solution; its peak case (VDDP forced off in 10 ns) is the mildest one, so the peak is **open** (pending hsnm-peak)
+     - start-up ends on a sensed level and latches off (DONE); the lift is the replica diode's level
+     - entry prints peak and settled VS at five corners (ss 463 / 233 mV, tt 403 / 236, dev);
+       hsnm takes the peak with VDDP up: 233.19 mV worst at -40 C, 270.07 mV at 85 C (40 samples,
+       dev). Met
    * - R7
      - a running clock in standby costs microamperes
-     - standby specified and benched with CLK stopped low after the entering edge
-     - standby bench runs with CLK low after the entering edge; the running-clock figure for the datasheet is not made yet (pending datasheet)
+     - standby specified and benched with CLK low; the sequencer's clock is also gated while asleep
+     - the running-clock figure for the datasheet is not made (pending datasheet)
    * - R8
      - the standby state had two owners
-     - one always-on FSM in stbyctl; READY = VDDP good and awake; the sequencer is held in reset
-       while READY is low; inlat_s powers up asleep
-     - func starts from a supply ramp from 0 V with SLEEP high (the macro comes up asleep) at every corner it runs; the stbyctl bench starts one instance from the settled standby state (VDDP collapsed) and checks the wake order at tt, ss, ff, sf and fs: order_errors 0 at all five
+     - one always-on FSM in stbyctl, READY = VDDP good and awake, the macro powers up asleep
+     - stbyctl bench at five corners: order_errors 0 (dev); func and cases start from the asleep
+       DC solution
    * - R9
      - a write on the release edge was dropped silently
-     - the release cycle serves a read or nothing; a write on it leaves the word unchanged (said in
-       the datasheet's operation table)
-     - func (tt) issues a write of 0x0F0F to row 5 on a release edge after a one-cycle sleep and reads 0x5555 back (word unchanged): shown at tt. The datasheet's operation table is not written yet (pending datasheet)
+     - the release cycle serves a read or nothing; wr_ok keeps the gated clock's first edge from
+       performing a write
+     - cases writes on a release edge and reads the old word back: 0 wrong bits at tt (dev). The
+       datasheet's operation table is not written (pending datasheet)
    * - R10
      - the array line is below the PMOS floor
-     - leakage gate (doc/gates/leakage.rst): P11 and P12 at L = 0.5 um cut the off PMOS from 0.70 to
-       0.12 nA a cell at ff 85 C; decision: no separate VDDA rail (numbers in
-       doc/gates/leakage.rst, "Standby budget")
-     - standby bench at ff: array 186-199 nA against its 55 nA line; the estimate behind the no-VDDA decision used the wrong off-state for the cell's NMOS (doc/gates/leakage.rst). **Open** (standby_current pending): a tracking clamp or the VDDA rail
+     - PMOS at L = 0.5 and 1.0 um; the clamp lifted on VGA (R21)
+     - standby at ff: array 60.07 nA (dev, MLIFT 8 um), see R21
    * - R11
      - the row's ground switch and always-on gates were out of the budget
-     - NMOS stacks at minimum L for the ground, lift and join devices; VS solved with every device
-       on the node; row control from shared always-on drivers
-     - entry prints VS settled at every corner (ss 295, tt 147, ff 86, sf 279, fs 66 mV); standby prints VS (85.5 mV at ff) and the split by block, rowctl inside the array's share. Each row's 40 um ground stack leaks 10-13 nA out of VS at ff, which holds VS low: **open** with standby_current
+     - ground stacks return to VGA behind the footer, so in standby they see a negative Vgs
+     - standby prints VGA (407 mV at ff) and the array's share (dev). Met with the total
    * - R12
      - always-on state elements and bitline stacks exceed their lines
-     - hand-made stacked latches (inlat, inlat_s) for SLEEP, EN, WE and A; isolation as keepers
-       (isokeep) with no static current
-     - standby split at ff (all 1s): input latches 19.3 nA (2.9 nA each), control 21.7 nA (stbyctl 20.4, of it the header 7.6), columns 6.3 nA; the always-on logic line was 13 nA: **open** with standby_current
+     - new stacked inlat at 1.39 nA; isolation as keepers
+     - standby split at ff: latches 10.25, columns 7.11, control 19.01 nA (dev); columns and control
+       are over their lines, the total is met (periphery-lines)
    * - R13
      - CI cannot hold ten whole-macro decks; settled standby is out of a transient's reach
-     - access, wake and read energy are figures of the one func run; standby from a DC solution with
-       node sets, confirmed by a 120 ns transient
-     - access, wake and read energy come from the one func run at each corner (88 edges); func uses KLU, reltol 1e-3 and a 200 ps largest step (the 50 ps step at 1e-4 did not finish in 90 minutes); standby prints both DC and transient currents (247.0 and 246.5 nA at ff). CI's wall time is in the README
+     - access, wake and read energy are figures of func; standby from a DC solution with node
+       sets, confirmed by a transient, one pattern after another in one deck
+     - standby prints DC and transient currents (96.76 and 96.44 nA at ff, dev)
    * - R14
      - a long NMOS leaks more, and gates leak
-     - NMOS at minimum L (stacked where off in standby), PMOS long; no MOS capacitor on an always-on
-       net; the leakage gate's table has L, W and gate-area rows for both types
-     - leakage gate (doc/gates/leakage.rst) with L, W, stack, lifted-source and gate-area rows for both device types; NMOS at minimum L in every off stack, PMOS long (cell pull-ups 0.5 um, latch PMOS long); no MOS capacitor on an always-on net (stbyctl's delay capacitors are MIM)
+     - NMOS at minimum L in off stacks, PMOS long, MIM capacitors only
+     - leakage gate and ledger in doc/gates/leakage.rst
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - fault (short)
+     - fix in the design
+     - shown by / status
+   * - R15
+     - the lift cannot raise A past INV2's trip at slow and cold
+     - N13 0.45/0.5 um, N12 0.50 um, P12 0.15/1.0 um; lift at a replica diode's level; per-row
+       lift source MLS
+     - write1, 40 samples (dev): tt 1.09, ff 0.72, fs 0.77 ns worst; ss 21 of 40 and sf 2 of 40
+       not written in the lift, the rest 4.08-5.22 and 2.81-4.27 ns. The wmargin gate (transient)
+       gives A_lift - V_T2 of 2-35 mV at sf and 21-38 mV at ss against a 100 mV target.
+       **Open** after three attempts (write_time pending)
+   * - R16
+     - the row's ground switch drains the clamped node
+     - ground stacks on the shared VGA with one stacked footer
+     - standby at ff with three stored words: 96.44 nA, all 0 the worst (dev). Met
+   * - R17
+     - CI runs 85 minutes
+     - func from a DC start with a 2 ns largest step and 68 edges; the other cases in cases;
+       write1 from a DC start; standby one pattern after another
+     - README lists each bench's cost and CI's wall time. **Open**: func about 21 core-minutes a
+       run, seven runs (func-cost)
+   * - R18
+     - the wake at slow and cold leaves no room for the read
+     - the release cycle's WL starts at READY without the decode delay
+     - cases at ss, -40 C: wake 8.17 ns (dev, before the write path was merged); func's
+       long-sleep wake at ss is not shown (function pending at ss); READY 7.44 ns at ss
+       (stbyctl-ready)
+   * - R19
+     - the lift rail and switch cannot deliver the diode level at slow and cold
+     - shunt liftgen; a PMOS at Vsg = VLIFT passes only 0.5 uA/um at ss, so each row has its own
+       source MLS from VDDP and MLIFT only clamps
+     - write1 vs_lift 527-630 mV (dev). The bounded WL boost is **open** (wl-boost)
+   * - R20
+     - the long, wide N13 breaks the read margin
+     - wldrv read assist: a 0.55/0.4 um pull-down in reads holds WL 0.15-0.18 V under VDDP
+     - rsnm with the footer and the read WL level: 137.85 mV worst of 80 (dev). Met
+   * - R21
+     - no diode clamp alone holds both ends
+     - clamps and row switches return to VGA, lifted through the footer's rhigh resistor
+       (0.5 x 5100 um, 11100 squares, about 2550 um2 of body)
+     - standby at ff: 96.44 nA, VGA 407 mV, VS 0.53-0.64 V (dev); hsnm at ss met (R6). Met, at the
+       cost of R25
+   * - R22
+     - the wake's 2.0 ns ramp is not a bench figure
+     - READY from the stbyctl bench
+     - stbyctl: READY 7.44 ns at ss, 5.41 ns at tt (dev). **Open** (stbyctl-ready)
+   * - R23
+     - splitting func cuts no work
+     - func's main sequence from the asleep DC solution (68 edges), the other cases in cases
+       (37 edges)
+     - func 21.5 core-minutes at tt (dev). **Open** with func-cost
+   * - R24
+     - after entry the clock still drives a floating VDDP
+     - clkgate gates the sequencer's clock on the always-on side; vddpclr clears VDDP in standby
+     - func at tt and ff runs through, VDDP at most 0.9 mV above VDD (dev); cases at most 8 mV.
+       Fixed. func at ss and sf, -40 C stops in a write's lift, a different cause (function
+       pending)
+   * - R25
+     - VGA's resistor sets a time constant of microseconds, so VS is far below its settled level
+       at ff and fs long after entry
+     - none yet: no resistor large enough for the standby row settles in 1 us
+     - entry at ff: VS at 2.5 us is 19.7% of 569 mV (dev). **Open** (clamp_startup pending)
 
 Cases of the second review
 --------------------------
@@ -106,24 +174,20 @@ Cases of the second review
      - shown by / status
    * - C1
      - func's sleeps are too short for VDDP to collapse, so its wake is measured on a charged rail
-     - not built: func's first release follows a power-up from 0 V (VDDP never up) but carries no read; the stbyctl bench wakes from the settled standby solution with VDDP collapsed and checks the wake order at five corners
-     - **still open (listed)**: pending case-long-sleep-wake
+     - func and cases start from the asleep DC solution (VDDP cleared, VS at its clamp level) and
+       read on the release
+     - func at tt and ff: 0 wrong bits, long-sleep wake 6.28 ns at tt (dev). **Open** at ss and sf
+       (case-long-sleep-wake)
    * - C2
-     - a wake can ground VSB ahead of VS and put a stored 0 into the write-lift state
-     - one VS-VSB join device gated by the always-on LN: on in standby, in the wake and in every
-       cycle but the row's own lift, so the two nodes fall together (doc/failures.rst)
-     - **fixed** at nominal: the entry bench prints vsb_vs_min_mv and vsb_vs_max_mv at every corner (ss -30 / +141 mV, word kept), and func sleeps with an all-0 word (row 3) and an all-1 word (row 12); with mismatch **still open (listed)**: pending case-wake-mismatch
+     - a wake can ground VSB ahead of VS
+     - one VS-VSB join gated by the always-on LN
+     - entry prints VSB - VS at entry and wake at five corners (worst -18.9 / +35.4 mV at ss, word
+       kept, dev). With mismatch **open** (case-wake-mismatch)
    * - C3
      - a release edge during standby entry has no defined path
-     - stbyctl's entering state is self-timed and short: STBY to header off takes 2.4-4.4 ns
-       (stbyctl bench, ff to ss), so a release edge one cycle later finds it asleep; the rows'
-       start-up runs in rowctl (settled in 2.0-4.1 ns, entry bench), and a wake 30 ns into an entry,
-       with VS still near its start-up peak, keeps the word at every corner (entry bench). The stbyctl bench releases 20, 40 and 60 ns into an entry; func has one-,
-       two- and three-cycle sleeps, each released by a read
-     - **already handled**: order_errors 0 at five corners, READY 3.8 ns (tt) and 5.6 ns (ss)
-       after a release 20 ns into the entry; the wake read at ss is listed with wake_time
+     - stbyctl's entering state is self-timed and short
+     - stbyctl bench releases during an entry: order_errors 0 at five corners (dev)
    * - C4
-     - standby current measured with a checkerboard only, while leakage depends on the data
-     - the standby bench holds three copies of the macro (checkerboard, all 0, all 1) and prints the
-       highest as i_na, with each pattern's figure
-     - **fixed**: standby at ff, checkerboard 239.9, all 0 234.2, all 1 246.5 nA (i_na = 246.5 nA, unmet: standby_current pending)
+     - standby current measured with a checkerboard only
+     - standby runs checkerboard, all 0 and all 1 one after another and prints the highest
+     - standby at ff: 92.37, 96.44, 88.53 nA (dev). Met
