@@ -159,13 +159,14 @@ def deck():
             C.append(f"let lost = lost + ({a} gt vddv/2)" if not bit(word(r), c) else
                      f"let lost = lost + ({a} lt vddv/2)")
     # an operating point solved at the settled level is the second chance; either must hold the word
-    C += ["alter VFS dc = $vsz", "op", "let lost_op = 0"]
+    # the sweep's count is kept as a variable: op makes a new current plot, where it is not seen
+    C += ["set lost_sweep = $&lost", "alter VFS dc = $vsz", "op", "let lost_op = 0"]
     for r in range(WORDS):
         for c in (0, 7, 15):
             a = f"v({cell(r, c)}.a)"
             C.append(f"let lost_op = lost_op + ({a} gt vddv/2)" if not bit(word(r), c) else
                      f"let lost_op = lost_op + ({a} lt vddv/2)")
-    C += ["if (lost > 0) & (lost_op > 0)",
+    C += ["if ($lost_sweep > 0) & (lost_op > 0)",
           "  echo entry: the DC solution lost a stored bit",
           "  quit 1",
           "end",

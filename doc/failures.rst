@@ -494,3 +494,12 @@ Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
   the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
 - Fix: open. READY must come earlier (a VDDP sense near 90% of VDD that is fast at ss), or the
   precharge and decode must start under the header's ramp.
+
+Entry bench: the DC check read a vector from another plot (bench fault)
+-----------------------------------------------------------------------
+- Seen: ``entry --corner tt,ff`` on the merged design stopped with "vector lost is not available"
+  before any transient, so it printed no settle_ns at any corner.
+- Cause: the count of lost bits from the DC sweep lived in the sweep's plot, and the operating
+  point solved after it made a new current plot, where the count was not seen.
+- Fix: the count is kept as a variable before the operating point. ``entry --corner tt,ff``:
+  settle_ns 4.15 ns at tt, none at ff (clamp_startup, VGA's time constant), no stored bit lost.
