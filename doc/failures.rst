@@ -295,6 +295,9 @@ func: one run over the 25 minutes a CI run may take
   moved 3 ps and the wake 21 ps; the read energy, 3.8% lower, is a mean over a different set of
   reads (the fifteen reads after the long sleep are gone) and includes the wdrv change, so the
   step's own effect on it is not separated.
+- ``func --corner fs --at temp=85`` (the same deck, not run before): errors 0, access 2.373 ns,
+  wake 5.773 ns, read energy 1.672 pJ, VDDP at most 0.9 mV above VDD, 1439 s with the machine
+  loaded, close to the 25 minutes allowed. The slow corners are not measured (the stop above).
 - cases with the 2 ns largest step stopped at tt (373.3 ns, above), so it keeps 200 ps:
   ``cases --corner tt --at temp=25``, 37 edges, errors 0, access 2.666 ns, wake 6.432 ns, 748 s.
 - cases at the two corners not run before (schematic, 200 ps largest step, no samples):
