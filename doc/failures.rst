@@ -313,5 +313,7 @@ Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
   the func row has no figure at ss.
 - Cause: from a collapsed VDDP the wake is the header's whole ramp, then READY (7.13 ns after
   the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
+- ``func --corner ss --at temp=85`` (68 edges) agrees: errors 0, access 4.214 ns, the long-sleep
+  wake 10.22 ns (wake_time missed), read energy 1.064 pJ, 1374 s.
 - Fix: open. READY must come earlier (a VDDP sense near 90% of VDD that is fast at ss), or the
   precharge and decode must start under the header's ramp.
