@@ -477,6 +477,9 @@ func: one run over the 25 minutes a CI run may take
   moved 3 ps and the wake 21 ps; the read energy, 3.8% lower, is a mean over a different set of
   reads (the fifteen reads after the long sleep are gone) and includes the wdrv change, so the
   step's own effect on it is not separated.
+- ``func --corner fs --at temp=85`` (the same deck, not run before): errors 0, access 2.373 ns,
+  wake 5.773 ns, read energy 1.672 pJ, VDDP at most 0.9 mV above VDD, 1439 s with the machine
+  loaded, close to the 25 minutes allowed. The slow corners are not measured (the stop above).
 - cases with the 2 ns largest step stopped at tt (373.3 ns, above), so it keeps 200 ps:
   ``cases --corner tt --at temp=25``, 37 edges, errors 0, access 2.666 ns, wake 6.432 ns, 748 s.
 - cases at the two corners not run before (schematic, 200 ps largest step, no samples):
@@ -492,6 +495,8 @@ Wake at ss 85 C from a collapsed VDDP over 10 ns (cases, open)
   the func row has no figure at ss.
 - Cause: from a collapsed VDDP the wake is the header's whole ramp, then READY (7.13 ns after
   the release at ss in the stbyctl bench), then a read on a VDDP still short of VDD (R18, R22).
+- ``func --corner ss --at temp=85`` (68 edges) agrees: errors 0, access 4.214 ns, the long-sleep
+  wake 10.22 ns (wake_time missed), read energy 1.064 pJ, 1374 s.
 - Fix: open. READY must come earlier (a VDDP sense near 90% of VDD that is fast at ss), or the
   precharge and decode must start under the header's ramp.
 
