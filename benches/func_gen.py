@@ -181,9 +181,10 @@ def write_ops(ops, path):
 
 if __name__ == "__main__":
     here = pathlib.Path(__file__).parent
-    # func lets the step grow to 2 ns where nothing moves, to stay within a CI run's time. cases
-    # keeps 200 ps: with 2 ns it stopped at tt at the end of the all-0 write (doc/failures.rst).
-    for name, make, step_max_ns in (("func", main_sequence, 2), ("cases", case_sequence, 0.2)):
+    # Both decks keep a 200 ps largest step. With 2 ns, cases stopped at tt at the end of the
+    # all-0 write, and func at tt in a write's lift once the per-row lift source was in
+    # (doc/failures.rst).
+    for name, make, step_max_ns in (("func", main_sequence, 0.2), ("cases", case_sequence, 0.2)):
         stored, ops = make()
         write_stim(stored, ops, here / f"{name}_stim.sp", step_max_ns)
         write_ops(ops, here / f"{name}_ops.csv")

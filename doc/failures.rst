@@ -508,3 +508,15 @@ Entry bench: the DC check read a vector from another plot (bench fault)
   point solved after it made a new current plot, where the count was not seen.
 - Fix: the count is kept as a variable before the operating point. ``entry --corner tt,ff``:
   settle_ns 4.15 ns at tt, none at ff (clamp_startup, VGA's time constant), no stored bit lost.
+
+func: the 2 ns largest step stops at tt once the write path is in
+-----------------------------------------------------------------
+- Seen: ``func --corner tt --at temp=25`` on the merged design (per-row lift source, shunt
+  liftgen, MLIFT 8 um) with the 2 ns largest step: timestep too small at node clk at 382.9 ns,
+  in a write of the checkerboard. With MLIFT at 40 um the same run stopped at 984.1 ns, 4.1 ns
+  into the write of row 14. The deck had run through at tt before the write path was merged.
+- Cause: the lift now rises fast from each row's own source, and its coupling pushes the cells'
+  B nodes above VDD while the lifted word flips (the stop that func at ss -40 C shows, above).
+  A 2 ns step lands past these edges where Newton does not converge.
+- Fix: func keeps the 200 ps largest step, as cases does, and its bench entry allows 40 minutes
+  (about 30 core-minutes a run, over the 25 that a CI run may take: listed as func-cost).
