@@ -2,6 +2,8 @@
 """Writes benches/entry.sp (run `python3 benches/entry_gen.py` after editing)."""
 import pathlib
 
+from spice_text import wrap
+
 WORDS = 16
 BITS = 16
 MIXED = 0x35CA
@@ -27,17 +29,6 @@ def after_write(row):
 
 def bit(value, col):
     return (value >> col) & 1
-
-
-def wrap(items, head, width=100):
-    lines, cur = [], head
-    for it in items:
-        if len(cur) + 1 + len(it) > width:
-            lines.append(cur)
-            cur = "+"
-        cur += " " + it
-    lines.append(cur)
-    return lines
 
 
 def bigger(acc, value):

@@ -5,6 +5,8 @@ benches/func_stim.sp and func_ops.csv (bench func), benches/cases_stim.sp and ca
 import csv
 import pathlib
 
+from spice_text import wrap
+
 PERIOD_NS = 20.0
 T0_NS = 20.0            # first rising edge; the run starts from the asleep DC solution
 EDGE_NS = 0.1           # 10-90 % edges of every source
@@ -107,17 +109,6 @@ def level_wave(values, initial):
             pts += [(t, "{vdd}" if cur else "0"), (t + EDGE_NS / 0.8, "{vdd}" if v else "0")]
             cur = v
     return pts
-
-
-def wrap(items, head, width=100):
-    lines, cur = [], head
-    for it in items:
-        if len(cur) + 1 + len(it) > width:
-            lines.append(cur)
-            cur = "+"
-        cur += " " + it
-    lines.append(cur)
-    return lines
 
 
 def initial_state(stored):

@@ -2,6 +2,8 @@
 """Writes benches/standby.sp (run `python3 benches/standby_gen.py` after editing)."""
 import pathlib
 
+from spice_text import wrap
+
 WORDS = 16
 BITS = 16
 T_STOP_NS = 120
@@ -32,17 +34,6 @@ def stored(pattern, row, col):
     if pattern not in (0, 1, 2):
         raise ValueError(f"unknown pattern {pattern}")
     return checkerboard(row, col) if pattern == 0 else pattern - 1
-
-
-def wrap(items, head, width=100):
-    lines, cur = [], head
-    for it in items:
-        if len(cur) + 1 + len(it) > width:
-            lines.append(cur)
-            cur = "+"
-        cur += " " + it
-    lines.append(cur)
-    return lines
 
 
 def cell(r, c):

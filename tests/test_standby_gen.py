@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 import re
+import sys
 
 import pytest
 
@@ -8,6 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def load(name):
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
