@@ -218,7 +218,8 @@ def deck():
           "* STORED WORDS after the wake and at the end",
           "let iend = length(time) - 1",
           "let iw = 0",
-          "while time[iw] < 95n",
+          "* bounded by the last point: a transient that stopped early must not loop here",
+          "while (time[iw] < 95n) & (iw < iend)",
           "  let iw = iw + 1",
           "end",
           "let errors = 0"]

@@ -22,7 +22,7 @@ Faults of the plan
      - write of a 1 cannot work with one source node for both inverters
      - split sources VS (N11) and VSB (N12) per row; the lift raises VS, the zeros are written by
        N13 over the weak P11; the lift starts with WL and VS is grounded before WL falls
-     - write1 at five corners, 40 samples (dev): met at tt, ff, fs; **open** at ss and sf (R15)
+     - write1 at five corners, 40 samples (CI): met at tt, ff, fs; **open** at ss and sf (R15)
    * - R2
      - the lift is data-dependent (written-0 columns draw current from VS)
      - shunt liftgen (2 um PMOS source into a 20 um replica diode) on the shared VLIFT, plus each
@@ -34,13 +34,13 @@ Faults of the plan
      - sequencer orders each phase; DCAP = CLK | WDEN keeps the data latch closed while a lifted
        row is driven
      - cases reads the neighbour rows after a write and 0 then 1 in every column: 0 wrong bits at
-       tt, ss, ff, sf (dev, before the write path was merged); CI runs cases at tt, ss and ff
+       tt and ff (CI); at ss the run stops (cases pending)
    * - R4
      - read disturb (weak N11, VS rising under sixteen read currents)
      - N11 0.45 um against N13 0.45/0.5 um, INV2 asymmetric; read assist (R20)
      - rsnm at ff, both temperatures, 40 samples, with the row switch and the footer under an
-       all-zero read: 137.85 mV worst (dev); VS under that read 63-69 mV, not the plan's 20 mV,
-       and read SNM is met with it. Met
+       all-zero read: 137.85 mV worst (CI); VS under that read 63-69 mV (dev), not the plan's
+       20 mV, and read SNM is met with it. Met
    * - R5
      - one header cannot be both small and strong
      - two stacked PMOS 40/0.3 um; 3 pF MIM decoupling on VDDP inside stbyctl (45 x 45 um)
@@ -49,9 +49,9 @@ Faults of the plan
    * - R6
      - the clamp level has three values (settled, start-up peak, lift)
      - start-up ends on a sensed level and latches off (DONE); the lift is the replica diode's level
-     - entry prints peak and settled VS at five corners (ss 463 / 233 mV, tt 403 / 236, dev);
-       hsnm takes the peak with VDDP up: 233.19 mV worst at -40 C, 270.07 mV at 85 C (40 samples,
-       dev). Met
+     - entry prints peak and settled VS at five corners (tt 403 / 239 mV, ff 328 / 572, CI);
+       hsnm takes the peak with VDDP up: 237.16 mV worst at -40 C (CI); at 85 C 5 of 40 samples
+       report the word lost at the settled level in the DC solution. **Open** (hold_snm pending)
    * - R7
      - a running clock in standby costs microamperes
      - standby specified and benched with CLK low; the sequencer's clock is also gated while asleep
@@ -65,26 +65,26 @@ Faults of the plan
      - a write on the release edge was dropped silently
      - the release cycle serves a read or nothing; wr_ok keeps the gated clock's first edge from
        performing a write
-     - cases writes on a release edge and reads the old word back: 0 wrong bits at tt (dev). The
-       datasheet's operation table is not written (pending datasheet)
+     - cases writes on a release edge and reads the old word back: 0 wrong bits at tt and ff (CI).
+       The datasheet's operation table is not written (pending datasheet)
    * - R10
      - the array line is below the PMOS floor
      - PMOS at L = 0.5 and 1.0 um; the clamp lifted on VGA (R21)
-     - standby at ff: array 60.07 nA (dev, MLIFT 8 um), see R21
+     - standby at ff: array 60.07 nA (CI), see R21
    * - R11
      - the row's ground switch and always-on gates were out of the budget
      - ground stacks return to VGA behind the footer, so in standby they see a negative Vgs
-     - standby prints VGA (407 mV at ff) and the array's share (dev). Met with the total
+     - standby prints VGA (407 mV at ff) and the array's share (CI). Met with the total
    * - R12
      - always-on state elements and bitline stacks exceed their lines
      - new stacked inlat at 1.39 nA; isolation as keepers
-     - standby split at ff: latches 10.25, columns 7.11, control 19.01 nA (dev); columns and control
+     - standby split at ff: latches 10.25, columns 7.11, control 19.01 nA (CI); columns and control
        are over their lines, the total is met (periphery-lines)
    * - R13
      - CI cannot hold ten whole-macro decks; settled standby is out of a transient's reach
      - access, wake and read energy are figures of func; standby from a DC solution with node
        sets, confirmed by a transient, one pattern after another in one deck
-     - standby prints DC and transient currents (96.76 and 96.44 nA at ff, dev)
+     - standby prints DC and transient currents at ff (CI: 96.44 nA from the transient)
    * - R14
      - a long NMOS leaks more, and gates leak
      - NMOS at minimum L in off stacks, PMOS long, MIM capacitors only
@@ -105,20 +105,20 @@ Review of the first cut
      - the lift cannot raise A past INV2's trip at slow and cold
      - N13 0.45/0.5 um, N12 0.50 um, P12 0.15/1.0 um; lift at a replica diode's level; per-row
        lift source MLS
-     - write1, 40 samples (dev): tt 1.09, ff 0.72, fs 0.77 ns worst; ss 21 of 40 and sf 2 of 40
-       not written in the lift, the rest 4.08-5.22 and 2.81-4.27 ns. The wmargin gate (transient)
+     - write1, 40 samples (CI): tt 1.013, ff 0.671, fs 0.727 ns worst; sf 3.707 ns; ss 8 of 40
+       not written in the lift, the rest up to 4.896 ns. The wmargin gate (transient)
        gives A_lift - V_T2 of 2-35 mV at sf and 21-38 mV at ss against a 100 mV target.
        **Open** after three attempts (write_time pending)
    * - R16
      - the row's ground switch drains the clamped node
      - ground stacks on the shared VGA with one stacked footer
-     - standby at ff with three stored words: 96.44 nA, all 0 the worst (dev). Met
+     - standby at ff with three stored words: 96.44 nA, all 0 the worst (CI). Met
    * - R17
      - CI runs 85 minutes
      - func from a DC start with a 2 ns largest step and 68 edges; the other cases in cases;
        write1 from a DC start; standby one pattern after another
-     - README lists each bench's cost and CI's wall time. **Open**: func about 21 core-minutes a
-       run, seven runs (func-cost)
+     - README lists each bench's cost and CI's wall time. **Open**: func about 30 core-minutes a
+       run with the 200 ps step that the merged design needs, seven runs (func-cost)
    * - R18
      - the wake at slow and cold leaves no room for the read
      - the release cycle's WL starts at READY without the decode delay
@@ -133,13 +133,13 @@ Review of the first cut
    * - R20
      - the long, wide N13 breaks the read margin
      - wldrv read assist: a 0.55/0.4 um pull-down in reads holds WL 0.15-0.18 V under VDDP
-     - rsnm with the footer and the read WL level: 137.85 mV worst of 80 (dev). Met
+     - rsnm with the footer and the read WL level: 137.85 mV worst of 80 (CI). Met
    * - R21
      - no diode clamp alone holds both ends
      - clamps and row switches return to VGA, lifted through the footer's rhigh resistor
        (0.5 x 5100 um, 11100 squares, about 2550 um2 of body)
-     - standby at ff: 96.44 nA, VGA 407 mV, VS 0.53-0.64 V (dev); hsnm at ss met (R6). Met, at the
-       cost of R25
+     - standby at ff: 96.44 nA, VGA 407 mV, VS 621 mV (CI). Met, at the cost of R25; hsnm at ss
+       85 C is open (R6)
    * - R22
      - the wake's 2.0 ns ramp is not a bench figure
      - READY from the stbyctl bench
@@ -148,18 +148,19 @@ Review of the first cut
      - splitting func cuts no work
      - func's main sequence from the asleep DC solution (68 edges), the other cases in cases
        (37 edges)
-     - func 21.5 core-minutes at tt (dev). **Open** with func-cost
+     - func about 30 core-minutes a run (CI). **Open** with func-cost
    * - R24
      - after entry the clock still drives a floating VDDP
      - clkgate gates the sequencer's clock on the always-on side; vddpclr clears VDDP in standby
-     - func at tt and ff runs through, VDDP at most 0.9 mV above VDD (dev); cases at most 8 mV.
-       Fixed. func at ss and sf, -40 C stops in a write's lift, a different cause (function
-       pending)
+     - func at tt and ff runs through in CI with 0 wrong bits, VDDP at most 0.9 mV above VDD
+       (dev). Fixed. func at fs, sf and ss -40 C stops in a write's lift, a different cause
+       (function pending)
    * - R25
      - VGA's resistor sets a time constant of microseconds, so VS is far below its settled level
        at ff and fs long after entry
      - none yet: no resistor large enough for the standby row settles in 1 us
-     - entry at ff: VS at 2.5 us is 19.7% of 569 mV (dev). **Open** (clamp_startup pending)
+     - entry at ff: VS below 90% of its settled 572 mV at 2.5 us (CI). **Open** (clamp_startup
+       pending)
 
 Cases of the second review
 --------------------------
@@ -176,8 +177,8 @@ Cases of the second review
      - func's sleeps are too short for VDDP to collapse, so its wake is measured on a charged rail
      - func and cases start from the asleep DC solution (VDDP cleared, VS at its clamp level) and
        read on the release
-     - func at tt and ff: 0 wrong bits, long-sleep wake 6.28 ns at tt (dev). **Open** at ss and sf
-       (case-long-sleep-wake)
+     - func at tt and ff: 0 wrong bits, long-sleep wake 8.31 ns at tt and 6.84 ns at ff (CI).
+       **Open** at ss, sf and fs (case-long-sleep-wake)
    * - C2
      - a wake can ground VSB ahead of VS
      - one VS-VSB join gated by the always-on LN
@@ -190,4 +191,4 @@ Cases of the second review
    * - C4
      - standby current measured with a checkerboard only
      - standby runs checkerboard, all 0 and all 1 one after another and prints the highest
-     - standby at ff: 92.37, 96.44, 88.53 nA (dev). Met
+     - standby at ff: 92.36, 96.44, 88.53 nA (CI). Met

@@ -520,3 +520,13 @@ func: the 2 ns largest step stops at tt once the write path is in
   A 2 ns step lands past these edges where Newton does not converge.
 - Fix: func keeps the 200 ps largest step, as cases does, and its bench entry allows 40 minutes
   (about 30 core-minutes a run, over the 25 that a CI run may take: listed as func-cost).
+
+Entry bench: a transient that stops early made the deck loop (bench fault)
+--------------------------------------------------------------------------
+- Seen: ``entry`` at ss in CI and at the four crossings: the transient stopped with timestep too
+  small at node bl0 (29.8 ns at ss, in row 3's write lift), and the deck then wrote about 400 MB of
+  index warnings until the run's 20-minute limit.
+- Cause: the search for the first point after 95 ns had no bound, so on a transient that ended
+  before 95 ns it ran past the last point for ever.
+- Fix: the search stops at the last point. The stop in the write lift itself is the one that func
+  shows (function, clamp_startup pending).

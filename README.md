@@ -10,8 +10,8 @@ driver-source controller (rowctl) that holds the row's NMOS source nodes at grou
 lifts them for a write, and in standby clamps them with a diode-connected NMOS after a start-up
 pull-up that ends itself on a sensed level.
 
-This is a first cut on transistors (schematic level). Nothing is drawn yet; see "Status" for what
-runs and what is open.
+It is built on transistors at schematic level. Nothing is drawn yet, and the real-number model,
+the sequencer's bench and its flow are still to come. "Results" says what runs and what is open.
 
 ## Block diagram
 
@@ -35,10 +35,71 @@ VDD -| inlat x7 (VDD)    |--------->| seq (stdcells on VDDP, reset    |
         +------------------->+-----------------------------------------+
 ```
 
-Always on (VDD): bitcells, rowctl, wordline keepers, precharge, the write driver's output stack,
-the seven input latches, stbyctl. Switched (VDDP, behind stbyctl's stacked PMOS header): decoder
-and wordline drivers, liftgen, sense stage and output latch, write-driver predrivers and the
+Always on (VDD): bitcells, rowctl, the footer, wordline keepers, precharge, the write driver's
+output stack, the seven input latches, stbyctl and the clock gate. Switched (VDDP, behind
+stbyctl's stacked PMOS header and cleared to ground in standby): decoder and wordline drivers,
+liftgen, sense stage and output latch, write-driver predrivers, VDDP's 3 pF MIM decoupling and the
 sequencer (rtl/seq.sv, synthesised to the kit's standard cells by `make`).
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | one supply, 1.08 to 1.32 V; the periphery rail VDDP is made inside |
+| CLK | in | inputs sampled on the rising edge; access in the high half, precharge in the low half |
+| EN, WE | in | EN = 1: access this cycle; WE = 1 writes D to word A, WE = 0 reads word A to Q |
+| A[3:0] | in | word address (a word is a whole row) |
+| D[15:0] | in | write data |
+| SLEEP | in | 1 at an edge: enter standby there (no access). The first edge that samples 0 is the release edge |
+| Q[15:0] | out | last word read, held until the next read; 0 in standby |
+
+## Operation
+
+| SLEEP | EN | WE | at this rising edge |
+|---|---|---|---|
+| 0 | 0 | x | nothing (precharge held) |
+| 0 | 1 | 0 | read word A; Q valid within the access time |
+| 0 | 1 | 1 | write D to word A |
+| 1 | x | x | enter standby (or stay in it); Q = 0 |
+| 0 after 1 | 1 | 0 | release edge with a read: the read is served once the macro is awake (wake time) |
+| 0 after 1 | 1 | 1 | release edge with a write: not performed, the word is unchanged |
+
+The macro powers up asleep. Standby current is specified with CLK stopped low after the entering
+edge; the sequencer's clock is gated while asleep.
+
+## Row source nodes
+
+| mode | VS (N11 sources) | VSB (N12 sources) |
+|---|---|---|
+| idle, read, other rows' write | ground through the row switch and the footer | ground |
+| write, selected row | lifted by the row's source MLS, clamped at VLIFT (replica diode, 0.6-0.7 V) | ground |
+| standby | start-up pulse, then two stacked diode-connected NMOS above VGA | joined to VS |
+
+In standby the footer is off and VGA rises on the array's own leakage through a high-resistance
+poly resistor, so the clamped level is high where leakage is high (about 0.6 V at ff, 85 C) and
+low where it is low (about 0.23 V at ss, -40 C).
+
+## Blocks
+
+| cell | ports | function |
+|---|---|---|
+| bitcell | BL WL VS VSB VDD VSS | 5T cell: N13 access, INV1 (P11/N11 on VS), INV2 (P12/N12 on VSB) |
+| rowctl | VS VSB WL LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS | the row's source controller |
+| footer | VGA STBY_N VSS | the array's ground footer and the VGA resistor |
+| liftgen | VLIFT LIFT VDDP VDD VSS | lift level: PMOS source into a replica diode |
+| wldrv | WL IN LIFT ISO VDDP VDD VSS | wordline driver with the read assist and an always-on keeper |
+| dec_inv, dec_nand2, dec_nor2 | A (B) Y VDDP VSS | predecode and row decode |
+| prech | BL PRE_N VDD | bitline precharge |
+| sense | BL QLE ISO Q VDDP VDD VSS | skewed inverter, output latch, Q clamp |
+| wdrv | BL D DCAP WDEN ISO VDDP VDD VSS | data latch and tristate write driver |
+| inlat, inlat_s | D CLK Q VDD VSS | always-on edge latches (inlat_s powers up asleep) |
+| stbyctl | SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS | standby FSM, header, VDDP sense, VDDP decoupling |
+| clkgate | CLK SLEEPQ CLKG VDD VSS | the sequencer's clock, low while asleep |
+| vddpclr | VDDP STBY VSS | clears VDDP in standby |
+| isokeep | Y ISO VSS | holds a switched control low under isolation |
+
+The levels above are SPICE: row, column, decoder, array and bogret (array.sp and bogret.sp are
+written by spice/gen_levels.py).
 
 ## Use
 
@@ -59,38 +120,62 @@ pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
 ## Results
 
-Every figure below is from a simulation of the schematic netlists (no block is drawn, so nothing
-is extracted yet, and no model exists yet). "Run" names the `signoff sim` command that made it on
-this machine on 2026-12-25; CI's `signoff run` repeats every row at its corners and prints the
-same table (build/signoff/bogret/spec/table.md). Unmet rows stand in signoff/pending with their
-reasons.
+Every figure is from a simulation of the schematic netlists (nothing is drawn, so nothing is
+extracted, and no model exists yet). "CI" is the whole `signoff run` of `.ci/run` on a clean
+clone of commit 3eed454 on this machine (2026-12-25), which prints the same table in
+build/signoff/bogret/spec/table.md; "dev" is a `signoff sim` run of the same design on a
+development tree. Unmet rows stand in signoff/pending with their reasons.
 
-| row | figure | limit | corner | made by | status |
+| row | figure | limit | corner | run | status |
 |---|---|---|---|---|---|
-| function_tt | 0 wrong bits (44 reads: checkerboard, inverse, all-0 and all-1 words, neighbours, four sleeps after the power-up, a write on a release edge not performed) | 0 | tt | `func --corner tt --at temp=25`, schematic (33 min) | met on the schematic |
-| function | 0 wrong bits at tt and ff; at ss and sf, -40 C the run stops (timestep too small); an ss run without rshunt gave 352 wrong bits (the writes of 1 fail) | 0 | all five | `func`, first whole CI run and `func --corner ss --at temp=-40`, schematic | **missed** |
-| access_time | 20 ns at ss, -40 C (wrong reads count a full cycle); 1.98 ns at tt | at most 5 ns | ss, -40 and 85 C | `func`, schematic | **missed** |
-| wake_time | 20 ns at ss, -40 C (wrong reads); 5.71 ns at tt | at most 10 ns | ss | `func`, schematic | **missed** |
-| read_energy | 1.17 pJ | at most 3 pJ | tt | `func --corner tt --at temp=25`, schematic | met on the schematic |
-| write_time | worst of 40: 1.83 ns tt, 0.81 ns ff, 0.91 ns fs; at ss and sf the 1 is not written (no figure in 80 samples, up to 34 wrong cells a sample) | at most 2.0 ns | all five, 40 samples | first whole CI run (`signoff run`), schematic | **missed** |
-| read_snm | 134.5 mV worst of 80 (ff 85 C, sample 19) | at least 100 mV | ff, -40 and 85 C, 40 samples | first whole CI run (`signoff run`), schematic | met on the schematic |
-| hold_snm | 278.5 mV worst of 80 (ss -40 C, sample 23) | at least 100 mV | ss, -40 and 85 C, 40 samples | `hsnm --corner ss`, schematic | met |
-| standby_current | 246.5 nA (all 1s; checkerboard 239.9, all 0 234.2); 5.9 nA at tt (checkerboard) | at most 100 nA | ff | `standby --corner ff`, schematic | **missed** |
-| clamp_startup | 2.02 (ff) to 4.13 ns (ss) | at most 1000 ns | all five | `entry --corner C`, schematic | met |
-| entry_time_stretch | 4.13 ns | at most 30 ns (stretch) | ss | `entry --corner ss`, schematic | met |
-| sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | `seq_reset` | met |
+| function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | met |
+| function | 0 wrong bits at tt and ff; at fs, sf and ss the run stops with timestep too small (384, 754 and 768 ns) during a write's lift | 0 | all five | CI | **missed** |
+| access_time | 4.363 ns at ss 85 C (that run had 8 wrong bits); at ss -40 C no figure (the run stops); 2.701 ns at tt | at most 5 ns | ss, -40 and 85 C | CI | **missed** |
+| wake_time | no figure at ss (the run stops); 8.31 ns at tt, 6.84 ns at ff | at most 10 ns | ss | CI | **missed** |
+| read_energy | 2.89 pJ | at most 3 pJ | tt | CI | met on the schematic (extracted not yet) |
+| write_time | worst of 40: tt 1.013, ff 0.671, fs 0.727 ns; sf 3.707 ns; ss 8 of 40 not written in the lift, the rest up to 4.896 ns | at most 2.0 ns | all five, 40 samples | CI | **missed** |
+| read_snm | 137.85 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | met |
+| hold_snm | 237.16 mV worst at -40 C; at 85 C 284.73 mV worst of 35, and 5 samples report the word lost at the settled level | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | **missed** |
+| standby_current | 96.44 nA (all 0; checkerboard 92.36, all 1 88.53); array 60.07, columns 7.11, latches 10.25, control 19.01 nA; VGA 407 mV | at most 100 nA | ff | CI | met |
+| clamp_startup | tt 4.15, sf 4.73 ns; at ff and fs VS is below 90% of its settled level at 2.5 us (VGA's time constant) | at most 1000 ns | all five | CI | **missed** |
+| entry_time_stretch | ENTRY_SS | at most 30 ns (stretch) | ss | CI | stretch |
+| access_time_stretch | 4.363 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | stretch, missed |
+| sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | met |
+| cases (project row) | 0 wrong bits at tt and ff; at ss the run stops with timestep too small (523 ns) | 0 | tt, ss, ff | CI | **missed** |
 | model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | | pending |
 
-Own benches without a row: stbyctl (entry and wake orderings, release during entry) prints
-order_errors 0 at tt, ss, ff, sf and fs, release to READY 5.25 ns (tt), 7.13 ns (ss), 4.57 ns
-(ff). Design gates (outside CI): doc/gates/leakage.rst, doc/gates/wmargin.rst,
-doc/gates/header.rst. Design failures met on the way: doc/failures.rst; the review table:
-doc/design_review.rst.
+Design gates (outside CI): doc/gates/leakage.rst (the standby ledger), doc/gates/wmargin.rst,
+doc/gates/header.rst. The crossings of the ranges: doc/crossings.rst. Design failures met on the
+way: doc/failures.rst. The review table: doc/design_review.rst.
 
-CI (`.ci/run` on a clean clone with an empty HOME, 8 cores), first whole run on 2026-12-25 (commit
-8026c43, before the sequencer's write-data latch fix): SIGNOFF OPEN (every failing item on
-signoff/pending), exit 0, **85 minutes** wall time, against an aim of 30 minutes: func takes about
-35 minutes a corner, write1 runs 200 mismatch samples (about 4 minutes each at ss), and standby's
-three-copy operating point takes 28 minutes. The planted fault (tests/faults/n11_ratio2.patch) was
-caught. In that run func at tt, fs and ss 85 C had 48 wrong bits from the write-data latch race,
-fixed since (func at tt: 0 wrong bits); the whole CI has not been rerun on the fix.
+## Benches
+
+Cost is one run's time on one core, from development runs on this machine with other jobs
+beside them. CI runs each bench at the corners, temperatures and samples of its rows, and a
+bench with no row not at all.
+
+| bench | what it measures | figures | runs in CI | core-min a run | core-min in CI |
+|---|---|---|---|---|---|
+| func | whole macro at 50 MHz from the asleep DC solution (inverse stored): a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 30 (runs through); 5-13 where it stops | about 105 (tt, ff and ss 85 C run through; fs, sf and both ss -40 C runs stop early) |
+| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges) | the same as func | 3 (tt, ss, ff) | 12.5-14 | about 35 |
+| write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.4-0.6 | about 100 |
+| rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.06 | about 10 |
+| hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.35 | about 28 |
+| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 20 |
+| standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
+| stbyctl (no row: CI does not run it) | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors, wake and entry times, READY time | 0 (dev runs at five corners) | 0.2 | 0 |
+| seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
+
+CI_LINE
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| cells/ | leaf cells, xschem schematics |
+| spice/ | levels above the leaves: row, column, decoder, array, bogret |
+| rtl/, flow/ | the sequencer in SystemVerilog and its yosys synthesis script |
+| benches/ | ngspice benches, their generators and measurement scripts |
+| signoff/ | sign-off configuration, the locked limits copy, pending list |
+| tests/ | pytest tests of the measurement code, the sequencer's reset test, planted faults |
+| doc/ | design gates, crossings, design review table, design failures |
