@@ -138,7 +138,7 @@ development tree. Unmet rows stand in signoff/pending with their reasons.
 | hold_snm | 237.16 mV worst at -40 C; at 85 C 284.73 mV worst of 35, and 5 samples report the word lost at the settled level | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | **missed** |
 | standby_current | 96.44 nA (all 0; checkerboard 92.36, all 1 88.53); array 60.07, columns 7.11, latches 10.25, control 19.01 nA; VGA 407 mV | at most 100 nA | ff | CI | met |
 | clamp_startup | tt 4.15, sf 4.73 ns; at ff and fs VS is below 90% of its settled level at 2.5 us (VGA's time constant) | at most 1000 ns | all five | CI | **missed** |
-| entry_time_stretch | ENTRY_SS | at most 30 ns (stretch) | ss | CI | stretch |
+| entry_time_stretch | no figure at ss (the entry run stops in row 3's write lift); 4.15 ns at tt | at most 30 ns (stretch) | ss | CI | stretch, not measured |
 | access_time_stretch | 4.363 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | stretch, missed |
 | sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | met |
 | cases (project row) | 0 wrong bits at tt and ff; at ss the run stops with timestep too small (523 ns) | 0 | tt, ss, ff | CI | **missed** |
@@ -156,17 +156,25 @@ bench with no row not at all.
 
 | bench | what it measures | figures | runs in CI | core-min a run | core-min in CI |
 |---|---|---|---|---|---|
-| func | whole macro at 50 MHz from the asleep DC solution (inverse stored): a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 30 (runs through); 5-13 where it stops | about 105 (tt, ff and ss 85 C run through; fs, sf and both ss -40 C runs stop early) |
+| func | whole macro at 50 MHz from the asleep DC solution (inverse stored): a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 30 (runs through); 5-13 where it stops | about 130 (tt, ff and ss 85 C run through; fs, sf and both ss -40 C runs stop early) |
 | cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges) | the same as func | 3 (tt, ss, ff) | 12.5-14 | about 35 |
 | write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.4-0.6 | about 100 |
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.06 | about 10 |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.35 | about 28 |
-| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 20 |
+| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 35 (the ss run met its 20-minute limit in CI) |
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl (no row: CI does not run it) | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors, wake and entry times, READY time | 0 (dev runs at five corners) | 0.2 | 0 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
 
-CI_LINE
+CI (`.ci/run` on a clean clone of 3eed454 with an empty HOME, 8 cores, 2026-12-25): **55 minutes**
+of wall time, over the aim of 45. pytest passed (24 tests), the planted fault
+(tests/faults/n11_ratio2.patch) was caught by rsnm, and `signoff run` ended SIGNOFF FAIL because
+two rows that failed there, hold_snm and cases, were not yet on signoff/pending. Both are listed
+now with the figures above; every other failing item of that run was on the list. A second whole
+run was not made. The time goes to func:
+seven runs of about 30 core-minutes with the 200 ps step that the merged write path needs, of
+which the runs at fs, sf and ss -40 C stop early. The entry run at ss also ran into its 20-minute
+limit in that CI run, looping after its transient had stopped; the loop is bounded since.
 
 ## Layout of the repository
 
