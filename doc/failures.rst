@@ -530,3 +530,16 @@ Entry bench: a transient that stops early made the deck loop (bench fault)
   before 95 ns it ran past the last point for ever.
 - Fix: the search stops at the last point. The stop in the write lift itself is the one that func
   shows (function, clamp_startup pending).
+
+Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
+---------------------------------------------------------------------------
+- Seen: the CI run of 3eed454. ``hsnm`` at ss 85 C: 5 of 40 samples (7, 10, 20, 27, 40) print
+  "the word is lost at the settled standby level" and no figure; the other 35 give 284.73 mV worst,
+  and -40 C 237.16 mV worst of 40. The same bench had given 270.07 mV worst at 85 C on the
+  standby branch, before its last word check and before the write path was merged. ``cases`` at
+  ss stops with timestep too small at node clk (523 ns), like func at fs (384 ns), sf (754 ns)
+  and ss -40 C (768 ns), all in a write's lift.
+- Cause: for hsnm not yet known. The bench's note says its operating point converged only by the
+  transient fallback, so a DC solution in another state is not ruled out, and neither is a real
+  loss at the settled level. The whole-macro stops are the lift's coupling (above).
+- Fix: open (hold_snm and cases pending).
