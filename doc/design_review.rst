@@ -51,7 +51,8 @@ Faults of the plan
      - start-up ends on a sensed level and latches off (DONE); the lift is the replica diode's level
      - entry prints peak and settled VS at five corners (tt 403 / 239 mV, ff 328 / 572, CI);
        hsnm takes the peak with VDDP up: 237.16 mV worst at -40 C (CI); at 85 C 5 of 40 samples
-       report the word lost at the settled level in the DC solution. **Open** (hold_snm pending)
+       settle collapsed (VS 0.75 V, VGA 0.38 V), a loss that the VGA lift feeds back. **Open**
+       (hold_snm pending)
    * - R7
      - a running clock in standby costs microamperes
      - standby specified and benched with CLK low; the sequencer's clock is also gated while asleep

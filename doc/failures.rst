@@ -539,7 +539,10 @@ Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
   standby branch, before its last word check and before the write path was merged. ``cases`` at
   ss stops with timestep too small at node clk (523 ns), like func at fs (384 ns), sf (754 ns)
   and ss -40 C (768 ns), all in a write's lift.
-- Cause: for hsnm not yet known. The bench's note says its operating point converged only by the
-  transient fallback, so a DC solution in another state is not ruled out, and neither is a real
-  loss at the settled level. The whole-macro stops are the lift's coupling (above).
+- Cause, for hsnm, partly known: in the five samples the settled solution is a collapsed one (VS
+  0.75 V, VGA 0.37-0.39 V, both storage nodes near 0.93 V), where a passing sample settles at VS
+  0.25 V and VGA 0.05 V. A collapsed row leaks more and lifts VGA, which lifts VS further, so the
+  VGA lift feeds a loss back. Whether the held state exists in those samples (a real loss) or the
+  sweep took the other branch is not yet told apart. The whole-macro stops are the lift's
+  coupling (above).
 - Fix: open (hold_snm and cases pending).

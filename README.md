@@ -135,7 +135,7 @@ development tree. Unmet rows stand in signoff/pending with their reasons.
 | read_energy | 2.89 pJ | at most 3 pJ | tt | CI | met on the schematic (extracted not yet) |
 | write_time | worst of 40: tt 1.013, ff 0.671, fs 0.727 ns; sf 3.707 ns; ss 8 of 40 not written in the lift, the rest up to 4.896 ns | at most 2.0 ns | all five, 40 samples | CI | **missed** |
 | read_snm | 137.85 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | met |
-| hold_snm | 237.16 mV worst at -40 C; at 85 C 284.73 mV worst of 35, and 5 samples report the word lost at the settled level | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | **missed** |
+| hold_snm | 237.16 mV worst at -40 C; at 85 C 284.73 mV worst of 35, and 5 samples settle in a collapsed state (VS 0.75 V, VGA 0.38 V, word lost) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | **missed** |
 | standby_current | 96.44 nA (all 0; checkerboard 92.36, all 1 88.53); array 60.07, columns 7.11, latches 10.25, control 19.01 nA; VGA 407 mV | at most 100 nA | ff | CI | met |
 | clamp_startup | tt 4.15, sf 4.73 ns; at ff and fs VS is below 90% of its settled level at 2.5 us (VGA's time constant) | at most 1000 ns | all five | CI | **missed** |
 | entry_time_stretch | no figure at ss (the entry run stops in row 3's write lift); 4.15 ns at tt | at most 30 ns (stretch) | ss | CI | stretch, not measured |
