@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist seq test pytest signoff func clean
+.PHONY: all netlist seq layout test pytest signoff func clean
 .NOTPARALLEL:
 
 all: netlist seq func
@@ -21,6 +21,19 @@ build/xschem/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
+# Magic layouts: layout/CELL.tcl -> build/layout/CELL.mag (leaves before the assemblies)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.log)"; exit 1; }
+
+build/layout/rowcrit.mag: build/layout/bitcell.mag build/layout/rowctl.mag build/layout/wldrv.mag
+build/layout/colcrit.mag: build/layout/prech.mag build/layout/sense.mag build/layout/wdrv.mag
+
 # whole macro at typical, both decks
 func: netlist seq
 	signoff sim signoff/bogret.toml func --corner tt
@@ -33,7 +46,7 @@ pytest:
 
 # Sign-off on each configuration in signoff/ (the included *.limits.toml are not configurations).
 # Only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
-signoff: netlist seq
+signoff: netlist seq layout
 	@echo "== signoff/pending (unmet rows and parts not built yet) =="; cat signoff/pending
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
