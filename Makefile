@@ -23,13 +23,17 @@ clean:
 
 # Magic layouts: layout/CELL.tcl -> build/layout/CELL.mag (leaves before the assemblies)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
-layout: $(LAYOUTS:%=build/layout/%.mag)
+LAYOUTS := $(filter-out gds,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.log)"; exit 1; }
+
+build/layout/%.gds: build/layout/%.mag
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gds.tcl > $*.gds.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.gds.log)"; exit 1; }
 
 build/layout/rowcrit.mag: build/layout/bitcell.mag build/layout/rowctl.mag build/layout/wldrv.mag
 build/layout/colcrit.mag: build/layout/prech.mag build/layout/sense.mag build/layout/wdrv.mag

@@ -1,0 +1,3 @@
+load $env(CELL)
+gds write $env(CELL).gds
+quit -noprompt
