@@ -109,6 +109,5 @@ pin VSB metal3 1.0 2.135 1.4 2.435
 pin VDD metal1 1.0 4.60 1.4 4.90
 pin VSS metal1 1.0 0 1.4 0.30
 
-property FIXED_BBOX "0 0 600 1028"
 writeall force
 quit -noprompt
