@@ -1,0 +1,166 @@
+load rowctl -force
+snap internal
+
+proc r {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# DEVICE LINE AND CHANNEL
+# Devices stand in one line with their diffusion bottoms at Y0, gates tied by a poly bar
+# above the diffusion to one contact at the device's left. Every terminal rises in Metal1
+# to the Metal2 track of its net in the channel above.
+set Y0 0.60
+set X 0.40
+set CH 5.20
+set PITCH 0.42
+array set V {}
+
+proc track {net} {
+    global CH PITCH TRACKS
+    return [expr {$CH + [lsearch -exact $TRACKS $net] * $PITCH}]
+}
+
+proc stub {net x y} {
+    global V
+    set t [track $net]
+    r metal1 [expr {$x - 0.08}] $y [expr {$x + 0.08}] [expr {$t + 0.145}]
+    r metal1 [expr {$x - 0.105}] [expr {$t - 0.145}] [expr {$x + 0.105}] [expr {$t + 0.145}]
+    r via1 [expr {$x - 0.10}] [expr {$t - 0.10}] [expr {$x + 0.10}] [expr {$t + 0.10}]
+    lappend V($net) $x
+}
+
+proc mos {type w l nf gate nets} {
+    global X Y0
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set dc [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set narrow [expr {$w < 0.30}]
+    set cg [expr {$narrow ? 0.22 : 0.19}]
+    set yc [expr {$Y0 + $w / 2.0}]
+    set top [expr {$narrow ? $yc + 0.15 : $Y0 + $w}]
+    set xpc [expr {$X + 0.15}]
+    set c0 [expr {$xpc + 0.45}]
+    set step [expr {2 * $cg + $l}]
+    set cn [expr {$c0 + $nf * $step}]
+    if {$narrow} {
+        r $diff $c0 $Y0 $cn [expr {$Y0 + $w}]
+    } else {
+        r $diff [expr {$c0 - 0.15}] $Y0 [expr {$cn + 0.15}] [expr {$Y0 + $w}]
+    }
+    for {set i 0} {$i <= $nf} {incr i} {
+        set c [expr {$c0 + $i * $step}]
+        if {$narrow} {
+            r $diff [expr {$c - 0.15}] [expr {$yc - 0.15}] [expr {$c + 0.15}] [expr {$yc + 0.15}]
+            r $dc [expr {$c - 0.08}] [expr {$yc - 0.08}] [expr {$c + 0.08}] [expr {$yc + 0.08}]
+            set yb [expr {$yc - 0.13}]
+        } else {
+            r $dc [expr {$c - 0.08}] [expr {$Y0 + 0.07}] [expr {$c + 0.08}] [expr {$top - 0.07}]
+            set yb [expr {$Y0 + 0.02}]
+        }
+        stub [lindex $nets [expr {$i % 2}]] $c $yb
+        if {$i < $nf} {
+            set g [expr {$c + $cg}]
+            r poly $g [expr {$Y0 - 0.18}] [expr {$g + $l}] [expr {$top + 0.40}]
+        }
+    }
+    r poly [expr {$xpc - 0.15}] [expr {$top + 0.10}] [expr {$cn - $cg}] [expr {$top + 0.40}]
+    r pc [expr {$xpc - 0.08}] [expr {$top + 0.17}] [expr {$xpc + 0.08}] [expr {$top + 0.33}]
+    stub $gate $xpc [expr {$top + 0.12}]
+    set X [expr {$cn + 0.30}]
+    return [list [expr {$c0 - 0.15}] [expr {$cn + 0.15}] $top]
+}
+
+# substrate or well tie: one contact column
+proc tap {type net} {
+    global X Y0
+    set d [expr {$type eq "p" ? "psd" : "nsd"}]
+    set c [expr {$type eq "p" ? "psc" : "nsc"}]
+    set x [expr {$X + 0.30}]
+    r $d [expr {$x - 0.15}] $Y0 [expr {$x + 0.15}] [expr {$Y0 + 1.00}]
+    r $c [expr {$x - 0.08}] [expr {$Y0 + 0.07}] [expr {$x + 0.08}] [expr {$Y0 + 0.93}]
+    stub $net $x [expr {$Y0 + 0.02}]
+    set X [expr {$x + 0.45}]
+}
+
+proc tracks {} {
+    global V
+    foreach net [array names V] {
+        set xs [lsort -real $V($net)]
+        set t [track $net]
+        set x1 [expr {[lindex $xs 0] - 0.30}]
+        set x2 [expr {max([lindex $xs end] + 0.30, $x1 + 0.80)}]
+        r metal2 $x1 [expr {$t - 0.10}] $x2 [expr {$t + 0.10}]
+    }
+}
+
+proc pin {net} {
+    global V
+    set t [track $net]
+    if {[info exists V($net)]} {
+        set x [expr {[lindex [lsort -real $V($net)] 0] - 0.30}]
+    } else {
+        set x 0.0
+        r metal2 $x [expr {$t - 0.10}] [expr {$x + 0.80}] [expr {$t + 0.10}]
+    }
+    box ${x}um [expr {$t - 0.10}]um [expr {$x + 0.20}]um [expr {$t + 0.10}]um
+    label $net c metal2
+    port make
+}
+
+set TRACKS {VSS VGA STBY_N gs hs md VS VSB SU X DONE sq sp xp dp LN lx GN gx WL LIFT VLIFT VDD VDDP STBY}
+
+# NMOS
+tap p VSS
+mos n 4.0 0.13 1 WL {GN gx}
+mos n 4.0 0.13 1 LIFT {gx VSS}
+mos n 4.0 0.13 1 WL {LN lx}
+mos n 4.0 0.13 1 LIFT {lx VGA}
+mos n 2.0 0.13 1 LN {VS VSB}
+mos n 2.0 0.13 1 VDDP {VSB hs}
+mos n 2.0 0.13 1 STBY_N {hs VGA}
+tap p VSS
+mos n 2.0 0.13 20 GN {gs VS}; # ground switch, 40 um in 20 fingers
+mos n 2.0 0.13 20 STBY_N {gs VGA}
+tap p VSS
+mos n 0.15 0.13 1 VS {VS md}; # clamp diodes
+mos n 0.15 0.13 1 VS {md VGA}
+mos n 0.15 0.13 1 STBY_N {VSS SU}
+mos n 2.0 0.13 1 VS {VSS SU}
+mos n 1.0 0.13 1 SU {VS VDD}
+mos n 0.15 0.13 1 DONE {VSS SU}
+mos n 4.0 0.13 1 VS {VSS X}
+mos n 0.15 0.13 1 DONE {VSS X}
+mos n 0.15 0.13 1 STBY_N {VSS DONE}
+mos n 0.15 0.13 1 X {VSS DONE}
+tap p VSS
+
+# PMOS on VDDP
+set X [expr {$X + 0.80}]
+set w0 $X
+tap n VDDP
+mos p 2.0 0.13 1 WL {VDDP GN}
+mos p 2.0 0.13 1 LIFT {VDDP GN}
+mos p 0.15 1.0 1 STBY_N {VDDP sp}
+mos p 0.15 2.0 1 VS {sp sq}
+mos p 0.3 0.13 1 DONE {sq SU}
+mos p 0.15 2.0 1 DONE {VDDP xp}
+mos p 0.15 2.0 1 VS {xp X}
+mos p 0.3 0.13 1 STBY_N {VDDP dp}
+mos p 0.3 0.13 1 X {dp DONE}
+r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.0 + 0.31}]
+
+# PMOS on VDD
+set X [expr {$X + 2.20}]
+set w0 $X
+tap n VDD
+mos p 1.0 0.13 1 WL {VDD LN}
+mos p 1.0 0.13 1 LIFT {VDD LN}
+mos p 2.0 0.13 4 LN {VLIFT VS}; # lift switch, 8 um in 4 fingers
+mos p 2.5 0.13 2 LN {VDDP VS}
+r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.5 + 0.31}]
+
+tracks
+foreach net {VS VSB WL LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS} { pin $net }
+
+writeall force
+quit -noprompt
