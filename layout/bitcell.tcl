@@ -1,4 +1,7 @@
 load bitcell -force
+box -2000um -2000um 2000um 2000um
+select area
+delete
 snap internal
 
 proc r {layer x1 y1 x2 y2} {
@@ -18,13 +21,13 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # RAILS
 r psd    0 0 3.0 0.30
-r psc    0.07 0.07 0.23 0.23
+r psc    0.30 0.07 0.46 0.23
 r psc    1.42 0.07 1.58 0.23
 r metal1 0 0 3.0 0.30
 r metal1 0 0.48 3.0 0.68
 r nwell  -0.46 2.87 3.46 5.14
 r nsd    0 4.60 3.0 4.90
-r nsc    0.07 4.67 0.23 4.83
+r nsc    0.30 4.67 0.46 4.83
 r nsc    1.42 4.67 1.58 4.83
 r metal1 0 4.60 3.0 4.90
 

@@ -1,4 +1,7 @@
 load rowctl -force
+box -2000um -2000um 2000um 2000um
+select area
+delete
 snap internal
 
 proc r {layer x1 y1 x2 y2} {

@@ -1,4 +1,7 @@
 load wldrv -force
+box -2000um -2000um 2000um 2000um
+select area
+delete
 snap internal
 
 proc r {layer x1 y1 x2 y2} {
@@ -107,7 +110,8 @@ proc pin {net} {
     port make
 }
 
-set TRACKS {VSS WL INB IN LB LIFT ISO w1 VDDP VDD}
+# same slots as rowctl for the nets they share, so the row joins them straight across
+set TRACKS {VSS INB IN LB ISO w1 - - - - - - - - - - - - - WL LIFT - VDD VDDP -}
 
 # NMOS
 tap p VSS
