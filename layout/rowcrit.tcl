@@ -101,5 +101,12 @@ for {set i 0} {$i < 16} {incr i} {
     pin BL$i metal2 $x 4.5 [expr {$x + 0.26}] 5.0
 }
 
+# far-end probes (not ports)
+set xf [expr {$XB + 46.0}]
+box ${xf}um 1.30um [expr {$xf + 0.4}]um 1.60um
+label WL c metal3
+box ${xf}um 0.48um [expr {$xf + 0.4}]um 0.68um
+label VS c metal1
+
 writeall force
 quit -noprompt
