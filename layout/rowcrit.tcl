@@ -39,37 +39,44 @@ proc wire2 {k x1 x2} {
 }
 
 # PLACEMENT
-set XW 0.0
-set XR [expr {$XW + [width wldrv] + 1.0}]
-set R  [expr {$XR + [width rowctl]}]
+# rowctl, then wldrv next to the row so that WL stays short
+set XC 0.0
+set XW [expr {$XC + [width rowctl] + 1.0}]
+set R  [expr {$XW + [width wldrv]}]
 set XB [expr {$R + 5.0}]
+place rowctl $XC
 place wldrv $XW
-place rowctl $XR
 for {set i 0} {$i < 16} {incr i} {
     # odd cells mirrored about their centre (the bitcell's outline is symmetric)
     place bitcell [expr {$XB + 3.0 * $i}] [expr {$i % 2}]
 }
 load rowcrit
 
-# SHARED TRACKS wldrv to rowctl
-foreach k {0 19 20 22 23} { wire2 $k -1.0 [expr {$R + 0.40}] }
+# SHARED TRACKS rowctl to wldrv
+foreach k {0 23 24 26 27} { wire2 $k [expr {$XW - 1.5}] [expr {$XW + 0.5}] }
 
 # ROW RAILS
-# one Metal3 column a rail in the gap; lower rails leave further left so no column crosses a rail
+# one Metal3 column a rail in the gap; lower rails leave further left so no column crosses a rail.
+# VS takes three slots and two vias, since all sixteen read currents return through it.
 set rails {
-    VS  6  m1 0.48  0.68
-    VSS 0  m1 0.00  0.30
-    WL  19 m3 1.30  1.60
-    VSB 7  m3 2.135 2.435
-    VDD 22 m1 4.60  4.90
+    VS  {8 9 10} m1 0.48  0.68
+    VSS {0}      m1 0.00  0.30
+    WL  {23}     m3 1.30  1.60
+    VSB {11}     m3 2.135 2.435
+    VDD {26}     m1 4.60  4.90
 }
 set c 0
-foreach {net k layer y1 y2} $rails {
+foreach {net ks layer y1 y2} $rails {
     set x [expr {$R + 0.80 + 0.80 * $c}]
-    set yt [slot $k]
+    set yt [slot [lindex $ks end]]
     set ym [expr {($y1 + $y2) / 2.0}]
-    wire2 $k $XR [expr {$x + 0.15}]
-    r via2 [expr {$x - 0.10}] [expr {$yt - 0.10}] [expr {$x + 0.10}] [expr {$yt + 0.10}]
+    set y0 [slot [lindex $ks 0]]
+    set h [expr {[llength $ks] > 1 ? 0.08 : 0.10}]
+    r metal2 [expr {$XW - 1.5}] [expr {$y0 - $h}] [expr {$x + 0.15}] [expr {$yt + $h}]
+    set yc [expr {($y0 + $yt) / 2.0}]
+    foreach y [expr {[llength $ks] > 1 ? [list [expr {$yc - 0.21}] [expr {$yc + 0.21}]] : $yc}] {
+        r via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    }
     r metal3 [expr {$x - 0.15}] [expr {$ym - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
     if {$layer eq "m3"} {
         r metal3 [expr {$x - 0.15}] $y1 [expr {$XB + 0.10}] $y2
@@ -84,16 +91,11 @@ foreach {net k layer y1 y2} $rails {
 }
 
 # PORTS
-wire2 2 -1.0 [expr {$XR - 1.0}]
-wire2 4 -1.0 [expr {$XR - 1.0}]
-foreach k {1 2 21 24} { wire2 $k $XR [expr {$R + 0.40}] }
-foreach {net k} {WLIN 2 ISO 4 LIFT 20 VDDP 23 VDD 22 VSS 0} {
+foreach {net k x} [list WLIN 2 $XW ISO 4 $XW VGA 2 $XC STBY_N 4 $XC VLIFT 25 $XC STBY 28 $XC \
+        LIFT 24 [expr {$XW - 0.8}] VDDP 27 [expr {$XW - 0.8}] VDD 26 [expr {$XW - 0.8}] VSS 0 [expr {$XW - 0.8}]] {
     set y [slot $k]
-    pin $net metal2 -1.0 [expr {$y - 0.10}] -0.8 [expr {$y + 0.10}]
-}
-foreach {net k} {VGA 1 STBY_N 2 VLIFT 21 STBY 24} {
-    set y [slot $k]
-    pin $net metal2 $R [expr {$y - 0.10}] [expr {$R + 0.40}] [expr {$y + 0.10}]
+    r metal2 $x [expr {$y - 0.10}] [expr {$x + 0.20}] [expr {$y + 0.10}]
+    pin $net metal2 $x [expr {$y - 0.10}] [expr {$x + 0.20}] [expr {$y + 0.10}]
 }
 for {set i 0} {$i < 16} {incr i} {
     set x [expr {$XB + 3.0 * $i + ($i % 2 ? 2.195 : 0.545)}]

@@ -19,9 +19,18 @@ set CH 5.20
 set PITCH 0.42
 array set V {}
 
+# a net named in several adjacent slots gets one wide track, its vias on the middle slot
 proc track {net} {
     global CH PITCH TRACKS
-    return [expr {$CH + [lsearch -exact $TRACKS $net] * $PITCH}]
+    set k [lsearch -all -exact $TRACKS $net]
+    return [expr {$CH + ([lindex $k 0] + [lindex $k end]) / 2.0 * $PITCH}]
+}
+proc half {net} {
+    global PITCH TRACKS
+    set k [lsearch -all -exact $TRACKS $net]
+    if {[llength $k] == 1} { return 0.10 }
+    # a wide track keeps 0.24 um from its neighbours (M2.e)
+    return [expr {0.08 + ([lindex $k end] - [lindex $k 0]) / 2.0 * $PITCH}]
 }
 
 proc stub {net x y} {
@@ -85,47 +94,44 @@ proc tap {type net} {
     set X [expr {$x + 0.45}]
 }
 
-proc tracks {} {
-    global V
-    foreach net [array names V] {
-        set xs [lsort -real $V($net)]
+# tracks of nets in west and east run on to that edge of the cell
+proc tracks {west east} {
+    global V X
+    foreach net [lsort -unique [concat [array names V] $west $east]] {
         set t [track $net]
-        set x1 [expr {[lindex $xs 0] - 0.30}]
-        set x2 [expr {max([lindex $xs end] + 0.30, $x1 + 0.80)}]
-        r metal2 $x1 [expr {$t - 0.10}] $x2 [expr {$t + 0.10}]
+        if {[info exists V($net)]} {
+            set xs [lsort -real $V($net)]
+            set x1 [expr {[lindex $xs 0] - 0.30}]
+            set x2 [expr {max([lindex $xs end] + 0.30, $x1 + 0.80)}]
+        } else {
+            set x1 0.0
+            set x2 0.80
+        }
+        if {$net in $west} { set x1 0.0 }
+        if {$net in $east} { set x2 [expr {$X + 0.20}] }
+        set h [half $net]
+        r metal2 $x1 [expr {$t - $h}] $x2 [expr {$t + $h}]
     }
 }
 
 proc pin {net} {
     global V
     set t [track $net]
+    set x 0.0
     if {[info exists V($net)]} {
         set x [expr {[lindex [lsort -real $V($net)] 0] - 0.30}]
-    } else {
-        set x 0.0
-        r metal2 $x [expr {$t - 0.10}] [expr {$x + 0.80}] [expr {$t + 0.10}]
     }
     box ${x}um [expr {$t - 0.10}]um [expr {$x + 0.20}]um [expr {$t + 0.10}]um
     label $net c metal2
     port make
 }
 
-set TRACKS {VSS VGA STBY_N gs hs md VS VSB SU X DONE sq sp xp dp LN lx GN gx WL LIFT VLIFT VDD VDDP STBY}
+set TRACKS {VSS VGA VGA VGA STBY_N gs hs md VS VS VS VSB SU X DONE sq sp xp dp LN lx GN gx WL LIFT VLIFT VDD VDDP STBY}
 
 # NMOS
+# the WL gates and the ground switch sit at the east end, next to the row
 tap p VSS
-mos n 4.0 0.13 1 WL {GN gx}
-mos n 4.0 0.13 1 LIFT {gx VSS}
-mos n 4.0 0.13 1 WL {LN lx}
-mos n 4.0 0.13 1 LIFT {lx VGA}
-mos n 2.0 0.13 1 LN {VS VSB}
-mos n 2.0 0.13 1 VDDP {VSB hs}
-mos n 2.0 0.13 1 STBY_N {hs VGA}
-tap p VSS
-mos n 2.0 0.13 20 GN {gs VS}; # ground switch, 40 um in 20 fingers
-mos n 2.0 0.13 20 STBY_N {gs VGA}
-tap p VSS
-mos n 0.15 0.13 1 VS {VS md}; # clamp diodes
+mos n 0.15 0.13 1 VS {VS md}; # clamp diodes, minimum
 mos n 0.15 0.13 1 VS {md VGA}
 mos n 0.15 0.13 1 STBY_N {VSS SU}
 mos n 2.0 0.13 1 VS {VSS SU}
@@ -136,13 +142,23 @@ mos n 0.15 0.13 1 DONE {VSS X}
 mos n 0.15 0.13 1 STBY_N {VSS DONE}
 mos n 0.15 0.13 1 X {VSS DONE}
 tap p VSS
+mos n 2.0 0.13 1 LN {VS VSB}
+mos n 2.0 0.13 1 VDDP {VSB hs}
+mos n 2.0 0.13 1 STBY_N {hs VGA}
+mos n 4.0 0.13 1 LIFT {gx VSS}
+mos n 4.0 0.13 1 LIFT {lx VGA}
+tap p VSS
+mos n 2.0 0.13 20 STBY_N {gs VGA}; # footer side of the ground stack, 20 fingers of 2 um
+mos n 2.0 0.13 20 GN {gs VS}
+tap p VSS
+mos n 4.0 0.13 1 WL {GN gx}
+mos n 4.0 0.13 1 WL {LN lx}
+tap p VSS
 
 # PMOS on VDDP
 set X [expr {$X + 0.80}]
 set w0 $X
 tap n VDDP
-mos p 2.0 0.13 1 WL {VDDP GN}
-mos p 2.0 0.13 1 LIFT {VDDP GN}
 mos p 0.15 1.0 1 STBY_N {VDDP sp}
 mos p 0.15 2.0 1 VS {sp sq}
 mos p 0.3 0.13 1 DONE {sq SU}
@@ -150,6 +166,8 @@ mos p 0.15 2.0 1 DONE {VDDP xp}
 mos p 0.15 2.0 1 VS {xp X}
 mos p 0.3 0.13 1 STBY_N {VDDP dp}
 mos p 0.3 0.13 1 X {dp DONE}
+mos p 2.0 0.13 1 LIFT {VDDP GN}
+mos p 2.0 0.13 1 WL {VDDP GN}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.0 + 0.31}]
 
 # PMOS on VDD
@@ -162,7 +180,7 @@ mos p 2.0 0.13 4 LN {VLIFT VS}; # lift switch, 8 um in 4 fingers
 mos p 2.5 0.13 2 LN {VDDP VS}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.5 + 0.31}]
 
-tracks
+tracks {VGA STBY_N VLIFT STBY} {VSS VS VSB WL LIFT VDD VDDP}
 foreach net {VS VSB WL LIFT VLIFT STBY STBY_N VGA VDDP VDD VSS} { pin $net }
 
 writeall force

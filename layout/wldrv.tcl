@@ -85,13 +85,21 @@ proc tap {type net} {
     set X [expr {$x + 0.45}]
 }
 
-proc tracks {} {
-    global V
-    foreach net [array names V] {
-        set xs [lsort -real $V($net)]
+# tracks of nets in west and east run on to that edge of the cell
+proc tracks {west east} {
+    global V X
+    foreach net [lsort -unique [concat [array names V] $west $east]] {
         set t [track $net]
-        set x1 [expr {[lindex $xs 0] - 0.30}]
-        set x2 [expr {max([lindex $xs end] + 0.30, $x1 + 0.80)}]
+        if {[info exists V($net)]} {
+            set xs [lsort -real $V($net)]
+            set x1 [expr {[lindex $xs 0] - 0.30}]
+            set x2 [expr {max([lindex $xs end] + 0.30, $x1 + 0.80)}]
+        } else {
+            set x1 0.0
+            set x2 0.80
+        }
+        if {$net in $west} { set x1 0.0 }
+        if {$net in $east} { set x2 [expr {$X + 0.20}] }
         r metal2 $x1 [expr {$t - 0.10}] $x2 [expr {$t + 0.10}]
     }
 }
@@ -99,11 +107,9 @@ proc tracks {} {
 proc pin {net} {
     global V
     set t [track $net]
+    set x 0.0
     if {[info exists V($net)]} {
         set x [expr {[lindex [lsort -real $V($net)] 0] - 0.30}]
-    } else {
-        set x 0.0
-        r metal2 $x [expr {$t - 0.10}] [expr {$x + 0.80}] [expr {$t + 0.10}]
     }
     box ${x}um [expr {$t - 0.10}]um [expr {$x + 0.20}]um [expr {$t + 0.10}]um
     label $net c metal2
@@ -111,7 +117,7 @@ proc pin {net} {
 }
 
 # same slots as rowctl for the nets they share, so the row joins them straight across
-set TRACKS {VSS INB IN LB ISO w1 - - - - - - - - - - - - - WL LIFT - VDD VDDP -}
+set TRACKS {VSS INB IN LB ISO w1 - - - - - - - - - - - - - - - - - WL LIFT - VDD VDDP -}
 
 # NMOS
 tap p VSS
@@ -132,7 +138,7 @@ mos p 4.0 0.13 1 INB {w1 WL}
 mos p 0.3 0.13 1 LIFT {VDDP LB}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 4.0 + 0.31}]
 
-tracks
+tracks {VSS WL LIFT VDD VDDP IN ISO} {VSS WL VDD}
 foreach net {WL IN LIFT ISO VDDP VDD VSS} { pin $net }
 
 writeall force
