@@ -91,6 +91,15 @@ r metal2 2.85 2.035 3.15 2.535
 r via2   2.90 2.185 3.10 2.385
 r metal3 -0.15 2.135 3.15 2.435
 
+# VS strap in Metal4, stacked on the VS stub at the edge
+r metal1 -0.105 0.48 0.105 1.045
+r via1   -0.10 0.80 0.10 1.00
+r metal2 -0.15 0.65 0.15 1.15
+r via2   -0.10 0.80 0.10 1.00
+r metal3 -0.15 0.60 0.15 1.09
+r via3   -0.10 0.80 0.10 1.00
+r metal4 -0.15 0.55 3.15 1.25
+
 # WL strap in Metal3
 r pc     1.72 1.37 1.88 1.53
 r metal1 1.65 1.30 1.95 1.60

@@ -87,6 +87,10 @@ foreach {net ks layer y1 y2} $rails {
         r metal1 [expr {$x - 0.145}] [expr {min($y1, $ym - 0.105)}] [expr {$x + 0.145}] [expr {max($y2, $ym + 0.105)}]
         r metal1 $x $y1 [expr {$XB + 0.10}] $y2
     }
+    if {$net eq "VS"} {
+        r via3 [expr {$x - 0.10}] 0.80 [expr {$x + 0.10}] 1.00
+        r metal4 [expr {$x - 0.15}] 0.55 [expr {$XB + 0.10}] 1.25
+    }
     incr c
 }
 
