@@ -53,17 +53,17 @@ for {set i 0} {$i < 16} {incr i} {
 load rowcrit
 
 # SHARED TRACKS rowctl to wldrv
-foreach k {0 23 24 26 27} { wire2 $k [expr {$XW - 1.5}] [expr {$XW + 0.5}] }
+foreach k {0 18 19 21 22} { wire2 $k [expr {$XW - 1.5}] [expr {$XW + 0.5}] }
 
 # ROW RAILS
 # one Metal3 column a rail in the gap; lower rails leave further left so no column crosses a rail.
 # VS takes three slots and two vias, since all sixteen read currents return through it.
 set rails {
-    VS  {8 9 10} m1 0.48  0.68
+    VS  {7 8 9}  m1 0.48  0.68
     VSS {0}      m1 0.00  0.30
-    WL  {23}     m3 1.30  1.60
-    VSB {11}     m3 2.135 2.435
-    VDD {26}     m1 4.60  4.90
+    WL  {18}     m3 1.30  1.60
+    VSB {10}     m3 2.135 2.435
+    VDD {21}     m1 4.60  4.90
 }
 set c 0
 foreach {net ks layer y1 y2} $rails {
@@ -95,8 +95,8 @@ foreach {net ks layer y1 y2} $rails {
 }
 
 # PORTS
-foreach {net k x} [list WLIN 2 $XW ISO 4 $XW VGA 2 $XC STBY_N 4 $XC VLIFT 25 $XC STBY 28 $XC \
-        LIFT 24 [expr {$XW - 0.8}] VDDP 27 [expr {$XW - 0.8}] VDD 26 [expr {$XW - 0.8}] VSS 0 [expr {$XW - 0.8}]] {
+foreach {net k x} [list WLIN 2 $XW ISO 4 $XW VGA 2 $XC STBY_N 4 $XC VLIFT 20 $XC STBY 23 $XC \
+        LIFT 19 [expr {$XW - 0.8}] VDDP 22 [expr {$XW - 0.8}] VDD 21 [expr {$XW - 0.8}] VSS 0 [expr {$XW - 0.8}]] {
     set y [slot $k]
     r metal2 $x [expr {$y - 0.10}] [expr {$x + 0.20}] [expr {$y + 0.10}]
     pin $net metal2 $x [expr {$y - 0.10}] [expr {$x + 0.20}] [expr {$y + 0.10}]

@@ -19,15 +19,24 @@ set CH 5.20
 set PITCH 0.42
 array set V {}
 
-# a net named in several adjacent slots gets one wide track, its vias on the middle slot
+# a net named in several adjacent slots gets one wide track, its vias on the middle slot;
+# nets whose spans do not overlap share a slot (a/b)
+proc slots {net} {
+    global TRACKS
+    set k {}
+    for {set i 0} {$i < [llength $TRACKS]} {incr i} {
+        if {$net in [split [lindex $TRACKS $i] /]} { lappend k $i }
+    }
+    return $k
+}
 proc track {net} {
-    global CH PITCH TRACKS
-    set k [lsearch -all -exact $TRACKS $net]
+    global CH PITCH
+    set k [slots $net]
     return [expr {$CH + ([lindex $k 0] + [lindex $k end]) / 2.0 * $PITCH}]
 }
 proc half {net} {
-    global PITCH TRACKS
-    set k [lsearch -all -exact $TRACKS $net]
+    global PITCH
+    set k [slots $net]
     if {[llength $k] == 1} { return 0.10 }
     # a wide track keeps 0.24 um from its neighbours (M2.e)
     return [expr {0.08 + ([lindex $k end] - [lindex $k 0]) / 2.0 * $PITCH}]
@@ -126,7 +135,7 @@ proc pin {net} {
     port make
 }
 
-set TRACKS {VSS VGA VGA VGA STBY_N gs hs md VS VS VS VSB SU X DONE sq sp xp dp LN lx GN gx WL LIFT VLIFT VDD VDDP STBY}
+set TRACKS {VSS VGA VGA VGA STBY_N md/hs/sp/xp sq/dp/gs VS VS VS VSB SU X DONE LN gx lx GN WL LIFT VLIFT VDD VDDP STBY}
 
 # NMOS
 # the WL gates and the ground switch sit at the east end, next to the row

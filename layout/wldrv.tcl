@@ -117,7 +117,7 @@ proc pin {net} {
 }
 
 # same slots as rowctl for the nets they share, so the row joins them straight across
-set TRACKS {VSS INB IN LB ISO w1 - - - - - - - - - - - - - - - - - WL LIFT - VDD VDDP -}
+set TRACKS {VSS INB IN LB ISO w1 - - - - - - - - - - - - WL LIFT - VDD VDDP -}
 
 # NMOS
 tap p VSS
