@@ -546,3 +546,38 @@ Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
   sweep took the other branch is not yet told apart. The whole-macro stops are the lift's
   coupling (above).
 - Fix: open (hold_snm and cases pending).
+
+Drawn row: rule misses in the first drawings
+--------------------------------------------
+- Seen: ``signoff run signoff/bogret_core.toml --only drc,lvs`` on the first drawings of bitcell,
+  wldrv and rowcrit: M2.d (the 0.30 um square Metal2 pads under the WL and VSB vias, 0.09 um2 against
+  0.144), M3.c1 (the VSB via at the cell edge with the strap ending there), pSD.k (0.30 x 0.60 um
+  substrate ties, 0.18 um2 against 0.25), Cnt.b (the tie contacts of two mirrored cells 0.14 um
+  apart across their edge) and M2.e (wide VS and VGA tracks 0.22 um from their neighbours).
+- Fix: pads of 0.30 x 0.50 um, the VSB and VS straps carried 0.15 um past each edge, ties
+  0.30 x 1.00 um, tie contacts 0.30 um in from the edge, wide tracks 0.04 um narrower. Every cell
+  is DRC-clean and matches its schematic in LVS since.
+
+Drawn row: a stale layout shorted wldrv in LVS
+----------------------------------------------
+- Seen: after the track order of wldrv changed, LVS reported WL shorted to IN and ISO, and VDD
+  labelled at two places.
+- Cause: Magic's ``load CELL -force`` reads the earlier build/layout/CELL.mag, and the script
+  painted over it, so the old tracks stayed.
+- Fix: every layout script deletes its cell's contents right after loading.
+
+Drawn row: the wordline is twice as slow as on the schematic (rowread)
+----------------------------------------------------------------------
+- Seen: ``signoff sim signoff/bogret_core.toml rowread --corner ss`` (extracted, no samples): WLIN
+  to WL at 50% 0.643 ns against 0.280 ns on the schematic (``--schematic``), over the 0.6 ns that
+  the access budget gives the wordline; WLIN to the far bit's sense input stage 1.561 ns (row
+  row_read, at most 1.8 ns, met). The far cell's VS rose 63 mV at ss and 122 mV at ff under the
+  all-zero read, against 35 mV and 62 mV on the schematic.
+- Cause: the first floor plan put wldrv at the far end of rowctl, so WL ran about 105 um of Metal2
+  across both cells at 0.22 um from its neighbouring tracks (62 fF of wiring, where row.sp
+  estimates 5 fF). VS crossed all of rowctl on one minimum track and then the row on a 0.20 um
+  Metal1 rail.
+- Fix: wldrv sits between rowctl and the cells, rowctl's WL gates and its ground switch stand at
+  its east end, VS and VGA take three-slot tracks, and VS is strapped in Metal4 over the row from
+  the shared VS edge of every pair. Same run: WL 0.584 ns, row_read 1.436 ns at ss; far-cell VS
+  43 mV at ss and 80 mV at ff (extracted).
