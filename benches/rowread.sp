@@ -6,7 +6,7 @@ VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 
 * CONTROLS
-* read: no lift, not isolated, awake; the footer holds VGA
+* read, awake, footer on
 VLIFT lifts 0 0
 RLIFT lifts LIFT 200
 VISO isos 0 0
@@ -20,13 +20,16 @@ RVL VLIFT 0 10k
 XFOOT VGA STBY_N 0 footer
 
 * DECODE
-* row NOR with its other input low; precharge off 0.4 ns before the decode edge
+* precharge off 0.4 ns before the decode edge
 VPRE pres 0 PWL(0 0 1.0n 0 1.1n {vdd})
 RPRE pres PRE_N 200
-VDA DA 0 0
+VDA das 0 0
+RDA das DA 200
 VDB dbs 0 PWL(0 {vdd} 1.5n {vdd} 1.6n 0)
 RDB dbs DB 200
+* row NOR, other input low
 XNOR DA DB WLIN VDDP 0 dec_nor2
+* decoder output wire
 XCWLIN WLIN 0 cparasitic C=3f
 
 XROW BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -62,7 +65,7 @@ XL14 BL14 SN14 PRE_N VDDP VDD 0 colload
 XL15 BL15 SN15 PRE_N VDDP VDD 0 colload
 
 * STORED WORD
-* all sixteen cells hold 0, so every bitline discharges through VS at once
+* all sixteen cells hold 0 (every read current returns through VS)
 .ic v(xrow.xc0.a)=0 v(xrow.xc1.a)=0 v(xrow.xc2.a)=0 v(xrow.xc3.a)=0
 + v(xrow.xc4.a)=0 v(xrow.xc5.a)=0 v(xrow.xc6.a)=0 v(xrow.xc7.a)=0
 + v(xrow.xc8.a)=0 v(xrow.xc9.a)=0 v(xrow.xc10.a)=0 v(xrow.xc11.a)=0

@@ -15,9 +15,8 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Cell pitch 3.0 um. The left edge (x = 0) carries the VS and VDD sources of N11 and P11,
-# the right edge (x = 3.0) those of N12 and P12. Edge contacts are drawn whole in both
-# mirrored neighbours, so the flattened row holds one cut.
+# VS and VDD sources on the edge at x = 0, VSB and VDD on the edge at x = 3.0.
+# Edge contacts and vias are drawn whole in both mirrored neighbours, since half a cut draws none.
 
 # RAILS
 r psd    0 0 3.0 0.30

@@ -10,9 +10,8 @@ proc r {layer x1 y1 x2 y2} {
 }
 
 # DEVICE LINE AND CHANNEL
-# Devices stand in one line with their diffusion bottoms at Y0, gates tied by a poly bar
-# above the diffusion to one contact at the device's left. Every terminal rises in Metal1
-# to the Metal2 track of its net in the channel above.
+# Every terminal rises in Metal1 to its net's Metal2 track. A device's gates are tied by a poly
+# bar above the diffusion to one contact at its left.
 set Y0 0.60
 set X 0.40
 set CH 5.20
