@@ -80,6 +80,8 @@ save v(wlin) v(xrow.wl) v(xrow.vs) v(bl15) v(sn15) v(xrow.xc15.a)
 tran 5p 5n 0 10p
 let vh = vdd_p/2
 let vb = vdd_p - 0.1
+
+* every measure starts at -1, so one that finds nothing is counted
 let tin = -1
 let twl = -1
 let t100 = -1
@@ -88,6 +90,8 @@ let vbl = -1
 let vsmax = -1
 let wlhi = -1
 let amax = -1
+
+* MEASURES
 meas tran tin when v(wlin)=$&vh rise=1
 meas tran twl when v(xrow.wl)=$&vh rise=1
 meas tran t100 when v(bl15)=$&vb fall=1
@@ -97,6 +101,8 @@ meas tran vbl find v(bl15) at=$&tx
 meas tran vsmax max v(xrow.vs) from=1.5n to=5n
 meas tran wlhi find v(xrow.wl) at=4.9n
 meas tran amax max v(xrow.xc15.a) from=1.5n to=5n
+
+* FIGURES
 let nfail = 0
 foreach name tin twl t100 tsn vbl vsmax wlhi amax
   if $name < 0
@@ -115,8 +121,8 @@ echo "bl100_t_ns = $&bl100_t_ns"
 echo "swing_mv = $&swing_mv"
 echo "trip_t_ns = $&trip_t_ns"
 echo "vs_mv = $&vs_mv"
-echo "wl_read_mv = $&wl_read_mv"
 let a_max_mv = 1000*amax
+echo "wl_read_mv = $&wl_read_mv"
 echo "a_max_mv = $&a_max_mv"
 .endc
 .end
