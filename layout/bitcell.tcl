@@ -19,10 +19,11 @@ proc pin {name layer x1 y1 x2 y2} {
 # Edge contacts and vias are drawn whole in both mirrored neighbours, since half a cut draws none.
 
 # RAILS
-r psd    0 0 3.0 0.30
-r psc    0.30 0.07 0.46 0.23
-r psc    1.42 0.07 1.58 0.23
-r metal1 0 0 3.0 0.30
+# VSS edge shared with the row below: contacts 0.18 apart and rails 0.22 apart (M1.e) across it
+r psd    0 0 3.0 0.32
+r psc    0.30 0.09 0.46 0.25
+r psc    1.42 0.09 1.58 0.25
+r metal1 0 0 3.0 0.26
 r metal1 0 0.48 3.0 0.68
 r nwell  -0.46 2.87 3.46 5.14
 r nsd    0 4.60 3.0 4.90
@@ -118,7 +119,7 @@ pin WL  metal3 2.2 1.30 2.6 1.60
 pin VS  metal1 1.0 0.48 1.4 0.68
 pin VSB metal3 1.0 2.135 1.4 2.435
 pin VDD metal1 1.0 4.60 1.4 4.90
-pin VSS metal1 1.0 0 1.4 0.30
+pin VSS metal1 1.0 0 1.4 0.26
 
 writeall force
 quit -noprompt

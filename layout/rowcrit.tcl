@@ -60,7 +60,7 @@ foreach k {0 18 19 21 22} { wire2 $k [expr {$XW - 1.5}] [expr {$XW + 0.5}] }
 # VS takes three slots and two vias, since all sixteen read currents return through it.
 set rails {
     VS  {7 8 9}  m1 0.48  0.68
-    VSS {0}      m1 0.00  0.30
+    VSS {0}      m1 0.00  0.26
     WL  {18}     m3 1.30  1.60
     VSB {10}     m3 2.135 2.435
     VDD {21}     m1 4.60  4.90
