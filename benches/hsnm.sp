@@ -70,13 +70,36 @@ set vddv = $&vdd_v
 * SETTLED STANDBY
 * A free operating point can lose the word at slow and cold, where the balance is femtoamperes, so VS
 * is swept from a bench source and the settled level is where that source's current is zero.
+* The sweep's first point can converge to the cells' metastable point (both nodes near 0.43 V at ss
+* 85 C, 16 uA from VS) where gmin stepping drops the node sets, though a transient from the stored
+* word holds it there. The sweep is then started a little higher, up to 0.2 V, from the first start
+* whose first point holds the word; the continuation keeps it on that branch.
 alter RFS = 1m
-dc VFS 0 $vddv 5m
-let ifs = i(vfs)
-if ifs[0] lt 0
-  echo "hsnm: VS draws current from the bench even at 0 V: no clamp balance"
+set held = 0
+set tries = 0
+foreach vs_start 0 0.05 0.1 0.15 0.2
+  if $held eq 0
+    dc VFS $vs_start $vddv 5m
+    let ifs = i(vfs)
+    let ha0 = v(xr.xc0.a)
+    let ha1 = v(xr.xc1.a)
+    let ha13 = v(xr.xc13.a)
+    let ha15 = v(xr.xc15.a)
+    let lost0 = (ha0[0] gt 0.5*vdd_v) + (ha1[0] lt 0.5*vdd_v) + (ha15[0] gt 0.5*vdd_v) + (ha13[0] lt 0.5*vdd_v)
+    set lostv = $&lost0
+    let rising = ifs[0] gt 0
+    set risingv = $&rising
+    set tries = $vs_start
+    if ($lostv eq 0) & ($risingv eq 1)
+      set held = 1
+    end
+  end
+end
+if $held eq 0
+  echo "hsnm: no sweep start up to 0.2 V holds the word with current into VS"
   quit 1
 end
+echo "sweep_start_v = $tries"
 meas dc vs_set_v when ifs=0 fall=1
 set vsset = $&vs_set_v
 * the word at the settled point, from the sweep and from an operating point solved there: each
@@ -113,23 +136,27 @@ meas tran vs_pk_v max v(xr.vs) from=10n to=300n
 let vs_peak_mv = 1000*vs_pk_v
 set vspk = $&vs_pk_v
 echo "vs_peak_mv = $&vs_peak_mv"
-* BUTTERFLY AT THE SETTLED LEVEL (plots dc2, dc3)
+* BUTTERFLY AT THE SETTLED LEVEL
 alter VFS dc = $vsset
 alter RFS = 1m
 alter RFA = 1m
 dc VFA 0 $vddv 2m
+set plot_a = $curplot
 alter RFA = 1e12
 alter RFB = 1m
 dc VFB 0 $vddv 2m
-wrdata butterfly_settled.dat dc2.v(xr.xc0.b) dc3.v(xr.xc0.a)
-* BUTTERFLY AT THE START-UP PEAK (plots dc4, dc5)
+set plot_b = $curplot
+wrdata butterfly_settled.dat {$plot_a}.v(xr.xc0.b) {$plot_b}.v(xr.xc0.a)
+* BUTTERFLY AT THE START-UP PEAK
 alter VFS dc = $vspk
 alter RFB = 1e12
 alter RFA = 1m
 dc VFA 0 $vddv 2m
+set plot_a = $curplot
 alter RFA = 1e12
 alter RFB = 1m
 dc VFB 0 $vddv 2m
-wrdata butterfly_peak.dat dc4.v(xr.xc0.b) dc5.v(xr.xc0.a)
+set plot_b = $curplot
+wrdata butterfly_peak.dat {$plot_a}.v(xr.xc0.b) {$plot_b}.v(xr.xc0.a)
 .endc
 .end

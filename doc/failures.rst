@@ -547,6 +547,21 @@ Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
   coupling (above).
 - Fix: open (hold_snm and cases pending).
 
+hsnm at ss 85 C: the sweep's first point is the cells' metastable point (bench fault)
+------------------------------------------------------------------------------------
+- Seen: in the five samples above, the VS sweep's first point (VS = 0) already has both storage
+  nodes at 0.43 V and 15.7 uA flowing from the bench into VS, so the whole sweep follows the
+  collapsed branch. The operating point's direct Newton fails there, gmin stepping drops the node
+  sets, and with gmin and source stepping off the transient operating point stops at node bl0.
+- Cause: a bench fault. A transient from the stored word (``.ic``, VS held at 0 and at 0.25 V,
+  200 ns) keeps the word in sample 7 as in sample 1, so the held state exists at those levels.
+- Fix: the sweep starts at 0, 0.05, 0.1, 0.15 or 0.2 V, the first start whose first point holds
+  the word with current flowing into VS; the continuation then stays on the held branch. The
+  butterflies' plots are taken by name, since the number of sweeps now varies.
+- Run: ``hsnm --corner ss --at temp=85 --samples 40`` (schematic): 40 of 40 give a figure, five
+  starting at 0.05 V; hold SNM 284.73 mV worst (sample 16), VS settled 208.7-279.3 mV, VGA
+  41.4-49.8 mV. hold_snm is met there.
+
 Drawn row: rule misses in the first drawings
 --------------------------------------------
 - Seen: ``signoff run signoff/bogret_core.toml --only drc,lvs`` on the first drawings of bitcell,
