@@ -21,9 +21,5 @@ XC13 BL13 WL VS VSB VDD VSS bitcell
 XC14 BL14 WL VS VSB VDD VSS bitcell
 XC15 BL15 WL VS VSB VDD VSS bitcell
 
-* estimated wire loads
-* WL in poly strapped with Metal1 over 16 cells of 1.6 um (26 um); VS and VSB in Metal1 to rowctl (30 um)
-XCWL WL VSS cparasitic C=5f
-XCVS VS VSS cparasitic C=6f
-XCVSB VSB VSS cparasitic C=6f
+* WL, VS and VSB wiring is in the drawn cells' extracted netlists (about 2.6 fF more in the drawn row)
 .ends
