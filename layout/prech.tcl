@@ -1,4 +1,7 @@
 load prech -force
+box -50um -50um 50um 50um
+erase
+erase labels
 proc r {layer x0 y0 x1 y1} { box ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer }
 proc pin {name layer x0 y0 x1 y1} { r $layer $x0 $y0 $x1 $y1; label $name c $layer; port make }
 
