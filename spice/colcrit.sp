@@ -1,0 +1,5 @@
+.subckt colcrit BL D Q PRE_N QLE WDEN DCAP ISO VDDP VDD VSS
+XPRE BL PRE_N VDD prech
+XSEN BL QLE ISO Q VDDP VDD VSS sense
+XWD BL D DCAP WDEN ISO VDDP VDD VSS wdrv
+.ends
