@@ -33,6 +33,7 @@ build/layout/%.mag: layout/%.tcl
 
 build/layout/rowcrit.mag: build/layout/bitcell.mag build/layout/rowctl.mag build/layout/wldrv.mag
 build/layout/colcrit.mag: build/layout/prech.mag build/layout/sense.mag build/layout/wdrv.mag
+build/layout/footer.mag: layout/rhigh_segment.py
 
 # whole macro at typical, both decks
 func: netlist seq

@@ -546,3 +546,34 @@ Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
   sweep took the other branch is not yet told apart. The whole-macro stops are the lift's
   coupling (above).
 - Fix: open (hold_snm and cases pending).
+
+Drawn column: the precharge PMOS extracted as a pnp
+---------------------------------------------------
+- Seen: ``signoff run signoff/bogret_core.toml --only drc,lvs`` on the first hand-drawn prech:
+  lvs "pnpmpa: 1 in the layout, 0 in the schematic", and Magic's extraction log "Device pmos does
+  not have a compatible substrate node".
+- Cause: the well tie was painted as Magic's ``ntap``, which in this tech is the tap of the pnp's
+  base and reads back from GDS as a base region, so the PMOS lost its well.
+- Fix: well ties are drawn as ``nsd``/``nsc`` and substrate ties as ``psd``/``psc`` in every cell.
+  The next run matched (1 device, 3 ports).
+
+Drawn column: P diffusion at the column's edge (NW.c)
+-----------------------------------------------------
+- Seen: drc on the first sense layout, NW.c (NWell enclosure of P+ Activ 0.31 um) at x = 0.055 um
+  in two places, with the P rows starting 0.11 um from the cell's edge.
+- Cause: the NWell bands run the cell's full 3.0 um so that abutted columns share one well, but
+  each cell is judged alone, where the well ends at its edge.
+- Fix: every P diffusion of the column cells lies between x = 0.31 and 2.69 um. In sense this put
+  the latch node LB under the bit line's spacing, so LB crosses its row on a Metal1 strap instead of
+  Metal2. sense then passed DRC and LVS (16 devices, 7 ports).
+
+Footer: fingers and resistor segments not joined
+------------------------------------------------
+- Seen: the first footer run: lvs "sg13_lv_nmos: 20 in the layout, 2 in the schematic" and "rhigh:
+  34 in the layout, 1 in the schematic", with 68 M1.b errors along the resistor bank's ends.
+- Cause: the middle node fm was joined column by column, leaving ten separate nodes, so no two
+  fingers were parallel; and Magic placed each resistor segment by its bounding box (which the
+  implant layers widen) rather than by its origin, so the Metal1 jumpers missed the end pads.
+- Fix: a Metal2 bar joins every fm column, and the segments are placed by their origin
+  (``getcell rhigh_segment child 0 0``). The next run passed DRC and LVS (3 devices after merging,
+  3 ports).

@@ -115,6 +115,8 @@ set pitch 1.4
 set xr 14.5
 set yr 1.5
 set seglen 150.0
+# Magic writes rhigh without its EXTBlock and nSD layers, so the segment is the kit's KLayout
+# PCell, read in read-only so that its GDS is written back as drawn.
 exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd l=$seglen -r ../../layout/rhigh_segment.py
 gds readonly true
 gds read rhigh_segment.gds

@@ -1,4 +1,3 @@
-# One straight rhigh segment from the kit's PCell, for layout/footer.tcl (klayout -zz -r, -rd l=LENGTH_UM).
 import pya
 
 layout = pya.Layout()
