@@ -11,73 +11,73 @@ proc r {layer x0 y0 x1 y1} {
 proc pin {name layer x0 y0 x1 y1} { r $layer $x0 $y0 $x1 $y1; label $name c $layer; port make }
 proc cut {layer x y} { r $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-# v1 to v3 on a rail or line, Metal2 spread along it
-proc v123 {x y m0 m1} {
-    r m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    cut via1 $x $y
-    r m2 $m0 [expr {$y - 0.105}] $m1 [expr {$y + 0.105}]
-    cut via2 $x $y
-    r m3 [expr {$x - 0.105}] [expr {$y - 0.35}] [expr {$x + 0.105}] [expr {$y + 0.35}]
-    cut via3 $x $y
-    r m4 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-}
-
-# STACK: write driver, sense stage, precharge
-set ys 20.35
-set yp 32.80
+# STACK: write driver upside down (its output stage on top), sense stage, precharge
+# The write driver is flipped so that the bit line stops at its output stage, 20 um of Metal2
+# shorter than running it through the whole driver.
+set yw 20.35
+set ys 20.65
+set yp 33.10
 box 0um 0um 0um 0um
-getcell wdrv
+getcell wdrv v
 box 0um ${ys}um 0um ${ys}um
 getcell sense
 box 0um ${yp}um 0um ${yp}um
 getcell prech
 
+# BL across the gap between the driver's VDD rail and the sense stage's VSS rail
+r m2 2.65 [expr {$yw - 0.05}] 2.85 [expr {$ys + 0.05}]
+
 # VDDP: the write driver's Metal4 strap up to the sense stage's Metal3 strap
-r m4 1.345 19.9 1.555 24.145
-r m4 0.88 23.855 1.555 24.145
-cut via3 1.03 24.0
+r m4 1.60 17.48 2.195 17.69
+r m4 1.60 17.48 1.81 24.445
+r m4 0.88 24.155 1.81 24.445
+cut via3 1.03 24.30
 
-# VSS: the write driver's Metal3 strap up to the sense stage's bottom rail
-r m3 0.305 17.2 0.515 20.655
-r m1 0.26 20.395 0.56 20.605
-r m2 0.105 20.395 0.805 20.605
-cut via1 0.41 20.5
-cut via2 0.41 20.5
+# VSS: the write driver's Metal3 strap up to the sense stage's bottom stack
+r m3 1.345 15.27 1.555 20.95
+r m2 1.30 20.695 2.44 20.905
+cut via2 1.45 20.80
 
-# VDD: bottom rail, sense stage VDD line and precharge rail on Metal4
-v123 2.28 0.15 1.70 2.44
-v123 2.28 32.65 1.70 2.44
-v123 2.28 34.95 1.70 2.44
-r m3 1.70 0.045 2.385 0.255
-r m4 2.175 0.0 2.385 1.10
-r m4 2.175 0.90 2.625 1.10
-r m4 2.415 0.90 2.625 32.45
-r m4 2.175 32.25 2.625 32.45
-r m4 2.175 32.25 2.385 35.10
+# VDD: the driver's VDD rail, the sense stage's VDD line and the precharge rail on Metal4
+proc vdd {y} {
+    r m1 2.13 [expr {$y - 0.105}] 2.43 [expr {$y + 0.105}]
+    cut via1 2.28 $y
+    r m2 1.70 [expr {$y - 0.105}] 2.44 [expr {$y + 0.105}]
+    cut via2 2.28 $y
+    cut via3 2.28 $y
+    r m4 2.175 [expr {$y - 0.15}] 2.615 [expr {$y + 0.15}]
+}
+vdd 20.20
+r m3 1.77 20.05 2.385 20.35
+vdd 32.95
+r m3 2.175 32.60 2.385 33.30
+vdd 35.25
+r m3 2.175 34.90 2.385 35.60
+r m4 2.405 20.05 2.615 35.40
 
 # ISO: the write driver's row 5 to row 6 link up to the sense stage's ISO line
-cut via2 0.90 4.0
-r m3 0.795 3.65 1.005 4.35
-cut via3 0.90 4.0
-r m4 0.795 3.85 1.005 21.105
-r m4 0.445 20.895 1.005 21.105
-r m4 0.445 20.895 0.655 30.37
-r m1 0.40 30.115 0.70 30.325
-r m2 0.30 30.115 0.75 30.45
-r m3 0.445 29.87 0.655 30.57
-cut via1 0.55 30.22
-cut via2 0.55 30.22
-cut via3 0.55 30.22
+cut via2 0.90 16.35
+r m3 0.795 16.0 1.005 16.7
+cut via3 0.90 16.35
+r m4 0.795 16.2 1.005 22.105
+r m4 0.445 21.895 1.005 22.105
+r m4 0.445 21.895 0.655 30.77
+r m1 0.40 30.415 0.70 30.625
+r m2 0.30 30.415 0.75 30.75
+r m3 0.445 30.17 0.655 30.87
+cut via1 0.55 30.52
+cut via2 0.55 30.52
+cut via3 0.55 30.52
 
 # PINS
-pin BL m2 2.65 0 2.85 0.5
-pin D m1 0.9 18.48 1.5 18.64
-pin DCAP m1 0 18.88 0.5 19.04
-pin WDEN m1 0 12.66 0.5 12.82
-pin ISO m1 0 6.48 0.5 6.64
-pin VDD m1 0 0 0.5 0.3
-pin VSS m1 0 17.05 0.5 17.35
-pin VDDP m1 0 19.77 0.5 20.05
+pin BL m2 2.65 $yw 2.85 $ys
+pin D m1 0.9 1.71 1.5 1.87
+pin DCAP m1 0 1.31 0.5 1.47
+pin WDEN m1 0 7.53 0.5 7.69
+pin ISO m1 0 13.71 0.5 13.87
+pin VDD m1 0 20.05 0.5 20.35
+pin VSS m1 0 3.0 0.5 3.3
+pin VDDP m1 0 0.30 0.5 0.58
 pin QLE m1 0 [expr {$ys + 1.03}] 0.3 [expr {$ys + 1.19}]
 pin Q m1 1.6 [expr {$ys + 8.99}] 1.9 [expr {$ys + 9.15}]
 pin PRE_N m1 0 [expr {$yp + 0.62}] 0.5 [expr {$yp + 0.78}]

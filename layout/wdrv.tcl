@@ -248,7 +248,7 @@ v1 1.50 18.16
 v1 1.03 18.96
 
 # BIT LINE AND VERTICALS
-pin BL m2 [expr {$xbl - 0.1}] 0 [expr {$xbl + 0.1}] $H
+pin BL m2 [expr {$xbl - 0.1}] 0 [expr {$xbl + 0.1}] 4.35
 m2v 0.46 2.31 12.34
 m2v 0.90 1.81 6.56
 m2v 1.74 3.36 6.16
