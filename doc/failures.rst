@@ -597,7 +597,6 @@ Drawn row: the wordline is twice as slow as on the schematic (rowread)
   the shared VS edge of every pair. Same run: WL 0.584 ns, row_read 1.436 ns at ss; far-cell VS
   43 mV at ss and 80 mV at ff (extracted).
 
-
 Drawn column: the precharge PMOS extracted as a pnp
 ---------------------------------------------------
 - Seen: ``signoff run signoff/bogret_core.toml --only drc,lvs`` on the first hand-drawn prech:
