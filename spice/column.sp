@@ -2,6 +2,5 @@
 XPRE BL PRE_N VDD prech
 XSEN BL QLE ISO Q VDDP VDD VSS sense
 XWD BL D DCAP WDEN ISO VDDP VDD VSS wdrv
-* estimated BL wire, Metal2 over 16 cells and into the periphery (50 um)
-XCBL BL VSS cparasitic C=10f
+* BL wiring is in the drawn cells' extracted netlists
 .ends
