@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist seq layout test pytest signoff func clean
+.PHONY: all netlist seq layout plots test pytest signoff func clean
 .NOTPARALLEL:
 
 all: netlist seq func
@@ -34,6 +34,10 @@ build/layout/%.mag: layout/%.tcl
 build/layout/%.gds: build/layout/%.mag
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gds.tcl > $*.gds.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.gds.log)"; exit 1; }
+
+# the drawn row and column, side by side (doc/plots/core_layout.png is made by this rule)
+plots: layout
+	python3 layout/png.py doc/plots/core_layout.png build/layout/rowcrit.gds build/layout/colcrit.gds
 
 build/layout/rowcrit.mag: build/layout/bitcell.mag build/layout/rowctl.mag build/layout/wldrv.mag
 build/layout/colcrit.mag: build/layout/prech.mag build/layout/sense.mag build/layout/wdrv.mag
