@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Own checks of two SG13G2 rules on drawn GDS: latch-up tie distance and wide-metal spacing.
 
-usage: rules.py FILE.gds [FILE.gds ...]   (the top cell of each file is judged, flattened)
+usage: rules.py [--netlist FILE.spice] FILE.gds [FILE.gds ...]
+(the top cell of each file is judged, flattened; with --netlist, each top cell must be a
+subcircuit of that netlist, the circuit that the figures are reported for)
 """
 import math
 import sys
@@ -138,16 +140,38 @@ def check(path):
     return top.name, lu_max, lu_errors, spaces
 
 
+def subcircuits(path):
+    try:
+        with open(path) as netlist:
+            names = {line.split()[1].lower() for line in netlist
+                     if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    except OSError as err:
+        raise RuleError(f"{path}: netlist not readable ({err})")
+    if not names:
+        raise RuleError(f"{path}: no subcircuit in the netlist")
+    return names
+
+
 def main(argv):
-    if len(argv) < 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+    args = argv[1:]
+    netlist = None
+    if args[:1] == ["--netlist"]:
+        if len(args) < 2:
+            print("usage: " + __doc__.strip().splitlines()[2], file=sys.stderr)
+            return 2
+        netlist, args = args[1], args[2:]
+    if not args:
+        print("usage: " + __doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     lu_worst = 0.0
     lu_total = 0
     space_total = 0
     try:
-        for path in argv[1:]:
+        known = subcircuits(netlist) if netlist else None
+        for path in args:
             name, lu_max, lu_errors, spaces = check(path)
+            if known is not None and name.lower() not in known:
+                raise RuleError(f"{path}: top cell {name} is not a subcircuit of {netlist}")
             print(f"{name}: N+ to substrate tie at most {lu_max:.2f} um, {lu_errors} areas beyond {LU_B_MAX_UM:g} um")
             for layer, space, x, y in spaces:
                 print(f"{name}: {layer} closer than {space} um beside a wide line at ({x:.3f}, {y:.3f})")

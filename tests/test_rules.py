@@ -130,3 +130,25 @@ def test_garbled_file_fails(tmp_path):
 
 def test_no_argument_fails():
     assert rules.main(["rules.py"]) == 2
+
+
+# NETLIST OF THE JUDGED CIRCUIT
+def test_netlist_names_the_cell(tmp_path, capsys):
+    path = write(tmp_path, tie(0, 0) + nplus(3, 0))
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt other A B\n.ends\n.SUBCKT top VDD VSS\n.ends\n")
+    assert rules.main(["rules.py", "--netlist", str(netlist), path]) == 0
+    assert "lu_b_max_um = 3.000" in capsys.readouterr().out
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    path = write(tmp_path, tie(0, 0) + nplus(3, 0))
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    assert rules.main(["rules.py", "--netlist", str(netlist), path]) == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = write(tmp_path, tie(0, 0) + nplus(3, 0))
+    assert rules.main(["rules.py", "--netlist", str(tmp_path / "none.spice"), path]) == 1
+    assert rules.main(["rules.py", "--netlist"]) == 2
