@@ -10,8 +10,9 @@ driver-source controller (rowctl) that holds the row's NMOS source nodes at grou
 lifts them for a write, and in standby clamps them with a diode-connected NMOS after a start-up
 pull-up that ends itself on a sensed level.
 
-It is built on transistors at schematic level. Nothing is drawn yet, and the real-number model,
-the sequencer's bench and its flow are still to come. "Results" says what runs and what is open.
+It is built on transistors. The critical row, one column and the footer are drawn and simulated
+from their extracted layouts; the real-number model, the sequencer's bench and its flow are still
+to come. "Results" says what runs and what is open.
 
 ## Block diagram
 
@@ -101,6 +102,37 @@ low where it is low (about 0.23 V at ss, -40 C).
 The levels above are SPICE: row, column, decoder, array and bogret (array.sp and bogret.sp are
 written by spice/gen_levels.py).
 
+## Layout
+
+The critical row (16 bitcells, rowctl and wldrv) and one column's periphery (prech, sense and
+wdrv) are drawn, with the footer, as Magic Tcl scripts in layout/ (`make layout` writes
+build/layout/CELL.mag and CELL.gds; `make plots` redraws doc/plots/core_layout.png). The bitcell
+is 3.0 x 5.14 um, mirrored in pairs along the row so that neighbours share the VS and VSB source
+contacts, with BL on Metal2, WL on poly strapped in Metal3 and VS strapped in Metal4. The column
+cells are stacked at the same 3.0 um pitch with BL running through on Metal2.
+
+| cell | size (um) | area (um2) | devices |
+|---|---|---|---|
+| bitcell | 3.0 x 5.14 | 20.3 | 5 |
+| wldrv | 16.7 x 14.6 | 240.7 | 9 |
+| rowctl | 82.5 x 15.0 | 1218.1 | 32 |
+| rowcrit (row) | 153.7 x 15.1 | 2318.1 | 121 |
+| prech | 3.0 x 2.95 | 8.9 | 1 |
+| sense | 3.0 x 12.45 | 37.4 | 16 |
+| wdrv | 3.0 x 20.35 | 61.1 | 29 |
+| colcrit (column) | 3.0 x 36.05 | 108.2 | 46 |
+| footer | 61.4 x 152.1 | 9339.6 | 2 MOS, 34 rhigh segments |
+
+signoff/bogret_core.toml (kind analog) judges them: the kit's KLayout DRC deck, LVS against the
+schematics (spice/rowcrit.sp and spice/colcrit.sp for the two assemblies), extraction, the drawn
+row's read (rowread: from WLIN to the far bit's sense stage, at most 1.8 ns) and the project's own
+checks of two kit rules on the GDS (layout/rules.py: N+ to substrate tie at most 20 um, and the
+space beside wide metal). In signoff/bogret.toml every drawn leaf is simulated from its extracted
+netlist in every bench, so the row and column levels carry no estimated wire loads.
+
+rowctl and wldrv take three row pitches in height, so sixteen rows of them cannot stand beside the
+array as drawn. Folding them into the row pitch is not done (signoff/pending, drawn-row-pitch).
+
 ## Use
 
     make          # netlists (xschem), sequencer gate netlist (yosys), func at typical: prints
@@ -115,8 +147,8 @@ file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to it
 is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item
 is on the list of unmet figures and unbuilt parts, signoff/pending, which CI prints.
 
-It also needs xschem, ngspice, yosys (with read_slang), Icarus Verilog, Python 3 with numpy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+It also needs xschem, ngspice, Magic, KLayout (with its Python module), netgen, yosys (with
+read_slang), Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
 
 ## Results
 
