@@ -193,3 +193,39 @@ Cases of the second review
      - standby current measured with a checkerboard only
      - standby runs checkerboard, all 0 and all 1 one after another and prints the highest
      - standby at ff: 92.36, 96.44, 88.53 nA (CI). Met
+
+Cases found in drawing the core
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - id
+     - case (short)
+     - what was done
+     - shown by / status
+   * - D1
+     - the drawn row's WL ran about 105 um of Metal2 across wldrv and rowctl (62 fF): WL 0.643 ns
+       and far-cell VS 122 mV at ff under an all-zero read
+     - wldrv beside the cells, rowctl's WL gates and ground switch at its east end, wide VS and
+       VGA tracks, VS strapped in Metal4
+     - rowread (extracted) at ss: WL 0.584 ns, row_read 1.436 ns (at most 1.8); far-cell VS 43 mV
+       at ss, 80 mV at ff (dev). Met
+   * - D2
+     - the schematic's row and column wire loads (WL 5 fF, VS and VSB 6 fF, BL 10 fF) were far
+       below the drawn wiring (WL 55 fF, VS 94 fF, VSB 42 fF)
+     - every bench simulates the drawn leaves from their extractions; the row and column levels
+       lose their estimates
+     - rsnm at ff with the extracted leaves, 80 samples: 139.02 mV worst (dev); write1 at tt, 4
+       samples: 1.32 ns worst (dev, was 1.013 ns on the schematic). The whole CI run states the rest
+   * - D3
+     - rowctl and wldrv take three row pitches in height, so sixteen of them cannot stand beside
+       the array
+     - none yet
+     - **Open** (drawn-row-pitch)
+   * - D4
+     - hold_snm at ss 85 C: the VS sweep's first point converged to the cells' metastable point in
+       5 of 40 samples, though a transient from the stored word holds it
+     - the sweep starts at the first of 0, 0.05 ... 0.2 V whose first point holds the word
+     - hsnm at ss, 40 samples: 284.73 mV worst at 85 C, 237.16 mV at -40 C (dev). Met
