@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the stimulus, initial state and operation tables of the two whole-macro decks:
-benches/func_stim.sp and func_ops.csv (bench func), benches/cases_stim.sp and cases_ops.csv
-(bench cases). The outputs are generated: edit this script and run it."""
 import csv
 import pathlib
 
@@ -10,6 +7,7 @@ from spice_text import wrap
 PERIOD_NS = 20.0
 T0_NS = 20.0            # first rising edge; the run starts from the asleep DC solution
 EDGE_NS = 0.1           # 10-90 % edges of every source
+TAIL_NS = 1.0           # past the last rising edge
 R_SRC = 200             # ohm, each input pin's driver
 WORDS = 16
 BITS = 16
@@ -156,7 +154,8 @@ def write_stim(stored, ops, path, step_max_ns):
         lines.append(f"R{pin} {pin}_S {pin} {R_SRC}")
     lines.append("* ASLEEP AT THE START")
     lines += initial_state(stored)
-    lines.append(f".tran 200p {T0_NS + n * PERIOD_NS:.1f}n 0 {step_max_ns}n")
+    # the run ends just past the last edge, which only closes the last read's window
+    lines.append(f".tran 200p {T0_NS + (n - 1) * PERIOD_NS + TAIL_NS:.1f}n 0 {step_max_ns}n")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -172,8 +171,8 @@ def write_ops(ops, path):
 
 if __name__ == "__main__":
     here = pathlib.Path(__file__).parent
-    # Both decks keep a 200 ps largest step. With 2 ns, cases stopped at tt at the end of the
-    # all-0 write, and func at tt in a write's lift once the per-row lift source was in
+    # Both decks keep a 200 ps largest step. The charge tolerance lets the step grow through a
+    # slow write flip and across ISO's edges, and with 2 ns the runs stopped there at tt
     # (doc/failures.rst).
     for name, make, step_max_ns in (("func", main_sequence, 0.2), ("cases", case_sequence, 0.2)):
         stored, ops = make()

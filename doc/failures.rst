@@ -546,3 +546,52 @@ Whole CI run of the merged design: hold at ss 85 C and the second deck at ss
   sweep took the other branch is not yet told apart. The whole-macro stops are the lift's
   coupling (above).
 - Fix: open (hold_snm and cases pending).
+
+Whole-macro stops at fs, sf and ss: where they are, and the solver's part (function, attempt 7)
+-----------------------------------------------------------------------------------------------
+Runs saving every node in the last 8-12 ns before each stop (``signoff sim`` on development
+copies of func.sp and cases.sp, schematic, no samples):
+
+- func at fs 85 C (reltol 1e-3, 200 ps largest step): stops at 383.79 ns, 3.8 ns after the
+  release edge, while ISO falls (1.03 to 0.32 V in the last step) and READY rises. cases at ss
+  -40 C: stops at 522.99 ns, 3 ns after the entering edge, while ISO rises (0.17 to 0.88 V in
+  the last two steps) and READY falls. Neither stop is in a write's lift. In both, the steps
+  across ISO's edge were at the 200 ps limit, and the step then fell to 2.5e-22 s.
+- func at ss and sf -40 C (reltol 1e-4, 0.5 or 2 ns largest step): stops at 67.0 ns (ss, write
+  of row 1) and 45.2 ns (sf, write of row 0), and with 0.5 ns at ss at 226.9 ns (row 9). In each,
+  the lift has raised VS to 0.76 V, A of the eight cells taking a 1 has stood at 0.54 V (INV2's
+  trip) for about 2 ns, and their B, pushed to 1.26-1.30 V (VDD + 0.18-0.22 V) by the lift's
+  coupling through N11, falls through 0.6-0.7 V into the regenerative part of the flip. The step
+  had grown to 240-440 ps through the slow part of the flip.
+- "trouble with node clk" names no place. ngspice names the first node that fails its Newton
+  test, and CLK is the first node of the deck that no source fixes (VVDD, VCLK and RCLK come
+  first).
+- Also seen at every stop: the slave keeper midpoint (xs3_x) of the input latch whose Q rose
+  while CLK was high sits 0.25-0.33 V above VDD for nanoseconds, and stacked midpoints in the
+  input latches, stbyctl and rowctl sit 0.25-0.31 V below ground. These are charge injected into
+  nodes whose two devices are both off. They are real and the junctions bound them.
+- Cause: ngspice bounds the local error by charge, and its default charge tolerance (1e-14 C) is
+  five times a storage node's whole swing (2 fF x 1 V), so the cells' and the keepers' nodes
+  never shorten the step. The step grows through the slow part of a marginal flip (A barely above
+  INV2's trip, which is the open write margin at sf and ss, write_time) and through ISO's edge,
+  and Newton fails at the next point and at every shorter one.
+- Tried, each on the same window:
+
+  =====================================================  =========  ==================
+  set-up                                                 corner     result
+  =====================================================  =========  ==================
+  reltol 1e-4 (the configuration's), 200 ps              cases, ss  past 523 to 530 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns                        func, fs   past 384 to 392 ns
+  reltol 1e-4, 2 ns                                      func, ss   stops at 67.0 ns
+  reltol 1e-4, 0.5 ns                                    func, ss   past 67 to 72 ns
+  reltol 1e-4, 0.5 ns, whole run                         func, ss   stops at 226.9 ns
+  reltol 1e-4, 0.5 ns, whole run                         func, sf   stops at 45.2 ns
+  reltol 1e-4, 2 ns, rowctl's LN pull-down 1 um (not 4)  func, ss   past 67 to 90 ns
+  =====================================================  =========  ==================
+
+  The windows cost 2.7 (chgtol 1e-16) and about 3.8 (reltol 1e-4) times their CPU time at func's
+  set-up. The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to
+  1.26 V, and the 0.5 ns step passes the same point without it, so it is not the cause and rowctl
+  is unchanged.
+- Fix: open. The decks keep reltol 1e-3 and the 200 ps largest step, with which tt and ff run
+  through; the runs now end 1 ns after the last edge instead of a whole cycle later.
