@@ -587,10 +587,16 @@ copies of func.sp and cases.sp, schematic, no samples):
   reltol 1e-4, 0.5 ns, whole run                         func, ss   stops at 226.9 ns
   reltol 1e-4, 0.5 ns, whole run                         func, sf   stops at 45.2 ns
   reltol 1e-4, 2 ns, rowctl's LN pull-down 1 um (not 4)  func, ss   past 67 to 90 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns                        func, sf   past 45 to 70 ns
+  reltol 1e-4, chgtol 1e-15, 0.5 ns                      func, sf   past 45 to 70 ns
   =====================================================  =========  ==================
 
-  The windows cost 2.7 (chgtol 1e-16) and about 3.8 (reltol 1e-4) times their CPU time at func's
-  set-up. The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to
+  Both sf runs wrote rows 0 and 1 right. A smaller charge tolerance is what carries the flips
+  through, and it costs time: the fs window took 19 minutes to 392 ns against 7 minutes to
+  384 ns at func's set-up, and the sf runs took 599 (chgtol 1e-16) and 844 (chgtol 1e-15,
+  reltol 1e-4) time points for the 20 ns cycle of row 0's write, so a whole func run would take
+  well over an hour. reltol 1e-4 alone took about 3.8 times the CPU time of func's set-up on the
+  cases window. The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to
   1.26 V, and the 0.5 ns step passes the same point without it, so it is not the cause and rowctl
   is unchanged.
 - Fix: open. The decks keep reltol 1e-3 and the 200 ps largest step, with which tt and ff run
