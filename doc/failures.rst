@@ -589,6 +589,7 @@ copies of func.sp and cases.sp, schematic, no samples):
   reltol 1e-4, 2 ns, rowctl's LN pull-down 1 um (not 4)  func, ss   past 67 to 90 ns
   reltol 1e-3, chgtol 1e-16, 2 ns                        func, sf   past 45 to 70 ns
   reltol 1e-4, chgtol 1e-15, 0.5 ns                      func, sf   past 45 to 70 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns, whole run             cases, ss  stops at 386.7 ns
   =====================================================  =========  ==================
 
   Both sf runs wrote rows 0 and 1 right. A smaller charge tolerance is what carries the flips
@@ -596,8 +597,14 @@ copies of func.sp and cases.sp, schematic, no samples):
   384 ns at func's set-up, and the sf runs took 599 (chgtol 1e-16) and 844 (chgtol 1e-15,
   reltol 1e-4) time points for the 20 ns cycle of row 0's write, so a whole func run would take
   well over an hour. reltol 1e-4 alone took about 3.8 times the CPU time of func's set-up on the
-  cases window. The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to
-  1.26 V, and the 0.5 ns step passes the same point without it, so it is not the cause and rowctl
-  is unchanged.
+  cases window.
+- The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to 1.26 V,
+  and the 0.5 ns step passes the same point without it, so it is not the cause and rowctl is
+  unchanged.
+- With chgtol 1e-16 the whole cases run at ss stops earlier than in CI (523 ns, at the entry):
+  at 386.7 ns, 6.7 ns into the write of 0xFFFF over 0x5555 in row 12, in that write's lift (its
+  nodes were not saved). No set-up tried carries ss through. What is left is the circuit: a
+  write of a 1 at ss and sf whose A stands at INV2's trip for nanoseconds is close to a
+  metastable event, and a larger write margin (write_time, wl-boost) would shorten it.
 - Fix: open. The decks keep reltol 1e-3 and the 200 ps largest step, with which tt and ff run
   through; the runs now end 1 ns after the last edge instead of a whole cycle later.
