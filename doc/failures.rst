@@ -590,7 +590,13 @@ copies of func.sp and cases.sp, schematic, no samples):
   reltol 1e-3, chgtol 1e-16, 2 ns                        func, sf   past 45 to 70 ns
   reltol 1e-4, chgtol 1e-15, 0.5 ns                      func, sf   past 45 to 70 ns
   reltol 1e-3, chgtol 1e-16, 2 ns, whole run             cases, ss  stops at 386.7 ns
+  reltol 1e-4, 2 ns, WL drivers on an ideal 1.20 V       func, ss   past 67 to 90 ns
   =====================================================  =========  ==================
+
+  The last row is a development copy only (the wordline drivers' supply from an ideal source at
+  VDD + 0.12 V): row 1 writes in 2.89 ns instead of 4.26 ns, and the same set-up that stopped
+  at 67.0 ns runs on. Three different changes to the flip (a shorter step, a slower LN, a
+  stronger write) each carry the run past this one point, so a window shows little by itself.
 
   Both sf runs wrote rows 0 and 1 right. A smaller charge tolerance is what carries the flips
   through, and it costs time: the fs window took 19 minutes to 392 ns against 7 minutes to
