@@ -601,7 +601,8 @@ copies of func.sp and cases.sp, schematic, no samples):
   Both sf runs wrote rows 0 and 1 right. A smaller charge tolerance is what carries the flips
   through, and it costs time: the fs window took 19 minutes to 392 ns against 7 minutes to
   384 ns at func's set-up, and the sf runs took 599 (chgtol 1e-16) and 844 (chgtol 1e-15,
-  reltol 1e-4) time points for the 20 ns cycle of row 0's write, so a whole func run would take
+  reltol 1e-4) time points for the 20 ns cycle of row 0's write against 176 at func's set-up,
+  and 192 and 270 s of CPU time for the first 70 ns against 71 s, so a whole func run would take
   well over an hour. reltol 1e-4 alone took about 3.8 times the CPU time of func's set-up on the
   cases window.
 - The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to 1.26 V,
