@@ -615,3 +615,8 @@ copies of func.sp and cases.sp, schematic, no samples):
   metastable event, and a larger write margin (write_time, wl-boost) would shorten it.
 - Fix: open. The decks keep reltol 1e-3 and the 200 ps largest step, with which tt and ff run
   through; the runs now end 1 ns after the last edge instead of a whole cycle later.
+  ``signoff sim signoff/bogret.toml func --corner tt`` on this tree: errors 0, access 2.701 ns,
+  wake 8.309 ns, read energy 2.89 pJ (as in CI), 1295 s at one core with the machine loaded,
+  12223 accepted time points, 92% of the transient time in device evaluation. The same command
+  also ran tt at -40 C and 85 C, which CI does not run: both stop with timestep too small
+  (123.9 ns at -40 C, in the write of row 4; 33.2 ns at 85 C, in the release read's wake).
