@@ -619,4 +619,5 @@ copies of func.sp and cases.sp, schematic, no samples):
   wake 8.309 ns, read energy 2.89 pJ (as in CI), 1295 s at one core with the machine loaded,
   12223 accepted time points, 92% of the transient time in device evaluation. The same command
   also ran tt at -40 C and 85 C, which CI does not run: both stop with timestep too small
-  (123.9 ns at -40 C, in the write of row 4; 33.2 ns at 85 C, in the release read's wake).
+  (123.9 ns at -40 C, 3.9 ns into the write of row 4; 33.2 ns at 85 C, 3.2 ns after CLK falls in
+  the first cycle, the release read).
