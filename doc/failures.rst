@@ -627,3 +627,78 @@ Footer: fingers and resistor segments not joined
 - Fix: a Metal2 bar joins every fm column, and the segments are placed by their origin
   (``getcell rhigh_segment child 0 0``). The next run passed DRC and LVS (3 devices after merging,
   3 ports).
+
+Whole-macro stops at fs, sf and ss: where they are, and the solver's part (function, attempt 7)
+-----------------------------------------------------------------------------------------------
+Runs saving every node in the last 8-12 ns before each stop (``signoff sim`` on development
+copies of func.sp and cases.sp, schematic, no samples):
+
+- func at fs 85 C (reltol 1e-3, 200 ps largest step): stops at 383.79 ns, 3.8 ns after the
+  release edge, while ISO falls (1.03 to 0.32 V in the last step) and READY rises. cases at ss
+  -40 C: stops at 522.99 ns, 3 ns after the entering edge, while ISO rises (0.17 to 0.88 V in
+  the last two steps) and READY falls. Neither stop is in a write's lift. In both, the steps
+  across ISO's edge were at the 200 ps limit, and the step then fell to 2.5e-22 s.
+- func at ss and sf -40 C (reltol 1e-4, 0.5 or 2 ns largest step): stops at 67.0 ns (ss, write
+  of row 1) and 45.2 ns (sf, write of row 0), and with 0.5 ns at ss at 226.9 ns (row 9). In each,
+  the lift has raised VS to 0.76 V, A of the eight cells taking a 1 has stood at 0.54 V (INV2's
+  trip) for about 2 ns, and their B, pushed to 1.26-1.30 V (VDD + 0.18-0.22 V) by the lift's
+  coupling through N11, falls through 0.6-0.7 V into the regenerative part of the flip. The step
+  had grown to 240-440 ps through the slow part of the flip.
+- "trouble with node clk" names no place. ngspice names the first node that fails its Newton
+  test, and CLK is the first node of the deck that no source fixes (VVDD, VCLK and RCLK come
+  first).
+- Also seen at every stop: the slave keeper midpoint (xs3_x) of the input latch whose Q rose
+  while CLK was high sits 0.25-0.33 V above VDD for nanoseconds, and stacked midpoints in the
+  input latches, stbyctl and rowctl sit 0.25-0.31 V below ground. These are charge injected into
+  nodes whose two devices are both off. They are real and the junctions bound them.
+- Cause: ngspice bounds the local error by charge, and its default charge tolerance (1e-14 C) is
+  five times a storage node's whole swing (2 fF x 1 V), so the cells' and the keepers' nodes
+  never shorten the step. The step grows through the slow part of a marginal flip (A barely above
+  INV2's trip, which is the open write margin at sf and ss, write_time) and through ISO's edge,
+  and Newton fails at the next point and at every shorter one.
+- Tried, each on the same window:
+
+  =====================================================  =========  ==================
+  set-up                                                 corner     result
+  =====================================================  =========  ==================
+  reltol 1e-4 (the configuration's), 200 ps              cases, ss  past 523 to 530 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns                        func, fs   past 384 to 392 ns
+  reltol 1e-4, 2 ns                                      func, ss   stops at 67.0 ns
+  reltol 1e-4, 0.5 ns                                    func, ss   past 67 to 72 ns
+  reltol 1e-4, 0.5 ns, whole run                         func, ss   stops at 226.9 ns
+  reltol 1e-4, 0.5 ns, whole run                         func, sf   stops at 45.2 ns
+  reltol 1e-4, 2 ns, rowctl's LN pull-down 1 um (not 4)  func, ss   past 67 to 90 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns                        func, sf   past 45 to 70 ns
+  reltol 1e-4, chgtol 1e-15, 0.5 ns                      func, sf   past 45 to 70 ns
+  reltol 1e-3, chgtol 1e-16, 2 ns, whole run             cases, ss  stops at 386.7 ns
+  reltol 1e-4, 2 ns, WL drivers on an ideal 1.20 V       func, ss   past 67 to 90 ns
+  =====================================================  =========  ==================
+
+  The last row is a development copy only (the wordline drivers' supply from an ideal source at
+  VDD + 0.12 V): row 1 writes in 2.89 ns instead of 4.26 ns, and the same set-up that stopped
+  at 67.0 ns runs on. Three different changes to the flip (a shorter step, a slower LN, a
+  stronger write) each carry the run past this one point, so a window shows little by itself.
+
+  Both sf runs wrote rows 0 and 1 right. A smaller charge tolerance is what carries the flips
+  through, and it costs time: the fs window took 19 minutes to 392 ns against 7 minutes to
+  384 ns at func's set-up, and the sf runs took 599 (chgtol 1e-16) and 844 (chgtol 1e-15,
+  reltol 1e-4) time points for the 20 ns cycle of row 0's write against 176 at func's set-up,
+  and 192 and 270 s of CPU time for the first 70 ns against 71 s, so a whole func run would take
+  well over an hour. reltol 1e-4 alone took about 3.8 times the CPU time of func's set-up on the
+  cases window.
+- The slower LN fall moved VS's rise only from 1.4 to 1.1 V/ns and B's peak from 1.28 to 1.26 V,
+  and the 0.5 ns step passes the same point without it, so it is not the cause and rowctl is
+  unchanged.
+- With chgtol 1e-16 the whole cases run at ss stops earlier than in CI (523 ns, at the entry):
+  at 386.7 ns, 6.7 ns into the write of 0xFFFF over 0x5555 in row 12, in that write's lift (its
+  nodes were not saved). No set-up tried carries ss through. What is left is the circuit: a
+  write of a 1 at ss and sf whose A stands at INV2's trip for nanoseconds is close to a
+  metastable event, and a larger write margin (write_time, wl-boost) would shorten it.
+- Fix: open. The decks keep reltol 1e-3 and the 200 ps largest step, with which tt and ff run
+  through; the runs now end 1 ns after the last edge instead of a whole cycle later.
+  ``signoff sim signoff/bogret.toml func --corner tt`` on this tree: errors 0, access 2.701 ns,
+  wake 8.309 ns, read energy 2.89 pJ (as in CI), 1295 s at one core with the machine loaded,
+  12223 accepted time points, 92% of the transient time in device evaluation. The same command
+  also ran tt at -40 C and 85 C, which CI does not run: both stop with timestep too small
+  (123.9 ns at -40 C, 3.9 ns into the write of row 4; 33.2 ns at 85 C, 3.2 ns after CLK falls in
+  the first cycle, the release read).
