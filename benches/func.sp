@@ -8,7 +8,7 @@ func: whole Bogret macro at 50 MHz, checkerboard and its inverse through standby
 .include $ROOT/spice/bogret.sp
 .include $ROOT/benches/func_stim.sp
 XMACRO CLK EN WE SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 bogret
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 bogret_drawn
 * Q LOADS
 XCQ0 Q0 0 cparasitic C=10f
 XCQ1 Q1 0 cparasitic C=10f

@@ -13,6 +13,7 @@ WORDS = 16
 BITS = 16
 VS_SET = 0.30           # V, node set of the rows' clamped sources
 MACRO = "xmacro.xcore"
+DRAWN_ROW = 15          # rowcrit in array_drawn (spice/gen_levels.py)
 
 
 def checkerboard(row):
@@ -115,12 +116,14 @@ def initial_state(stored):
     ic, ns = [], []
     for r in range(WORDS):
         row = f"{MACRO}.xarray.xrow{r}"
+        # the drawn row is one flat extracted netlist: its cells' nodes are xcN_a, its WL is inside
+        sep, wl = ("_", f"{row}.wl") if r == DRAWN_ROW else (".", f"{MACRO}.xarray.wl{r}")
         for c in range(BITS):
-            a, b = f"v({row}.xc{c}.a)", f"v({row}.xc{c}.b)"
+            a, b = f"v({row}.xc{c}{sep}a)", f"v({row}.xc{c}{sep}b)"
             hi, lo = (a, b) if (stored[r] >> c) & 1 else (b, a)
             ic.append(f"{hi}={{vdd}}")
             ns.append(f"{lo}={VS_SET}")
-        ns += [f"v({row}.vs)={VS_SET}", f"v({row}.vsb)={VS_SET}", f"v({MACRO}.xarray.wl{r})=0"]
+        ns += [f"v({row}.vs)={VS_SET}", f"v({row}.vsb)={VS_SET}", f"v({wl})=0"]
     ns += [f"v({MACRO}.bl{c})={{vdd}}" for c in range(BITS)]
     ns += [f"v({MACRO}.{n})=0" for n in ("vddp", "pre_n", "lift", "clkg", "ready", "rst_n", "stby_n")]
     ns += [f"v({MACRO}.{n})={{vdd}}" for n in ("iso", "stby")]
