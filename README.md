@@ -198,6 +198,8 @@ bench with no row not at all.
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors (project row standby_order), wake and entry times, READY time | 5 (every corner) | 0.2 | about 1 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
+| rowread (bogret_core) | the drawn row (rowcrit, extracted RC) reading sixteen 0s through its own WL driver and a row NOR; far bit BL15 with precharge, sense input stage and column load | trip_t_ns (row_read), wl_t_ns, bl100_t_ns, swing_mv, vs_mv, wl_read_mv, a_max_mv | 3 (tt, ss, ff) | about 0.1 | about 0.3 |
+| rules (bogret_core) | layout/rules.py on the GDS of rowcrit, colcrit and footer: N+ to substrate tie distance and the space beside wide metal | lu_b_max_um (tie_distance), lu_b_errors, wide_space_errors (wide_metal_space) | 1 (no corner), and 1 more for the planted fault | under 0.1 | under 0.1 |
 
 CI (`.ci/run` on a clean clone of 3eed454 with an empty HOME, 8 cores, 2026-12-25): **55 minutes**
 of wall time, over the aim of 45. pytest passed (24 tests), the planted fault
