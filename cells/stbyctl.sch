@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=13.36u pd=13.36u}
+as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 130 0 0 {name=l2 lab=VGB}
 C {lab_pin.sym} -20 100 0 0 {name=l3 lab=VDDP}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=VDD}
-T {VDDP sense: 6 um against the long stack trips above 90% of VDD} 60 140 0 0 0.2 0.2 {}
+T {VDDP sense: 4 um against the long stack trips near 90% of VDD} 60 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MSP2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -43,24 +43,24 @@ C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=HON}
 C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VSS}
 T {off with the header, so a low VDDP draws nothing} 1660 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MRP1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MRP1 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XR_p1}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=SLEEPQ}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VDD}
-T {NR = NOR(SLEEPQ, STBYD, VGB)} 2060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MRP2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {NR = NOR(SLEEPQ, STBYD, VGB), 1.2 um: NR follows VGB within 0.3 ns} 2060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MRP2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XR_p1}
 C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XR_p2}
 C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=STBYD}
 C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MRP3 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MRP3 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XR_p2}
 C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=NR}
 C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=VGB}
@@ -95,17 +95,17 @@ C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=ISO}
 C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=NR}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
 T {ISO into 150 fF of keepers and clamps} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=ISO}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=XI_n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=NR}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {wake path} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {wake path: 2 um} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=XI_n1}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=NR}
@@ -154,14 +154,14 @@ C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=XRS_n1}
 C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=ISO}
 C {lab_pin.sym} 1220 700 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MD1P l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MD1P l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1620 670 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1620 730 0 0 {name=l82 lab=ID1}
 C {lab_pin.sym} 1580 700 0 0 {name=l83 lab=ISO}
 C {lab_pin.sym} 1620 700 0 0 {name=l84 lab=VDD}
-T {entry delay ISO to STBY} 1660 740 0 0 0.2 0.2 {}
+T {entry delay ISO to STBY, off in standby: L 1} 1660 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MD1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -176,14 +176,14 @@ C {lab_pin.sym} 2420 670 0 0 {name=l89 lab=XD1_n1}
 C {lab_pin.sym} 2420 730 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=ISO}
 C {lab_pin.sym} 2420 700 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MD2P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MD2P l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=ISOD}
 C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=ID1}
 C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VDD}
-T {L 1 into CCD2: about 1 ns} 2860 740 0 0 0.2 0.2 {}
+T {into CCD2 (73 fF): ISO settles before STBY} 2860 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MD2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1620 1270 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 1620 1330 0 0 {name=l146 lab=E1}
 C {lab_pin.sym} 1580 1300 0 0 {name=l147 lab=STBY}
 C {lab_pin.sym} 1620 1300 0 0 {name=l148 lab=VDD}
-T {L 1 into CCE1: entry delay STBY to header off} 1660 1340 0 0 0.2 0.2 {}
+T {off in standby: L 1} 1660 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=ME1N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -294,23 +294,23 @@ C {lab_pin.sym} 2420 1270 0 0 {name=l153 lab=XE1_n1}
 C {lab_pin.sym} 2420 1330 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 2380 1300 0 0 {name=l155 lab=STBY}
 C {lab_pin.sym} 2420 1300 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=ME2P l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1300 0 0 {name=ME2P l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2820 1270 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 2820 1330 0 0 {name=l158 lab=STBYD}
 C {lab_pin.sym} 2780 1300 0 0 {name=l159 lab=E1}
 C {lab_pin.sym} 2820 1300 0 0 {name=l160 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=ME2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=ME2N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=STBYD}
 C {lab_pin.sym} 20 1630 0 0 {name=l162 lab=XE2_n1}
 C {lab_pin.sym} -20 1600 0 0 {name=l163 lab=E1}
 C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=ME2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=ME2N2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 420 1570 0 0 {name=l165 lab=XE2_n1}
 C {lab_pin.sym} 420 1630 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 380 1600 0 0 {name=l167 lab=E1}
@@ -434,23 +434,22 @@ C {lab_pin.sym} 420 2170 0 0 {name=l229 lab=XHD_m}
 C {lab_pin.sym} 420 2230 0 0 {name=l230 lab=VDDP}
 C {lab_pin.sym} 380 2200 0 0 {name=l231 lab=HG}
 C {lab_pin.sym} 420 2200 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CCD2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CCD2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 0 {name=l233 lab=ISOD}
 C {lab_pin.sym} 800 2230 0 0 {name=l234 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CCE1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2170 0 0 {name=l235 lab=E1}
-C {lab_pin.sym} 1200 2230 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CCE2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2200 0 0 {name=CCE2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2170 0 0 {name=l237 lab=STBYD}
 C {lab_pin.sym} 1600 2230 0 0 {name=l238 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=CCW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 2000 2170 0 0 {name=l239 lab=HG}
 C {lab_pin.sym} 2000 2230 0 0 {name=l240 lab=VSS}
 T {header gate wire, about 100 um} 2060 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 2200 0 0 {name=CDEC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 2200 0 0 {name=CDEC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 2170 0 0 {name=l241 lab=VDDP}
 C {lab_pin.sym} 2400 2230 0 0 {name=l242 lab=VSS}
-T {VDDP decoupling, 3 pF (2025 um2): off with the domain, so its leakage is gone in standby} 2460 2240 0 0 0.2 0.2 {}
+T {VDDP decoupling, 0.6 pF: more slows the wake ramp, and the header sets a long read's droop} 2460 2240 0 0 0.2 0.2 {}
+T {on in standby, L 0.3 into CCE2: entry delay STBY to header off} 2860 1340 0 0 0.2 0.2 {}
+T {0.6 um: STBYD low within 1 ns at a wake} 60 1640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 2500 0 0 {name=p1 lab=SLEEPQ}
 C {opin.sym} -300 2540 0 0 {name=p2 lab=STBY}
 C {opin.sym} -300 2580 0 0 {name=p3 lab=STBY_N}
