@@ -42,24 +42,24 @@ C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=XM1_x}
 C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=MB}
 C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=CLK}
 C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MM1Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MM1Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=MB}
 C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XM1_y}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=CKB}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MM1Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MM1Nd1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XM1_y}
 C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XM1_z}
 C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VSS}
 T {D stacked: D = 0 in standby} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XM1_z}
 C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=D}
@@ -71,16 +71,16 @@ C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l34 lab=M}
 C {lab_pin.sym} -20 400 0 0 {name=l35 lab=MB}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM2N1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=M}
 C {lab_pin.sym} 420 430 0 0 {name=l38 lab=XM2_n1}
 C {lab_pin.sym} 380 400 0 0 {name=l39 lab=MB}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MM2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MM2N2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=XM2_n1}
 C {lab_pin.sym} 820 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l43 lab=MB}
@@ -100,16 +100,16 @@ C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=XM3_x}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=MB}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=CKB}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MM3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MM3Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=MB}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=XM3_y}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=CLK}
 C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MM3Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MM3Nd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=XM3_y}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=M}
@@ -180,24 +180,24 @@ C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=XS3_x}
 C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=SB}
 C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=CLK}
 C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MS3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MS3Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 20 970 0 0 {name=l97 lab=SB}
 C {lab_pin.sym} 20 1030 0 0 {name=l98 lab=XS3_y}
 C {lab_pin.sym} -20 1000 0 0 {name=l99 lab=CKB}
 C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MS3Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MS3Nd1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 420 970 0 0 {name=l101 lab=XS3_y}
 C {lab_pin.sym} 420 1030 0 0 {name=l102 lab=XS3_z}
 C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=Q}
 C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VSS}
 T {Q stacked: Q = 0 in standby} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nd2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 820 970 0 0 {name=l105 lab=XS3_z}
 C {lab_pin.sym} 820 1030 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=Q}

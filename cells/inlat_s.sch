@@ -42,24 +42,24 @@ C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=XM1_x}
 C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=MB}
 C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=CLK}
 C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MM1Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MM1Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=MB}
 C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XM1_y}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=CKB}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MM1Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=MM1Nd1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XM1_y}
 C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XM1_z}
 C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VSS}
 T {D stacked: D = 0 in standby} 2460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2820 70 0 0 {name=l29 lab=XM1_z}
 C {lab_pin.sym} 2820 130 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 2780 100 0 0 {name=l31 lab=D}
@@ -71,16 +71,16 @@ C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l34 lab=M}
 C {lab_pin.sym} -20 400 0 0 {name=l35 lab=MB}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM2N1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MM2N1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=M}
 C {lab_pin.sym} 420 430 0 0 {name=l38 lab=XM2_n1}
 C {lab_pin.sym} 380 400 0 0 {name=l39 lab=MB}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MM2N2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MM2N2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=XM2_n1}
 C {lab_pin.sym} 820 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l43 lab=MB}
@@ -100,16 +100,16 @@ C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=XM3_x}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=MB}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=CKB}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MM3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MM3Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=MB}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=XM3_y}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=CLK}
 C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MM3Nd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MM3Nd l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=XM3_y}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=M}
@@ -170,7 +170,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 2420 670 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 2420 730 0 0 {name=l90 lab=XS3_x}
-C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=Q}
+C {lab_pin.sym} 2380 700 0 0 {name=l91 lab=QI}
 C {lab_pin.sym} 2420 700 0 0 {name=l92 lab=VDD}
 T {slave keeper, on in standby} 2460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MS3Pc l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -180,36 +180,51 @@ C {lab_pin.sym} 2820 670 0 0 {name=l93 lab=XS3_x}
 C {lab_pin.sym} 2820 730 0 0 {name=l94 lab=SB}
 C {lab_pin.sym} 2780 700 0 0 {name=l95 lab=CLK}
 C {lab_pin.sym} 2820 700 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MS3Nc l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MS3Nc l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 20 970 0 0 {name=l97 lab=SB}
 C {lab_pin.sym} 20 1030 0 0 {name=l98 lab=XS3_y}
 C {lab_pin.sym} -20 1000 0 0 {name=l99 lab=CKB}
 C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MS3Nd1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MS3Nd1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 420 970 0 0 {name=l101 lab=XS3_y}
 C {lab_pin.sym} 420 1030 0 0 {name=l102 lab=XS3_z}
-C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=Q}
+C {lab_pin.sym} 380 1000 0 0 {name=l103 lab=QI}
 C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VSS}
 T {Q stacked: Q = 0 in standby} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nd2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MS3Nd2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 820 970 0 0 {name=l105 lab=XS3_z}
 C {lab_pin.sym} 820 1030 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=Q}
+C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=QI}
 C {lab_pin.sym} 820 1000 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CCM model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l109 lab=MB}
-C {lab_pin.sym} 1200 1030 0 0 {name=l110 lab=VSS}
-T {holds MB low while VDD ramps, so M powers up 1} 1260 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CCS model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l111 lab=SB}
-C {lab_pin.sym} 1600 1030 0 0 {name=l112 lab=VSS}
-T {holds SB low while VDD ramps, so Q powers up 1 (asleep)} 1660 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MQIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1220 970 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1220 1030 0 0 {name=l110 lab=QI}
+C {lab_pin.sym} 1180 1000 0 0 {name=l111 lab=SB}
+C {lab_pin.sym} 1220 1000 0 0 {name=l112 lab=VDD}
+T {keeper from QI, not from the loaded Q, so the latch powers up with Q = 1 (asleep)} 1260 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MQIN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 1620 970 0 0 {name=l113 lab=QI}
+C {lab_pin.sym} 1620 1030 0 0 {name=l114 lab=XQI_n1}
+C {lab_pin.sym} 1580 1000 0 0 {name=l115 lab=SB}
+C {lab_pin.sym} 1620 1000 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MQIN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+C {lab_pin.sym} 2020 970 0 0 {name=l117 lab=XQI_n1}
+C {lab_pin.sym} 2020 1030 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1980 1000 0 0 {name=l119 lab=SB}
+C {lab_pin.sym} 2020 1000 0 0 {name=l120 lab=VSS}
+T {QI stacked: QI = 1 in standby} 2060 1040 0 0 0.2 0.2 {}
 C {ipin.sym} -300 1300 0 0 {name=p1 lab=D}
 C {ipin.sym} -300 1340 0 0 {name=p2 lab=CLK}
 C {opin.sym} -300 1380 0 0 {name=p3 lab=Q}
