@@ -118,16 +118,16 @@ C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=READY}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=ISO}
 C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VDD}
 T {READY into 20 fF} 2460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MRDN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MRDN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=READY}
 C {lab_pin.sym} 2820 430 0 0 {name=l62 lab=XRD_n1}
 C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=ISO}
 C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MRDN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MRDN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XRD_n1}
 C {lab_pin.sym} 20 730 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 700 0 0 {name=l67 lab=ISO}
@@ -140,16 +140,16 @@ C {lab_pin.sym} 420 730 0 0 {name=l70 lab=RST_N}
 C {lab_pin.sym} 380 700 0 0 {name=l71 lab=ISO}
 C {lab_pin.sym} 420 700 0 0 {name=l72 lab=VDD}
 T {RST_N into 20 fF} 460 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MRSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MRSN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 820 670 0 0 {name=l73 lab=RST_N}
 C {lab_pin.sym} 820 730 0 0 {name=l74 lab=XRS_n1}
 C {lab_pin.sym} 780 700 0 0 {name=l75 lab=ISO}
 C {lab_pin.sym} 820 700 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MRSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MRSN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=XRS_n1}
 C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=ISO}
@@ -396,14 +396,14 @@ C {lab_pin.sym} 1620 1870 0 0 {name=l209 lab=XH2_n}
 C {lab_pin.sym} 1620 1930 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 1580 1900 0 0 {name=l211 lab=H1}
 C {lab_pin.sym} 1620 1900 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MHGP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MHGP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 2020 1870 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 2020 1930 0 0 {name=l214 lab=HG}
 C {lab_pin.sym} 1980 1900 0 0 {name=l215 lab=H2}
 C {lab_pin.sym} 2020 1900 0 0 {name=l216 lab=VDD}
-T {header off at entry, not timed} 2060 1940 0 0 0.2 0.2 {}
+T {header off at entry, not timed: 0.5 um, its gate tunnels in standby} 2060 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MHGN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=9.36u pd=9.36u}
@@ -450,6 +450,8 @@ C {lab_pin.sym} 2400 2230 0 0 {name=l242 lab=VSS}
 T {VDDP decoupling, 0.6 pF: more slows the wake ramp, and the header sets a long read's droop} 2460 2240 0 0 0.2 0.2 {}
 T {on in standby, L 0.3 into CCE2: entry delay STBY to header off} 2860 1340 0 0 0.2 0.2 {}
 T {0.6 um: STBYD low within 1 ns at a wake} 60 1640 0 0 0.2 0.2 {}
+T {0.2 um: on in standby, where its gate current loads ISO} 2860 440 0 0 0.2 0.2 {}
+T {0.2 um, as READY's} 860 740 0 0 0.2 0.2 {}
 C {ipin.sym} -300 2500 0 0 {name=p1 lab=SLEEPQ}
 C {opin.sym} -300 2540 0 0 {name=p2 lab=STBY}
 C {opin.sym} -300 2580 0 0 {name=p3 lab=STBY_N}
