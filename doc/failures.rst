@@ -270,11 +270,77 @@ stbyctl: READY 7.4 ns after the release at ss, with the 3 pF decoupling inside
   4 pF, after a 0.9 ns driver chain), and the sense's output VGB then falls slowly, because the
   6 um sense PMOS's own drain loads the weak long NMOS stack that pulls it down. The header gate's
   pull-down, cut from 6 to 4 um for standby, added 0.14 ns.
-- Tried (development copy): READY and RST_N driven from NR through a small inverter instead of
-  from the loaded ISO, and the sense PMOS at 8 um so that it trips nearer 90%: 7.20 ns at ss
+- Attempt 1 (development copy): READY and RST_N driven from NR through a small inverter instead
+  of from the loaded ISO, and the sense PMOS at 8 um so that it trips nearer 90%: 7.20 ns at ss
   (order_errors 0), a release 20 ns into an entry 4.72 ns. Not taken for 0.24 ns.
-- Fix: open. The ramp alone is 6.0 ns, so READY near 5 ns needs a header about 1.4 times wider
-  (about 3 nA more at ff) or less capacitance on VDDP, and a two-stage VDDP sense.
+- Attempt 2: the ramp is a charge of the VDDP capacitance at the header's saturation current
+  (about 0.25 V/ns at ss), so the decoupling went from 3.04 pF to 0.60 pF (20 x 20 um). The header
+  gate's own table gives the cost: 63 against 59 mV of droop in a 3 ns read at ss, because the
+  header's resistance, not the decoupling, sets a long read's droop. With the 7 x 7 um MIM now
+  on STBYD (next entry) STBYD's fall became the last input of NR, so its pull-down went to 0.6 um;
+  NR's PMOS stack went to 1.2 um, ISO's pull-down to 2 um and the sense PMOS to 4 um (it trips near
+  90% with the faster ramp, and its gate tunnels less in standby). ``stbyctl --corner ss,tt,ff,sf,fs``: READY 4.89 (ss), 3.50 (tt), 2.87 (ff), 4.00 (sf),
+  3.30 ns (fs) after the release, VDDP at 90% of VDD 3.15 ns after it at ss, VDDP at READY's 10%
+  crossing 1.062 V (98% of VDD) at ss, lowest VDDP in the bench's read 1.004 V at ss (1.0085 V
+  before), order_errors 0 at all five. Met (the aim of about 5 ns).
+- Not done here: the sequencer still starts the release read at READY. Precharge release and
+  decode under the header's ramp are the sequencer's, and func's wake_t_ns at ss, -40 C is not
+  shown while func stops there (function).
+
+stbyctl and inlat_s: delay MIMs below the model's 7 um side (mim-minimum)
+-------------------------------------------------------------------------
+- Seen: stbyctl's three entry delays (ISOD, E1, STBYD) and inlat_s's power-up bias (MB, SB) were
+  2 x 2 um cap_cmim devices, below the 7 um side that the kit's MIM model is made for, so their
+  delay was simulated outside its range.
+- Fix in stbyctl: E1's capacitor is dropped, and ISOD and STBYD each get a 7 x 7 um MIM (73.5 fF).
+  The delay is set where the driving device is on in standby, so its size costs no off-current:
+  ISOD's pull-up 0.15/0.2 um and STBYD's pull-up 0.15/0.3 um set the entry delays, while STBYD's
+  0.6 um pull-down keeps its fall at a wake within 1 ns. First try (7 x 7 um with the old long
+  pull-ups): STBY 15.4 ns after SLEEPQ at ss and the header not off within the bench, so no entry
+  figure. ``stbyctl --corner ss,tt,ff,sf,fs`` after the fix: ISO at 90% to STBY at 10% 3.62 (ss),
+  1.80 (tt), 0.95 (ff), 2.42 (sf), 1.41 ns (fs); STBY at 90% to the header gate at 10% 7.83 (ss),
+  5.15 (tt), 3.70 ns (ff); order_errors 0 at all five. The header now turns off 18.1 ns after
+  SLEEPQ at ss (9.2 ns before); entry is not timed, and a release 20 ns into an entry is benched.
+- Fix in inlat_s: no capacitor (next entry).
+
+inlat_s: powers up awake without its MIMs
+-----------------------------------------
+- Seen: a new power-up deck (``standby_powerup``: VDD from 0 in 10 ns and in 1 us, CLK held low or
+  high through 200 ohm, D low, SLEEPQ into stbyctl) with the two 2 x 2 um MIMs removed: with CLK low
+  SLEEPQ came up at 0 (awake) in both ramps, powerup_errors 2 at tt, ff, sf and fs, 3 at ss. A
+  7 x 7 um MIM on SB instead slows the release (CLK to SLEEPQ falling at ss, -40 C) from 0.55 to
+  5.0 ns, and one from Q to VDD to 2.3 ns; the 2 x 2 um pair itself cost 0.45 ns there.
+- Cause: with CLK low the slave loop decides the power-up state, and its keeper was gated by Q,
+  which carries the output load (about 10 fF). Q lags VDD in the ramp, so the keeper pulls SB up
+  and Q settles at 0. A wider Q pull-up (1.0/0.13 um) did not change it.
+- Fix: the keeper is gated by an internal inverter QI (0.3/0.13 um PMOS, 0.2 um NMOS stack) that
+  carries no load, so QI rises with VDD, the keeper holds SB low and Q comes up 1. The master and
+  slave keeper NMOS went from 0.15 to 0.2 um in both latches (a 0.2 um device leaks less than a
+  0.15 um one, and these are not on the CLK to Q path). ``standby_powerup --corner
+  tt,ss,ff,sf,fs``: powerup_errors 0 at all five. CLK to SLEEPQ at ss, -40 C (10 fF): 0.61 ns
+  falling (0.95 ns with the 2 x 2 um MIMs), 0.46 ns rising. inlat_s in standby at ff, 85 C (one
+  latch, operating point): 1.44 nA against 1.28 nA before (QI's stack); inlat with D = 0
+  1.29 nA against 1.39 nA.
+- Note: during the 10 ns ramp READY follows VDD to 0.74-1.01 V while ISO's 150 fF charges, with
+  VDDP near zero and the sequencer's clock gated by SLEEPQ; the deck counts READY from 10 ns after
+  the ramp.
+
+Standby: control and columns over their lines (periphery-lines)
+----------------------------------------------------------------
+- Seen: ``standby --corner ff`` meets the row in total (96.44 nA), but control draws 19.01 nA
+  against its 6 nA line (the header alone 7.6 nA), columns 7.11 nA against 4 nA and the latches
+  10.25 nA against 8.4 nA.
+- Cause: an operating point of each cell alone in its standby state (doc/gates/leakage.rst) puts
+  7.8 nA in the header, 1.74 nA in its gate's pull-down and 0.3-0.9 nA in each FSM stage's one off
+  device; several devices that are on in standby were wide (READY and RST_N pull-downs 0.6 um, the
+  header gate's pull-up 2 um, the sense PMOS 6 um) and tunnel through their gates. In the latches
+  the 0.15 um NMOS stacks leak more than 0.2 um ones would.
+- Attempt 1: READY and RST_N pull-downs 0.2 um, the HG pull-up 0.5 um, the sense PMOS 4 um (with
+  the READY changes above), the latches' master and keeper NMOS 0.2 um and inlat_s's QI (power-up).
+  ``standby --corner ff``: 95.22 nA (all 0; checkerboard 91.15, all 1 87.31), array 60.07, columns
+  7.11, latches 9.82, control 18.22 nA, VGA 407 mV, no stored bit changed. Lines still missed:
+  control by 12.2 nA (the header and liftgen, 9.7 nA, are above the line alone), columns by 3.1 nA
+  (cells of the column, not changed here), latches by 1.4 nA.
 
 hsnm: a fresh operating point at the settled level lost the word (bench fault)
 ------------------------------------------------------------------------------

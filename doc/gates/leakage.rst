@@ -51,40 +51,54 @@ Standby ledger
 --------------
 
 Each always-on line is written as off paths x width x the table's current (ff, 1.32 V, 85 C), and
-set beside the standby bench's split (``standby --corner ff``, all 0, the worst word: 94.78 nA).
+set beside the standby bench's split (``standby --corner ff``, all 0, the worst word: 95.22 nA).
 Gate currents are the on devices' gate area x 4836 pA/um2 (NMOS) or 435 pA/um2 (PMOS). Where the
-macro's own operating point gave a device's current, that figure is in the last column.
+macro's own operating point gave a device's current, that figure is in the last column. Device
+figures below come from an operating point of the cell alone in its standby state (``.op`` at ff,
+85 C, each device's drain and gate currents printed), with the bench's loads as ideal capacitors.
 
-Input latches (seven, CLK low; six hold 0 and the SLEEP latch holds 1):
+Input latches (seven, CLK low; six hold 0 and the SLEEP latch holds 1) and the clock gate:
 
-- off NMOS stacks: clock inverter, master input, master keeper, slave input, slave keeper: 5 x
-  0.15 um x 401 pA/um = 0.30 nA;
-- off PMOS: master inverter 0.15/1.0 um, 0.06 nA; Q stage 0.3/0.3 um, about 0.3 nA;
-- on NMOS gates: six of 0.15/0.13 um, 6 x 0.094 = 0.57 nA;
-- about 1.23 nA a latch; measured 1.39 nA (D = 0) and 1.28 nA (D = 1) alone, 9.73 nA for the seven
-  in the bench, against the budget's 8.4 nA.
+- off NMOS stacks: clock inverter, master input, master keeper, slave input, slave keeper, 0.12 to
+  0.16 nA each; a 0.15 um NMOS leaks more than a 0.20 um one (0.53 against 0.43 nA alone, 0.16
+  against 0.12 nA as a stack of two), so the master and the slave keeper, which are not on the CLK
+  to Q path, are 0.2 um;
+- off PMOS: master inverter 0.15/1.0 um, 0.05 nA; Q stage 0.3/0.3 um, 0.26 nA;
+- on NMOS gates: about 0.01 nA each for 0.15-0.2 um;
+- inlat alone: 1.29 nA with D = 0 (1.39 nA at 0.15 um), 1.29 nA with D = 1; inlat_s with
+  D = Q = 1: 1.44 nA, which includes QI's off stack (the power-up fix);
+- in the bench: 9.82 nA for the seven latches and clkgate, against the budget's 8.4 nA.
 
-Control (stbyctl with the header, and liftgen, 18.67 nA in the bench):
+Control (stbyctl with the header, and liftgen, 18.22 nA in the bench). stbyctl alone draws
+16.61 nA in its standby state:
 
-- header, two stacked 40/0.3 um PMOS: 7.6 nA (the macro's operating point);
-- header gate pull-down, two stacked 4 um NMOS: 4 x 0.48 nA = 1.9 nA;
-- ISO's loads, about 50 keeper and clamp NMOS gates on in standby: 2.1 nA through ISO's driver;
-- VDDP sense PMOS 6/0.13 um, on with its gate on the collapsed VDDP: 0.59 nA of gate current and
-  0.53 nA through the sense stack;
-- output drivers off in standby (READY, RST_N 0.6/0.3 um, STBY_N 1/0.3 um): about 1.2 nA;
-- the rest of the FSM, eleven gates with stacked or long off devices: about 3 nA;
-- liftgen's PMOS from VDDP: 1.9 nA;
-- about 18.3 nA against the budget's 6 nA for stbyctl with the header and 4 nA for the FSM: the
-  header alone is above its line, and a smaller header slows the wake (READY at ss).
+- header, two stacked 40/0.3 um PMOS: 7.57 nA of channel and 0.23 nA of gate current;
+- header gate pull-down, two stacked 4 um NMOS: 1.74 nA;
+- ISO's pull-down, two stacked 2 um NMOS: 0.87 nA;
+- output and driver stages with one off device each (STBY_N 0.78, STBY 0.64, H2 0.66, HON 0.61,
+  SBN 0.59, READY 0.42, RST_N 0.42, H1 0.37, NR 0.31 nA): 4.8 nA;
+- VDDP sense: the 4 um PMOS on with its gate on the collapsed VDDP, 0.40 nA of gate current and
+  0.43 nA through the sense stack;
+- the rest (ID1, ISOD, E1, STBYD): about 0.4 nA;
+- in the macro ISO also carries the gate current of about 50 keeper and clamp NMOS (about 2 nA),
+  and liftgen's PMOS from VDDP draws 1.9 nA;
+- about 18 nA against the budget's 6 nA for stbyctl with the header and 4 nA for the FSM: the
+  header alone is above its line. Per micron a PMOS's off-current and drive fall together from
+  L = 0.3 to 1 um (545, 333, 192 pA/um at 0.3, 0.5, 1.0 um), so no length buys a better ratio,
+  and every FSM stage that switches at a wake keeps its one off device.
 
-Columns (sixteen, 7.07 nA in the bench, 0.44 nA a column through the precharge PMOS):
+Columns (sixteen, 7.11 nA in the bench, 0.44 nA a column through the precharge PMOS; one column's
+operating point gives 0.35 nA in the precharge PMOS without the cells):
 
 - write driver's output stack, three 0.9 um NMOS off: 0.9 x 228 pA/um = 0.21 nA (0.195 nA
   measured);
-- write driver's 1/0.13 um output PMOS on with its gate on the collapsed VDDP: 0.09 nA of gate
+- write driver's 1/0.13 um output PMOS on with its gate on the collapsed VDDP: 0.095 nA of gate
   current;
+- sense stage and Q clamp: about 0.03 nA of gate current;
 - sixteen cells' access devices (0.45/0.5 um, gate at 0, drain at VDD): 9 pA each, 0.15 nA;
 - against the budget's 4 nA: the write driver's stack is sized for the write of a 0 and stays.
+  Every bitline is held at VDD in standby, so each column keeps a full-VDD off stack and sixteen
+  access devices; only a bitline left to settle below VDD in standby would cut both.
 
 Array (cells, row controllers, WL keepers; 59.31 nA in the bench, VS 618 mV, VGA 405 mV): the
 clamp's level follows the array's own current through RGA, so the array's line is the bench's
