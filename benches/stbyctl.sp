@@ -2,9 +2,7 @@ stbyctl: entry and wake orderings, release during entry, wake from a collapsed V
 .param tr = 100p
 VDD VDD 0 {vdd}
 * INSTANCE A: starts asleep, VDD through a meter
-* Loads: STBY_N the gates of the footer and the sixteen rows' 40 um ground switches (0.9 pF), ISO the
-* keepers and clamps, READY and RST_N the sequencer, VDDP the domain's devices and wires (1 pF) and its
-* mean current at 50 MHz (20 kohm)
+* loads of the macro: rows and footer on STBY_N, keepers on ISO, the VDDP domain at 50 MHz
 VMA VDD VDDA 0
 XA ASQ ASTBY ASTBYN AISO ARDY ARSTN AVDDP VDDA 0 stbyctl
 VSA ASQ 0 pwl(0 {vdd} 2n {vdd} {2n+tr} 0 40n 0 {40n+tr} {vdd} 60n {vdd} {60n+tr} 0)
