@@ -56,7 +56,7 @@ C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=XM1_y}
 C {lab_pin.sym} 2420 130 0 0 {name=l26 lab=XM1_z}
 C {lab_pin.sym} 2380 100 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 2420 100 0 0 {name=l28 lab=VSS}
-T {D stacked: D = 0 in standby} 2460 140 0 0 0.2 0.2 {}
+T {D stacked: D = 0 in standby; master and keeper NMOS 0.2 um, which leak less than 0.15 um} 2460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MM1Nd2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
