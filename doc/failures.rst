@@ -354,8 +354,8 @@ stbyctl: a slow header turn-off lifted VDDP 47 mV above VDD at entry
   VDDP down, and the turn-off then lifts both header nodes.
 - Fix: the HG pull-up back at 2 um. The same shortened run: VDDP at most 12 mV above VDD, at the
   entering edge; the whole ``cases --corner tt``: 0 wrong bits, wake 7.61 ns, access 2.78 ns, VDDP
-  at most 17.2 mV above VDD (1217 mV in the third sleep). With 3 pF the earlier runs stayed within
-  5 mV, so about 12 mV of this is the smaller decoupling's. The 3 pF decoupling with this tree could not be compared: that run stopped at
+  at most 17.2 mV above VDD (1217 mV in the third sleep). Earlier runs with 3 pF stayed within 5 mV;
+  the smaller decoupling is the likely difference, not shown by a run of this tree. The 3 pF decoupling with this tree could not be compared: that run stopped at
   25.7 ns (timestep too small at clk).
 
 hsnm: a fresh operating point at the settled level lost the word (bench fault)
