@@ -396,14 +396,14 @@ C {lab_pin.sym} 1620 1870 0 0 {name=l209 lab=XH2_n}
 C {lab_pin.sym} 1620 1930 0 0 {name=l210 lab=VSS}
 C {lab_pin.sym} 1580 1900 0 0 {name=l211 lab=H1}
 C {lab_pin.sym} 1620 1900 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MHGP l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1900 0 0 {name=MHGP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2020 1870 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 2020 1930 0 0 {name=l214 lab=HG}
 C {lab_pin.sym} 1980 1900 0 0 {name=l215 lab=H2}
 C {lab_pin.sym} 2020 1900 0 0 {name=l216 lab=VDD}
-T {header off at entry, not timed: 0.5 um, a 2 um pull-up stopped cases at ff at the turn-off} 2060 1940 0 0 0.2 0.2 {}
+T {header off at entry: 1 um, as a slower edge lifted VDDP above VDD and 2 um stopped cases at ff} 2060 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MHGN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=9.36u pd=9.36u}

@@ -51,7 +51,7 @@ Standby ledger
 --------------
 
 Each always-on line is written as off paths x width x the table's current (ff, 1.32 V, 85 C), and
-set beside the standby bench's split (``standby --corner ff``, all 0, the worst word: 95.22 nA).
+set beside the standby bench's split (``standby --corner ff``, all 0, the worst word: 95.30 nA).
 Gate currents are the on devices' gate area x 4836 pA/um2 (NMOS) or 435 pA/um2 (PMOS). Where the
 macro's own operating point gave a device's current, that figure is in the last column. Device
 figures below come from an operating point of the cell alone in its standby state (``.op`` at ff,
@@ -69,11 +69,11 @@ Input latches (seven, CLK low; six hold 0 and the SLEEP latch holds 1) and the c
   D = Q = 1: 1.44 nA, which includes QI's off stack (the power-up fix);
 - in the bench: 9.82 nA for the seven latches and clkgate, against the budget's 8.4 nA.
 
-Control (stbyctl with the header, and liftgen, 18.22 nA in the bench). stbyctl alone draws
-16.61 nA in its standby state:
+Control (stbyctl with the header, and liftgen, 18.31 nA in the bench). stbyctl alone draws
+16.69 nA in its standby state:
 
 - header, two stacked 40/0.3 um PMOS: 7.57 nA of channel and 0.23 nA of gate current;
-- header gate pull-down, two stacked 4 um NMOS: 1.74 nA (its pull-up is 0.5 um, because at 2 um
+- header gate pull-down, two stacked 4 um NMOS: 1.74 nA (its pull-up is 1 um, because at 2 um
   its gate tunnelled 0.34 nA);
 - ISO's pull-down, two stacked 2 um NMOS: 0.87 nA;
 - output and driver stages with one off device each (STBY_N 0.78, STBY 0.64, H2 0.66, HON 0.61,
