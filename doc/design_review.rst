@@ -43,8 +43,10 @@ Faults of the plan
        20 mV, and read SNM is met with it. Met
    * - R5
      - one header cannot be both small and strong
-     - two stacked PMOS 40/0.3 um; 3 pF MIM decoupling on VDDP inside stbyctl (45 x 45 um)
-     - header gate on kit devices: 8.26 nA off at ff, VDDP ramp to 90% in 6.08 ns at ss. The
+     - two stacked PMOS 40/0.3 um; MIM decoupling on VDDP inside stbyctl, 3 pF (45 x 45 um),
+       then 0.60 pF (20 x 20 um) for a faster wake
+     - header gate on kit devices: 8.26 nA off at ff. With 0.60 pF VDDP reaches 90% 3.18 ns after
+       the release at ss and the lowest VDDP under the stbyctl bench's read is 1.004 V (dev). The
        header's share is over its line (periphery-lines), the total standby row is met
    * - R6
      - the clamp level has three values (settled, start-up peak, lift)
@@ -61,7 +63,8 @@ Faults of the plan
      - the standby state had two owners
      - one always-on FSM in stbyctl, READY = VDDP good and awake, the macro powers up asleep
      - stbyctl bench at five corners: order_errors 0 (dev); func and cases start from the asleep
-       DC solution
+       DC solution; standby_powerup (the SLEEP latch and stbyctl from a zero supply, 10 ns and 1 us
+       ramps, CLK low and high): 0 errors at five corners (dev, project row)
    * - R9
      - a write on the release edge was dropped silently
      - the release cycle serves a read or nothing; wr_ok keeps the gated clock's first edge from
@@ -118,14 +121,15 @@ Review of the first cut
      - CI runs 85 minutes
      - func from a DC start with a 2 ns largest step and 68 edges; the other cases in cases;
        write1 from a DC start; standby one pattern after another
-     - README lists each bench's cost and CI's wall time. **Open**: func about 30 core-minutes a
-       run with the 200 ps step that the merged design needs, seven runs (func-cost)
+     - README lists each bench's cost and CI's wall time. **Open**: func 21.6 core-minutes a run
+       at tt on the schematic and about 28 with the drawn cells extracted, seven runs (func-cost)
    * - R18
      - the wake at slow and cold leaves no room for the read
      - the release cycle's WL starts at READY without the decode delay
-     - cases at ss, -40 C: wake 8.17 ns (dev, before the write path was merged); func's
-       long-sleep wake at ss is not shown (function pending at ss); READY 7.44 ns at ss
-       (stbyctl-ready)
+     - READY 4.92 ns after the release at ss with 0.60 pF on VDDP (stbyctl, dev); cases wake
+       7.61 ns at tt on the schematic, 10.47 ns with the drawn cells extracted (dev); func's
+       long-sleep wake at ss is not shown (function pending at ss). Starting precharge and decode
+       under the header's ramp is not done. **Open** (wake_time)
    * - R19
      - the lift rail and switch cannot deliver the diode level at slow and cold
      - shunt liftgen; a PMOS at Vsg = VLIFT passes only 0.5 uA/um at ss, so each row has its own
@@ -144,18 +148,21 @@ Review of the first cut
    * - R22
      - the wake's 2.0 ns ramp is not a bench figure
      - READY from the stbyctl bench
-     - stbyctl: READY 7.44 ns at ss, 5.41 ns at tt (dev). **Open** (stbyctl-ready)
+     - stbyctl: READY 4.92 ns at ss, 3.53 ns at tt, 2.89 ns at ff (dev). Met
    * - R23
      - splitting func cuts no work
      - func's main sequence from the asleep DC solution (68 edges), the other cases in cases
        (37 edges)
-     - func about 30 core-minutes a run (CI). **Open** with func-cost
+     - func 21.6 core-minutes at tt on the schematic (dev). **Open** with func-cost
    * - R24
      - after entry the clock still drives a floating VDDP
      - clkgate gates the sequencer's clock on the always-on side; vddpclr clears VDDP in standby
      - func at tt and ff runs through in CI with 0 wrong bits, VDDP at most 0.9 mV above VDD
-       (dev). Fixed. func at fs, sf and ss -40 C stops in a write's lift, a different cause
-       (function pending)
+       (dev). Fixed. func at fs stops at a wake's ISO edge (383.8 ns) and at sf and ss in the slow
+       flip of a write of 1s: the step grows through that flip and ISO's edges, which ngspice's
+       default charge tolerance does not see (function attempt 7 in doc/failures.rst, open). With
+       0.60 pF on VDDP, VDDP rises 17-20 mV above VDD at the header's turn-off (cases at tt and
+       ff, dev; vddp-entry-overshoot)
    * - R25
      - VGA's resistor sets a time constant of microseconds, so VS is far below its settled level
        at ff and fs long after entry

@@ -55,3 +55,9 @@ The switched-resistor read draws less than the ideal current source did where VD
 droops are smaller than the table above; the ramp and READY are slower than with the ideal
 decoupling behind 50 ohm, because the MIM now sits on VDDP itself and the header gate's pull-down
 is 4 um instead of 6 um.
+
+The 3 pF was then cut to 0.60 pF (a 20 x 20 um MIM) so that READY comes within about 5 ns of the
+release at ss. ``stbyctl --corner ss`` (schematic): VDDP at 90% 3.18 ns after the release (6.04 ns
+with 3 pF), READY 4.92 ns, lowest VDDP under the bench's read 1.004 V (1.0085 V with 3 pF). The
+cost is a VDDP overshoot of 17-20 mV above VDD at the header's turn-off in ``cases`` at tt and ff
+(under 5 mV with 3 pF), listed as vddp-entry-overshoot.

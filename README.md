@@ -39,7 +39,7 @@ VDD -| inlat x7 (VDD)    |--------->| seq (stdcells on VDDP, reset    |
 Always on (VDD): bitcells, rowctl, the footer, wordline keepers, precharge, the write driver's
 output stack, the seven input latches, stbyctl and the clock gate. Switched (VDDP, behind
 stbyctl's stacked PMOS header and cleared to ground in standby): decoder and wordline drivers,
-liftgen, sense stage and output latch, write-driver predrivers, VDDP's 3 pF MIM decoupling and the
+liftgen, sense stage and output latch, write-driver predrivers, VDDP's 0.6 pF MIM decoupling and the
 sequencer (rtl/seq.sv, synthesised to the kit's standard cells by `make`).
 
 ## Pins
