@@ -94,7 +94,8 @@ low where it is low (about 0.23 V at ss, -40 C).
 | sense | BL QLE ISO Q VDDP VDD VSS | skewed inverter, output latch, Q clamp |
 | wdrv | BL D DCAP WDEN ISO VDDP VDD VSS | data latch and tristate write driver |
 | inlat, inlat_s | D CLK Q VDD VSS | always-on edge latches (inlat_s powers up asleep) |
-| stbyctl | SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS | standby FSM, header, VDDP sense, VDDP decoupling |
+| stbyctl | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors (project row standby_order), wake and entry times, READY time (4.92 ns at ss, dev) | 5 (every corner) | 0.2 | about 1 |
+| standby_powerup | the SLEEP latch and stbyctl from a zero supply: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (project row standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | about 0.2 | about 1 |
 | clkgate | CLK SLEEPQ CLKG VDD VSS | the sequencer's clock, low while asleep |
 | vddpclr | VDDP STBY VSS | clears VDDP in standby |
 | isokeep | Y ISO VSS | holds a switched control low under isolation |
