@@ -23,7 +23,7 @@ clean:
 
 # Magic layouts: layout/CELL.tcl -> build/layout/CELL.mag (leaves before the assemblies)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(filter-out gds,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out gds devline strips,$(basename $(notdir $(wildcard layout/*.tcl))))
 layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.mag: layout/%.tcl
@@ -42,6 +42,8 @@ plots: layout
 build/layout/rowcrit.mag: build/layout/bitcell.mag build/layout/rowctl.mag build/layout/wldrv.mag
 build/layout/colcrit.mag: build/layout/prech.mag build/layout/sense.mag build/layout/wdrv.mag
 build/layout/footer.mag: layout/rhigh_segment.py
+build/layout/rowctl.mag build/layout/wldrv.mag: layout/devline.tcl
+build/layout/sense.mag build/layout/wdrv.mag build/layout/footer.mag: layout/strips.tcl
 
 # whole macro at typical, both decks
 func: netlist seq
