@@ -59,8 +59,8 @@ pytest:
 # Only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
 signoff: netlist seq layout
 	@echo "== signoff/pending (unmet rows and parts not built yet) =="; cat signoff/pending
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: netlist seq pytest signoff
 
