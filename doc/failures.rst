@@ -787,3 +787,31 @@ copies of func.sp and cases.sp, schematic, no samples):
   also ran tt at -40 C and 85 C, which CI does not run: both stop with timestep too small
   (123.9 ns at -40 C, 3.9 ns into the write of row 4; 33.2 ns at 85 C, 3.2 ns after CLK falls in
   the first cycle, the release read).
+
+Whole CI run with the drawn cells extracted: the planted N11 fault no longer reached the cell
+--------------------------------------------------------------------------------------------
+- Seen: ``.ci/run`` on a clean clone of d98d81a (55 minutes): faults, "n11_ratio2: no item of
+  spec:read_snm went from pass to fail".
+- Cause: the patch narrowed N11 in cells/bitcell.sch only, while every bench now simulates the
+  bitcell's extracted layout.
+- Fix: the patch narrows N11's diffusion under its gate in layout/bitcell.tcl to the same
+  0.24 um, and the fault's build remakes the layout. ``rsnm --corner ff`` on a patched copy:
+  67.08 mV worst of 80 (at least 100), so the fault is caught.
+
+Whole CI run with the drawn cells extracted: the release read at ss (function, wake_time)
+----------------------------------------------------------------------------------------
+- Seen: the same CI run. func runs through at every corner (it stopped at fs, sf and ss before
+  the extraction), with 0 wrong bits at tt, ff and fs, and 8 at sf and ss: the read issued on the
+  release after the long sleep returns 0xffff. Read energy 3.344 pJ at tt and access 5.358 ns at
+  ss 85 C, both over their limits, against 2.89 pJ and 4.36 ns on the schematic.
+- Found with a development copy of func cut to 48 ns, at ss, with the wake's nodes saved: VDDP
+  starts to rise 2.5 ns after the release edge and reaches 90% only 9 ns after it, STBY_N (the gate
+  of every row's ground stack and of the footer) is at 0.60 V 8 ns after it and at 0.83 V 21 ns
+  after it, READY rises 10 ns after the edge, as CLK falls, and VS of the read row is still at
+  0.36 V. The release read's WL then rises at 32 ns, in the low half of the cycle, and the
+  precharge ends it 1.5 ns later with BL0 down only 130 mV, so every bit reads as 1.
+- Cause: the stbyctl bench's VDDP load and STBY_N load are lighter than the macro's with the
+  extracted wiring (READY 4.92 ns there). The slow STBY_N comes from its driver in the always-on
+  domain against about 0.7 pF of ground-stack gates and wiring.
+- Fix: open (function, wake_time). A stronger STBY_N driver and READY timed on the macro's own
+  load are the next step.
