@@ -153,30 +153,43 @@ read_slang), Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 
 
 ## Results
 
-Every figure is from a simulation of the schematic netlists (nothing is drawn, so nothing is
-extracted, and no model exists yet). "CI" is the whole `signoff run` of `.ci/run` on a clean
-clone of commit 3eed454 on this machine (2026-12-25), which prints the same table in
-build/signoff/bogret/spec/table.md; "dev" is a `signoff sim` run of the same design on a
-development tree. Unmet rows stand in signoff/pending with their reasons.
+The whole macro is simulated with the drawn leaves (bitcell, rowctl, wldrv, prech, sense, wdrv,
+footer) from their extracted layouts, and func and cases also hold the drawn row and column
+(rowcrit as row 15, colcrit as bit 15); every other block is simulated from its schematic.
+"CI" is the whole `signoff run` of `.ci/run` on a clean clone of commit d98d81a on this machine
+(2026-12-25), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
+`signoff sim` run of the same design on a development tree. Unmet rows stand in signoff/pending
+with their reasons.
 
 | row | figure | limit | corner | run | status |
 |---|---|---|---|---|---|
 | function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | met |
-| function | 0 wrong bits at tt and ff; at fs, sf and ss the run stops with timestep too small (384, 754 and 768 ns) during a write's lift | 0 | all five | CI | **missed** |
-| access_time | 4.363 ns at ss 85 C (that run had 8 wrong bits); at ss -40 C no figure (the run stops); 2.701 ns at tt | at most 5 ns | ss, -40 and 85 C | CI | **missed** |
-| wake_time | no figure at ss (the run stops); 8.31 ns at tt, 6.84 ns at ff | at most 10 ns | ss | CI | **missed** |
-| read_energy | 2.89 pJ | at most 3 pJ | tt | CI | met on the schematic (extracted not yet) |
-| write_time | worst of 40: tt 1.013, ff 0.671, fs 0.727 ns; sf 3.707 ns; ss 8 of 40 not written in the lift, the rest up to 4.896 ns | at most 2.0 ns | all five, 40 samples | CI | **missed** |
-| read_snm | 137.85 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | met |
-| hold_snm | 237.16 mV worst at -40 C; at 85 C 284.73 mV worst of 35, and 5 samples settle in a collapsed state (VS 0.75 V, VGA 0.38 V, word lost) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | **missed** |
-| standby_current | 96.44 nA (all 0; checkerboard 92.36, all 1 88.53); array 60.07, columns 7.11, latches 10.25, control 19.01 nA; VGA 407 mV | at most 100 nA | ff | CI | met |
-| clamp_startup | tt 4.15, sf 4.73 ns; at ff and fs VS is below 90% of its settled level at 2.5 us (VGA's time constant) | at most 1000 ns | all five | CI | **missed** |
-| entry_time_stretch | no figure at ss (the entry run stops in row 3's write lift); 4.15 ns at tt | at most 30 ns (stretch) | ss | CI | stretch, not measured |
-| access_time_stretch | 4.363 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | stretch, missed |
+| function | 0 wrong bits at tt, ff and fs; 8 at sf and ss (-40 and 85 C), all in the read on the release after the long sleep | 0 | all five | CI | **missed** |
+| access_time | 5.358 ns at ss 85 C, 5.337 ns at ss -40 C (3.251 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | **missed** |
+| wake_time | no valid wake at ss (the release read fails); tt 9.788, ff 8.638, fs 9.537 ns | at most 10 ns | ss | CI | **missed** |
+| read_energy | 3.344 pJ (2.89 pJ on the schematic) | at most 3 pJ | tt | CI | **missed** |
+| write_time | worst of 40: tt 1.362, ff 0.866, fs 0.969 ns; sf 4.69 ns and 2 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | **missed** |
+| read_snm | 138.99 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | met |
+| hold_snm | 245.13 mV worst of 80 (-40 C) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | met |
+| standby_current | 92.29 nA | at most 100 nA | ff | CI | met |
+| clamp_startup | tt 16.05, sf 19.82 ns; at ff and fs VS below 90% of its settled level at 2.5 us; at ss the entry bench's DC check fails | at most 1000 ns | all five | CI | **missed** |
+| entry_time_stretch | no figure at ss | at most 30 ns (stretch) | ss | CI | stretch, not measured |
+| access_time_stretch | 5.358 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | stretch, missed |
 | sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | met |
-| cases (project row) | 0 wrong bits at tt and ff; at ss the run stops with timestep too small (523 ns) | 0 | tt, ss, ff | CI | **missed** |
-| standby_order (project row) | 0 ordering errors at tt, ss, ff, sf, fs; READY 5.41 (tt), 7.44 (ss), 4.51 ns (ff) after release | 0 | all five | dev (`stbyctl --corner tt,ss,ff,sf,fs` on the final tree; added after the CI run) | met on the schematic |
+| cases (project row) | 0 wrong bits at tt and ss (wake 8.477 and 9.044 ns); at ff the run stops with timestep too small (661.9 ns) | 0 | tt, ss, ff | CI | **missed** |
+| standby_order (project row) | 0 ordering errors at five corners; READY 3.53 (tt), 4.92 (ss), 2.89 ns (ff) after the release in the stbyctl bench | 0 | all five | CI | met on the schematic |
+| standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | met on the schematic |
 | model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | | pending |
+
+The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in a run of
+commit a9d567c on a development tree: DRC, LVS and extraction of the nine drawn cells, row_read
+1.436 ns at ss (at most 1.8), tie distance 12.69 um (at most 20), no wide-metal spacing error, and
+the planted missing-ties fault caught. In the CI run above it was not reached, because `make
+signoff` then stopped at the first configuration that failed; it now runs every configuration.
+
+In that CI run the planted N11 fault was not caught, since it changed only the schematic while
+the benches simulate the drawn bitcell; the patch narrows the drawn N11 too since (67.08 mV worst
+of 80 at ff on a patched copy, dev), so that run ended SIGNOFF FAIL on the fault alone.
 
 Design gates (outside CI): doc/gates/leakage.rst (the standby ledger), doc/gates/wmargin.rst,
 doc/gates/header.rst. The crossings of the ranges: doc/crossings.rst. Design failures met on the
@@ -190,27 +203,23 @@ bench with no row not at all.
 
 | bench | what it measures | figures | runs in CI | core-min a run | core-min in CI |
 |---|---|---|---|---|---|
-| func | whole macro at 50 MHz from the asleep DC solution (inverse stored): a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 30 (runs through); 5-13 where it stops | about 130 (tt, ff and ss 85 C run through; fs, sf and both ss -40 C runs stop early) |
-| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges) | the same as func | 3 (tt, ss, ff) | 12.5-14 | about 35 |
+| func | whole macro at 50 MHz from the asleep DC solution (inverse stored), drawn row and column in the array: a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 25 (CI, seven side by side) | about 175 |
+| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges), drawn row and column in the array | the same as func | 3 (tt, ss, ff) | about 14 (CI) | about 40 |
 | write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.4-0.6 | about 100 |
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.06 | about 10 |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.35 | about 28 |
-| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 35 (the ss run met its 20-minute limit in CI) |
+| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 20 |
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors (project row standby_order), wake and entry times, READY time | 5 (every corner) | 0.2 | about 1 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
 | rowread (bogret_core) | the drawn row (rowcrit, extracted RC) reading sixteen 0s through its own WL driver and a row NOR; far bit BL15 with precharge, sense input stage and column load | trip_t_ns (row_read), wl_t_ns, bl100_t_ns, swing_mv, vs_mv, wl_read_mv, a_max_mv | 3 (tt, ss, ff) | about 0.1 | about 0.3 |
 | rules (bogret_core) | layout/rules.py on the GDS of rowcrit, colcrit and footer: N+ to substrate tie distance and the space beside wide metal | lu_b_max_um (tie_distance), lu_b_errors, wide_space_errors (wide_metal_space) | 1 (no corner), and 1 more for the planted fault | under 0.1 | under 0.1 |
 
-CI (`.ci/run` on a clean clone of 3eed454 with an empty HOME, 8 cores, 2026-12-25): **55 minutes**
-of wall time, over the aim of 45. pytest passed (24 tests), the planted fault
-(tests/faults/n11_ratio2.patch) was caught by rsnm, and `signoff run` ended SIGNOFF FAIL because
-two rows that failed there, hold_snm and cases, were not yet on signoff/pending. Both are listed
-now with the figures above; every other failing item of that run was on the list. A second whole
-run was not made. The time goes to func:
-seven runs of about 30 core-minutes with the 200 ps step that the merged write path needs, of
-which the runs at fs, sf and ss -40 C stop early. The entry run at ss also ran into its 20-minute
-limit in that CI run, looping after its transient had stopped; the loop is bounded since.
+CI (`.ci/run` on a clean clone of d98d81a with an empty HOME, 8 cores, 2026-12-25): **55 minutes**
+of wall time, over the aim of 45 and over 240 core-minutes (func-cost). pytest passed (43 tests),
+every failing row was on signoff/pending, and `signoff run` ended SIGNOFF FAIL on the planted N11
+fault alone (mended since, above). The time goes to func: seven runs of about 25 minutes side by
+side, then write1's 200 runs, then cases.
 
 ## Layout of the repository
 
