@@ -577,3 +577,20 @@ Footer: fingers and resistor segments not joined
 - Fix: a Metal2 bar joins every fm column, and the segments are placed by their origin
   (``getcell rhigh_segment child 0 0``). The next run passed DRC and LVS (3 devices after merging,
   3 ports).
+
+Drawn column: access time and read energy with the drawn periphery (direction)
+------------------------------------------------------------------------------
+- Seen: ``cases`` at tt through a development copy of ``signoff/bogret.toml`` that gives prech,
+  sense and wdrv their layout keys (their extracted netlists, first stack): 0 errors in 27 reads,
+  access_t_ns 3.257, read_e_pj 3.303, wake_t_ns 8.262. The same bench on the schematic at tt:
+  2.742 ns, 2.916 pJ, 7.932 ns. The specification's read energy (3 pJ at tt) is taken from func,
+  so this is a direction, not the row.
+- Cause, in part: the extracted leaves carry their own wiring (prech 1.0, sense 12.4 and wdrv
+  21.2 fF a column), while the column's estimated 10 fF bit-line wire, which already counts part
+  of the periphery, is still in ``spice/column.sp``. In the first stack the bit line also ran the
+  whole 35.75 um of the column (7.15 fF of Metal2 and its coupling).
+- Fix so far: colcrit places the write driver upside down, so that the bit line stops at its
+  output stage (bit-line wiring 4.18 fF, the column 36.05 um tall). The rerun of cases at tt with
+  this wdrv stopped at 26.4 ns with timestep too small at node clk, so it gives no figure yet;
+  write1 at tt (nominal) gives t_ns 0.853. Open: the estimated loads at the column and array level
+  must drop what the drawn leaves now carry.
