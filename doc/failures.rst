@@ -713,7 +713,6 @@ Footer: fingers and resistor segments not joined
   (``getcell rhigh_segment child 0 0``). The next run passed DRC and LVS (3 devices after merging,
   3 ports).
 
-<<<<<<< HEAD
 Whole-macro stops at fs, sf and ss: where they are, and the solver's part (function, attempt 7)
 -----------------------------------------------------------------------------------------------
 Runs saving every node in the last 8-12 ns before each stop (``signoff sim`` on development
@@ -816,7 +815,7 @@ Whole CI run with the drawn cells extracted: the release read at ss (function, w
   domain against about 0.7 pF of ground-stack gates and wiring.
 - Fix: open (function, wake_time). A stronger STBY_N driver and READY timed on the macro's own
   load are the next step.
-=======
+
 Drawn column: access time and read energy with the drawn periphery (direction)
 ------------------------------------------------------------------------------
 - Seen: ``cases`` at tt through a development copy of ``signoff/bogret.toml`` that gives prech,
@@ -831,6 +830,6 @@ Drawn column: access time and read energy with the drawn periphery (direction)
 - Fix so far: colcrit places the write driver upside down, so that the bit line stops at its
   output stage (bit-line wiring 4.18 fF, the column 36.05 um tall). The rerun of cases at tt with
   this wdrv stopped at 26.4 ns with timestep too small at node clk, so it gives no figure yet;
-  write1 at tt (nominal) gives t_ns 0.853. Open: the estimated loads at the column and array level
-  must drop what the drawn leaves now carry.
->>>>>>> work_b
+  write1 at tt (nominal) gives t_ns 0.853. The estimated loads at the row and column level were
+  then dropped, since the drawn leaves carry them; the CI run of d98d81a gives cases at tt 3.385 pJ
+  and func 3.344 pJ (read_energy pending).
