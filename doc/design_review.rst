@@ -236,3 +236,15 @@ Cases found in drawing the core
        5 of 40 samples, though a transient from the stored word holds it
      - the sweep starts at the first of 0, 0.05 ... 0.2 V whose first point holds the word
      - hsnm at ss, 40 samples: 284.73 mV worst at 85 C, 237.16 mV at -40 C (dev). Met
+   * - D5
+     - with the drawn cells extracted, the release read after the long sleep fails at ss and sf:
+       VDDP reaches 90% 9 ns after the release edge, STBY_N is at 0.6 V 8 ns after it, and
+       READY comes as CLK falls, so the read's WL is cut short by the precharge
+     - none yet (a stronger STBY_N driver and READY timed on the macro's own load)
+     - func in CI of d98d81a: 8 wrong bits at ss and sf, all in that read; a development copy
+       cut to 48 ns at ss with the wake's nodes saved. **Open** (function, wake_time)
+   * - D6
+     - the extracted wiring raises the read energy and the access time over their limits
+     - none yet
+     - func in CI of d98d81a: 3.344 pJ at tt (2.89 pJ on the schematic), access 5.358 ns at ss
+       85 C. **Open** (read_energy, access_time)

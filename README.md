@@ -138,7 +138,9 @@ array as drawn. Folding them into the row pitch is not done (signoff/pending, dr
 
     make          # netlists (xschem), sequencer gate netlist (yosys), func at typical: prints
                   # errors, access_t_ns, wake_t_ns, read_e_pj
-    make test     # the same build, pytest, then `signoff run` on each configuration in signoff/
+    make layout   # the drawn cells in Magic: build/layout/CELL.mag and CELL.gds
+    make plots    # doc/plots/core_layout.png from the drawn row and column
+    make test     # the build and the layout, pytest, then `signoff run` on each configuration in signoff/
 
 `make test` is what CI runs (`.ci/run`, which installs what it uses first).
 
