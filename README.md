@@ -183,15 +183,14 @@ with their reasons.
 | standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | met on the schematic |
 | model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | | pending |
 
-The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in a run of
-commit a9d567c on a development tree: DRC, LVS and extraction of the nine drawn cells, row_read
-1.436 ns at ss (at most 1.8), tie distance 12.69 um (at most 20), no wide-metal spacing error, and
-the planted missing-ties fault caught. In the CI run above it was not reached, because `make
-signoff` then stopped at the first configuration that failed; it now runs every configuration.
+The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in the CI run of
+fc644c0: DRC, LVS and extraction of the nine drawn cells, row_read 1.436 ns at ss (at most 1.8),
+tie distance 12.69 um (at most 20), no wide-metal spacing error, and the planted missing-ties
+fault caught.
 
-In that CI run the planted N11 fault was not caught, since it changed only the schematic while
-the benches simulate the drawn bitcell; the patch narrows the drawn N11 too since (67.08 mV worst
-of 80 at ff on a patched copy, dev), so that run ended SIGNOFF FAIL on the fault alone.
+In the CI run of d98d81a the planted N11 fault was not caught, since it changed only the schematic
+while the benches simulate the drawn bitcell; the patch narrows the drawn N11 too since, and the
+CI run of fc644c0 caught it.
 
 Design gates (outside CI): doc/gates/leakage.rst (the standby ledger), doc/gates/wmargin.rst,
 doc/gates/header.rst. The crossings of the ranges: doc/crossings.rst. Design failures met on the
@@ -217,11 +216,14 @@ bench with no row not at all.
 | rowread (bogret_core) | the drawn row (rowcrit, extracted RC) reading sixteen 0s through its own WL driver and a row NOR; far bit BL15 with precharge, sense input stage and column load | trip_t_ns (row_read), wl_t_ns, bl100_t_ns, swing_mv, vs_mv, wl_read_mv, a_max_mv | 3 (tt, ss, ff) | about 0.1 | about 0.3 |
 | rules (bogret_core) | layout/rules.py on the GDS of rowcrit, colcrit and footer: N+ to substrate tie distance and the space beside wide metal | lu_b_max_um (tie_distance), lu_b_errors, wide_space_errors (wide_metal_space) | 1 (no corner), and 1 more for the planted fault | under 0.1 | under 0.1 |
 
-CI (`.ci/run` on a clean clone of d98d81a with an empty HOME, 8 cores, 2026-12-25): **55 minutes**
-of wall time, over the aim of 45 and over 240 core-minutes (func-cost). pytest passed (43 tests),
-every failing row was on signoff/pending, and `signoff run` ended SIGNOFF FAIL on the planted N11
-fault alone (mended since, above). The time goes to func: seven runs of about 25 minutes side by
-side, then write1's 200 runs, then cases.
+CI (`.ci/run` on a clean clone of fc644c0 with an empty HOME, 8 cores, 2026-12-25): **52 minutes**
+of wall time, green: pytest passed (43 tests), `signoff run signoff/bogret.toml` ended SIGNOFF OPEN
+(every failing row on signoff/pending, the same figures as the run of d98d81a in the table above,
+the planted N11 fault caught), and `signoff run signoff/bogret_core.toml` ended SIGNOFF PASS (DRC,
+LVS and extraction of the nine drawn cells, row_read, the rule checks and the planted missing-ties
+fault). It is over the aim of 45 minutes and over 240 core-minutes (func-cost). The time goes to
+func: seven runs of about 25 minutes side by side, then write1's 200 runs, then cases. Later
+commits change only documents.
 
 ## Layout of the repository
 
