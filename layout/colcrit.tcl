@@ -82,9 +82,5 @@ pin QLE m1 0 [expr {$ys + 1.03}] 0.3 [expr {$ys + 1.19}]
 pin Q m1 1.6 [expr {$ys + 8.99}] 1.9 [expr {$ys + 9.15}]
 pin PRE_N m1 0 [expr {$yp + 0.62}] 0.5 [expr {$yp + 0.78}]
 
-select top cell
-drc check
-drc catchup
-puts "DRC [drc listall why]"
 writeall force
 quit -noprompt

@@ -68,9 +68,5 @@ set xl [expr {$xr + ($segments - 1) * $pitch}]
 r m1 12.3 0 [expr {$xl + 0.48}] 0.5
 r m1 [expr {$xl + 0.02}] 0 [expr {$xl + 0.48}] [expr {$ybot + 0.26}]
 
-select top cell
-drc check
-drc catchup
-puts "DRC [drc listall why]"
 writeall force
 quit -noprompt

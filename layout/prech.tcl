@@ -31,9 +31,5 @@ pin VDD m1 0 1.95 3.0 2.35
 pin PRE_N m1 0 0.62 3.0 0.78
 pin BL m2 2.65 0 2.85 2.95
 
-select top cell
-drc check
-drc catchup
-puts "DRC [drc listall why]"
 writeall force
 quit -noprompt

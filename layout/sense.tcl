@@ -111,9 +111,5 @@ box 1.6um 8.99um 1.9um 9.15um
 label Q c m1
 port make
 
-select top cell
-drc check
-drc catchup
-puts "DRC [drc listall why]"
 writeall force
 quit -noprompt

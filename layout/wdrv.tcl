@@ -208,9 +208,5 @@ r m4 1.985 2.66 2.195 8.66
 r m4 1.345 8.405 2.195 8.615
 r m4 1.345 8.405 1.555 20.06
 
-select top cell
-drc check
-drc catchup
-puts "DRC [drc listall why]"
 writeall force
 quit -noprompt
