@@ -76,7 +76,7 @@ set vddv = $&vdd_v
 * whose first point holds the word; the continuation keeps it on that branch.
 alter RFS = 1m
 set held = 0
-set tries = 0
+set vs_start_used = 0
 foreach vs_start 0 0.05 0.1 0.15 0.2
   if $held eq 0
     dc VFS $vs_start $vddv 5m
@@ -89,7 +89,7 @@ foreach vs_start 0 0.05 0.1 0.15 0.2
     set lostv = $&lost0
     let rising = ifs[0] gt 0
     set risingv = $&rising
-    set tries = $vs_start
+    set vs_start_used = $vs_start
     if ($lostv eq 0) & ($risingv eq 1)
       set held = 1
     end
@@ -99,7 +99,7 @@ if $held eq 0
   echo "hsnm: no sweep start up to 0.2 V holds the word with current into VS"
   quit 1
 end
-echo "sweep_start_v = $tries"
+echo "sweep_start_v = $vs_start_used"
 meas dc vs_set_v when ifs=0 fall=1
 set vsset = $&vs_set_v
 * the word at the settled point, from the sweep and from an operating point solved there: each

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""usage: png.py OUT.png FILE.gds [FILE.gds ...]   (the files' top cells side by side in x)"""
 import os
 import sys
 
@@ -9,11 +8,12 @@ import klayout.lay as lay
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 GAP_UM = 5.0
 WIDTH_PX = 1200
+USAGE = "usage: png.py OUT.png FILE.gds [FILE.gds ...]   (the top cells side by side in x)"
 
 
 def main(argv):
     if len(argv) < 3:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     out, paths = argv[1], argv[2:]
     sheet = db.Layout()

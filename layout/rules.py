@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Own checks of two SG13G2 rules on drawn GDS: latch-up tie distance and wide-metal spacing.
-
-usage: rules.py [--netlist FILE.spice] FILE.gds [FILE.gds ...]
-(the top cell of each file is judged, flattened; with --netlist, each top cell must be a
-subcircuit of that netlist, the circuit that the figures are reported for)
-"""
 import math
 import sys
 
@@ -19,6 +13,8 @@ METALS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
     "Metal5": (67, 0), "TopMetal2": (134, 0),
 }
+
+USAGE = "usage: rules.py [--netlist FILE.spice] FILE.gds [FILE.gds ...]"
 
 LU_B_MAX_UM = 20.0
 SAMPLE_UM = 0.1
@@ -152,16 +148,18 @@ def subcircuits(path):
     return names
 
 
+# Each GDS's top cell is judged flattened. With --netlist, each top cell must be a subcircuit of
+# that netlist, the circuit that the figures are reported for.
 def main(argv):
     args = argv[1:]
     netlist = None
     if args[:1] == ["--netlist"]:
         if len(args) < 2:
-            print("usage: " + __doc__.strip().splitlines()[2], file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
         netlist, args = args[1], args[2:]
     if not args:
-        print("usage: " + __doc__.strip().splitlines()[2], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     lu_worst = 0.0
     lu_total = 0
