@@ -52,9 +52,9 @@ Faults of the plan
      - the clamp level has three values (settled, start-up peak, lift)
      - start-up ends on a sensed level and latches off (DONE); the lift is the replica diode's level
      - entry prints peak and settled VS at five corners (tt 403 / 239 mV, ff 328 / 572, CI);
-       hsnm takes the peak with VDDP up: 237.16 mV worst at -40 C (CI); at 85 C 5 of 40 samples
-       settle collapsed (VS 0.75 V, VGA 0.38 V), a loss that the VGA lift feeds back. **Open**
-       (hold_snm pending)
+       hsnm takes the peak with VDDP up: 245.13 mV worst of 80 at ss, both temperatures (CI of
+       fc644c0, extracted bitcell and rowctl). The 5 samples at 85 C that had settled collapsed
+       were the sweep's start at the metastable point (D4). Met
    * - R7
      - a running clock in standby costs microamperes
      - standby specified and benched with CLK low; the sequencer's clock is also gated while asleep
@@ -116,7 +116,8 @@ Review of the first cut
    * - R16
      - the row's ground switch drains the clamped node
      - ground stacks on the shared VGA with one stacked footer
-     - standby at ff with three stored words: 96.44 nA, all 0 the worst (CI). Met
+     - standby at ff with three stored words: 92.29 nA with the drawn leaves extracted (CI of
+       fc644c0; 96.44 nA on the schematic). Met
    * - R17
      - CI runs 85 minutes
      - func from a DC start with a 2 ns largest step and 68 edges; the other cases in cases;
@@ -143,8 +144,8 @@ Review of the first cut
      - no diode clamp alone holds both ends
      - clamps and row switches return to VGA, lifted through the footer's rhigh resistor
        (0.5 x 5100 um, 11100 squares, about 2550 um2 of body)
-     - standby at ff: 96.44 nA, VGA 407 mV, VS 621 mV (CI). Met, at the cost of R25; hsnm at ss
-       85 C is open (R6)
+     - standby at ff: 92.29 nA, VGA 407 mV (CI of fc644c0, extracted drawn leaves). Met, at the
+       cost of R25; hsnm at ss 85 C is met since the sweep fix (R6, D4)
    * - R22
      - the wake's 2.0 ns ramp is not a bench figure
      - READY from the stbyctl bench

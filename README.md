@@ -159,29 +159,29 @@ The whole macro is simulated with the drawn leaves (bitcell, rowctl, wldrv, prec
 footer) from their extracted layouts, and func and cases also hold the drawn row and column
 (rowcrit as row 15, colcrit as bit 15); every other block is simulated from its schematic.
 "CI" is the whole `signoff run` of `.ci/run` on a clean clone of commit d98d81a on this machine
-(2026-12-25), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
+(2026-12-25; the run of fc644c0 gave the same figures), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
 `signoff sim` run of the same design on a development tree. Unmet rows stand in signoff/pending
 with their reasons.
 
-| row | figure | limit | corner | run | status |
-|---|---|---|---|---|---|
-| function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | met |
-| function | 0 wrong bits at tt, ff and fs; 8 at sf and ss (-40 and 85 C), all in the read on the release after the long sleep | 0 | all five | CI | **missed** |
-| access_time | 5.358 ns at ss 85 C, 5.337 ns at ss -40 C (3.251 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | **missed** |
-| wake_time | no valid wake at ss (the release read fails); tt 9.788, ff 8.638, fs 9.537 ns | at most 10 ns | ss | CI | **missed** |
-| read_energy | 3.344 pJ (2.89 pJ on the schematic) | at most 3 pJ | tt | CI | **missed** |
-| write_time | worst of 40: tt 1.362, ff 0.866, fs 0.969 ns; sf 4.69 ns and 2 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | **missed** |
-| read_snm | 138.99 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | met |
-| hold_snm | 245.13 mV worst of 80 (-40 C) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | met |
-| standby_current | 92.29 nA | at most 100 nA | ff | CI | met |
-| clamp_startup | tt 16.05, sf 19.82 ns; at ff and fs VS below 90% of its settled level at 2.5 us; at ss the entry bench's DC check fails | at most 1000 ns | all five | CI | **missed** |
-| entry_time_stretch | no figure at ss | at most 30 ns (stretch) | ss | CI | stretch, not measured |
-| access_time_stretch | 5.358 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | stretch, missed |
-| sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | met |
-| cases (project row) | 0 wrong bits at tt and ss (wake 8.477 and 9.044 ns); at ff the run stops with timestep too small (661.9 ns) | 0 | tt, ss, ff | CI | **missed** |
-| standby_order (project row) | 0 ordering errors at five corners; READY 3.53 (tt), 4.92 (ss), 2.89 ns (ff) after the release in the stbyctl bench | 0 | all five | CI | met on the schematic |
-| standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | met on the schematic |
-| model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | | pending |
+| row | figure | limit | corner | run | netlist | status |
+|---|---|---|---|---|---|---|
+| function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
+| function | 0 wrong bits at tt, ff and fs; 8 at sf and ss (-40 and 85 C), all in the read on the release after the long sleep | 0 | all five | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| access_time | 5.358 ns at ss 85 C, 5.337 ns at ss -40 C (3.251 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| wake_time | no valid wake at ss (the release read fails); tt 9.788, ff 8.638, fs 9.537 ns | at most 10 ns | ss | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| read_energy | 3.344 pJ (2.89 pJ on the schematic) | at most 3 pJ | tt | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| write_time | worst of 40: tt 1.362, ff 0.866, fs 0.969 ns; sf 4.69 ns and 2 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | extracted drawn leaves; liftgen schematic | **missed** |
+| read_snm | 138.99 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
+| hold_snm | 245.13 mV worst of 80 (-40 C) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
+| standby_current | 92.29 nA | at most 100 nA | ff | CI | extracted drawn leaves; rest schematic | met |
+| clamp_startup | tt 16.05, sf 19.82 ns; at ff and fs VS below 90% of its settled level at 2.5 us; at ss the entry bench's DC check fails | at most 1000 ns | all five | CI | extracted drawn leaves; rest schematic | **missed** |
+| entry_time_stretch | no figure at ss | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, not measured |
+| access_time_stretch | 5.358 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
+| sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | RTL (Icarus) | met |
+| cases (project row) | 0 wrong bits at tt and ss (wake 8.477 and 9.044 ns); at ff the run stops with timestep too small (661.9 ns) | 0 | tt, ss, ff | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| standby_order (project row) | 0 ordering errors at five corners; READY 3.53 (tt), 4.92 (ss), 2.89 ns (ff) after the release in the stbyctl bench | 0 | all five | CI | schematic | met on the schematic |
+| standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | schematic | met on the schematic |
+| model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | |  | pending |
 
 The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in the CI run of
 fc644c0: DRC, LVS and extraction of the nine drawn cells, row_read 1.436 ns at ss (at most 1.8),
