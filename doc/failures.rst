@@ -833,3 +833,36 @@ Drawn column: access time and read energy with the drawn periphery (direction)
   write1 at tt (nominal) gives t_ns 0.853. The estimated loads at the row and column level were
   then dropped, since the drawn leaves carry them; the CI run of d98d81a gives cases at tt 3.385 pJ
   and func 3.344 pJ (read_energy pending).
+
+func and cases: the cost of a run (func-cost)
+---------------------------------------------
+- Seen: in the CI run of fc644c0 the spec runs took 352 core-minutes (func 178 in seven runs, the
+  longest 26.7 minutes; write1 81, hsnm 37, cases 36, entry 11, rsnm 5.5, standby 3), over the
+  240 that CI may take and over the 25 minutes a run may take. The ss run and access_time's ss
+  -40 C run are the same simulation, and signoff runs both.
+- Measured on the first 200 ns of func at tt (the release read and nine writes), one core each,
+  two runs side by side: 219 s at the deck's set-up, 1662 accepted and 297 rejected time points,
+  8713 Newton iterations (4.4 a point), 88% of the time in device evaluation, 21 ms an iteration
+  for about 3900 transistors. The step is set by the edges, not by the 200 ps largest step.
+- Tried, each on that window (wake figure and energy of each of the ten cycles compared):
+
+  ============================================  ======  ===============================================
+  set-up                                        time    result
+  ============================================  ======  ===============================================
+  largest step 1 ns                             200 s   wake 44 ps shorter; 9% is not worth the risk
+  vntol 1e-4                                    208 s   3% fewer iterations
+  trtol 20                                      131 s   every cycle's energy 1.6% higher
+  method=trap                                   133 s   wake +37 ps, energy within 0.4%; ``cases`` at
+                                                        ff then stops at 543.0 ns (661.9 ns with gear)
+  rowctl's 20-finger switches merged (m=20)     175 s   figures equal to 0.2%; 74 to 32 devices a row
+  ============================================  ======  ===============================================
+
+- The merged row controller is the one exact saving (20% of func's device evaluations, 8% of
+  write1's). signoff's extraction keeps every finger as a device, and a Magic extraction of the
+  project's own with merged fingers (``ext2spice merge conservative``) simulated 1.15 ns slower
+  in the wake because its devices lack the kit's extracted-layout switch (pre_layout=0) that
+  signoff's netlist carries. It was not taken: every bench keeps signoff's extraction.
+- write1 takes 27-30 s a run at tt and ss (5 s reading the netlist, 6 s operating point, 14 s of
+  transient at the 20 ps largest step); a 50 ps largest step made no difference.
+- Fix: open (func-cost). Gear stays, and what is left is the design's device count (the rows'
+  ground switches alone are 640 of func's transistors as extracted).
