@@ -1,21 +1,18 @@
 #!/usr/bin/env python3
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import spice_text  # noqa: E402
+
 N = 16
 BL = " ".join(f"BL{c}" for c in range(N))
 WLIN = " ".join(f"WLIN{r}" for r in range(N))
 
 
 def wrap(items, first):
-    out, line = [], first
-    for it in items:
-        if len(line) + len(it) + 1 > 100:
-            out.append(line)
-            line = "+"
-        line += " " + it
-    out.append(line)
-    return "\n".join(out)
+    return "\n".join(spice_text.wrap(items, first))
 
 
 def array(drawn):
