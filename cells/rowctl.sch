@@ -16,17 +16,32 @@ C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
 T {GN: NAND2 on VDDP, NMOS 4 um: the VS ground stack off 0.2 ns after WL} 0 -70 0 0 0.15 0.15 {}
+T {GN low in standby, so that VDDP's collapse cannot drag VS down through MGA's gate; MGN3 minimum for its gate current} 0 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MGP3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.76p ps=4.68u pd=5.52u}
+C {lab_pin.sym} 20 -230 0 0 {name=l133 lab=VDDP}
+C {lab_pin.sym} -20 -200 0 0 {name=l134 lab=STBY}
+C {lab_pin.sym} 20 -170 0 0 {name=l135 lab=gp}
+C {lab_pin.sym} 20 -200 0 0 {name=l136 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -200 0 0 {name=MGN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 170 -230 0 0 {name=l137 lab=GN}
+C {lab_pin.sym} 130 -200 0 0 {name=l138 lab=STBY}
+C {lab_pin.sym} 170 -170 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 170 -200 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MGP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDP}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=WL}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MGP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 170 -30 0 0 {name=l5 lab=VDDP}
+C {lab_pin.sym} 170 -30 0 0 {name=l5 lab=gp}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=LIFT}
 C {lab_pin.sym} 170 30 0 0 {name=l7 lab=GN}
 C {lab_pin.sym} 170 0 0 0 {name=l8 lab=VDDP}
@@ -134,17 +149,17 @@ C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VGA}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {SU = NOR(STBY_N, VS, DONE) on VDDP; the long MSP2 on VS bounds the start-up peak} 300 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {SU = NOR(STBY_N, VS, DONE) on VDDP; the long MSN2 holds SU's own limit just above X's trip} 300 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
+as=0.102p ad=0.057p ps=1.28u pd=0.98u}
 C {lab_pin.sym} 320 370 0 0 {name=l69 lab=VDDP}
 C {lab_pin.sym} 280 400 0 0 {name=l70 lab=STBY_N}
 C {lab_pin.sym} 320 430 0 0 {name=l71 lab=sp}
 C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0285p ad=0.0285p ps=0.68u pd=0.68u}
+as=0.057p ad=0.057p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 320 470 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 280 500 0 0 {name=l74 lab=VS}
 C {lab_pin.sym} 320 530 0 0 {name=l75 lab=sq}
@@ -156,14 +171,14 @@ C {lab_pin.sym} 470 570 0 0 {name=l77 lab=SU}
 C {lab_pin.sym} 430 600 0 0 {name=l78 lab=STBY_N}
 C {lab_pin.sym} 470 630 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 470 600 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSN2 l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 320 570 0 0 {name=l81 lab=SU}
 C {lab_pin.sym} 280 600 0 0 {name=l82 lab=VS}
 C {lab_pin.sym} 320 630 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l84 lab=VSS}
-T {start-up follower: VS and VSB to 0.3 V in 2-4 ns; gate at 0 once VDDP is off} 600 330 0 0 0.15 0.15 {}
+T {start-up follower: VS and VSB to X's trip in 2-4 ns; gate at 0 once VDDP is off} 600 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -186,23 +201,23 @@ C {lab_pin.sym} 170 770 0 0 {name=l93 lab=SU}
 C {lab_pin.sym} 130 800 0 0 {name=l94 lab=DONE}
 C {lab_pin.sym} 170 830 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 170 800 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MXP1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MXP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.0285p ps=0.98u pd=0.68u}
+as=0.102p ad=0.057p ps=1.28u pd=0.98u}
 C {lab_pin.sym} 320 770 0 0 {name=l97 lab=VDDP}
 C {lab_pin.sym} 280 800 0 0 {name=l98 lab=DONE}
 C {lab_pin.sym} 320 830 0 0 {name=l99 lab=xp}
 C {lab_pin.sym} 320 800 0 0 {name=l100 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 800 0 0 {name=MXP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 800 0 0 {name=MXP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0285p ad=0.051p ps=0.68u pd=0.98u}
+as=0.057p ad=0.102p ps=0.98u pd=1.28u}
 C {lab_pin.sym} 470 770 0 0 {name=l101 lab=xp}
 C {lab_pin.sym} 430 800 0 0 {name=l102 lab=VS}
 C {lab_pin.sym} 470 830 0 0 {name=l103 lab=X}
 C {lab_pin.sym} 470 800 0 0 {name=l104 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MXN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MXN1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 620 770 0 0 {name=l105 lab=X}
 C {lab_pin.sym} 580 800 0 0 {name=l106 lab=VS}
 C {lab_pin.sym} 620 830 0 0 {name=l107 lab=VSS}
@@ -242,7 +257,7 @@ C {lab_pin.sym} 1370 770 0 0 {name=l125 lab=DONE}
 C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
 C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
-T {X pull-up weak (0.15/2 um), so the 4 um sense trips just below SU's limit; DONE NOR fast against X} 0 880 0 0 0.15 0.15 {}
+T {X trips near 0.75 V at ff, 85 C and 0.49 V at ss, -40 C (long MXN1, lower Vt, against 0.3 um PMOS), so the start-up lifts VS and, through the clamps, VGA most where leakage is high; DONE NOR fast against X} 0 880 0 0 0.15 0.15 {}
 T {MLS 5 um from VDDP: lifts VS at ss -40 C against fifteen written-0 columns (0.45 mA at VS 0.6 V); bulk on VDD} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MLS l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

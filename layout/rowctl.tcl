@@ -13,7 +13,7 @@ set CH 5.20
 set PITCH 0.42
 array set V {}
 
-set TRACKS {VSS VGA VGA VGA STBY_N md/hs/sp/xp sq/dp/gs VS VS VS VSB SU X DONE LN gx lx GN WL LIFT VLIFT VDD VDDP STBY}
+set TRACKS {VSS VGA VGA VGA STBY_N md/hs/sp/xp sq/dp/gs VS VS VS VSB SU X DONE LN gx lx GN WL LIFT VLIFT VDD VDDP STBY gp}
 
 # NMOS
 # the WL gates and the ground switch sit at the east end, next to the row
@@ -21,10 +21,10 @@ tap p VSS
 mos n 0.15 0.13 1 VS {VS md}; # clamp diodes, minimum
 mos n 0.15 0.13 1 VS {md VGA}
 mos n 0.15 0.13 1 STBY_N {VSS SU}
-mos n 2.0 0.13 1 VS {VSS SU}
+mos n 0.15 3.0 1 VS {VSS SU}
 mos n 1.0 0.13 1 SU {VS VDD}
 mos n 0.15 0.13 1 DONE {VSS SU}
-mos n 4.0 0.13 1 VS {VSS X}
+mos n 0.15 1.5 1 VS {VSS X}
 mos n 0.15 0.13 1 DONE {VSS X}
 mos n 0.15 0.13 1 STBY_N {VSS DONE}
 mos n 0.15 0.13 1 X {VSS DONE}
@@ -40,21 +40,23 @@ mos n 2.0 0.13 20 GN {gs VS}
 tap p VSS
 mos n 4.0 0.13 1 WL {GN gx}
 mos n 4.0 0.13 1 WL {LN lx}
+mos n 0.15 0.13 1 STBY {VSS GN}
 tap p VSS
 
 # PMOS on VDDP
 set X [expr {$X + 0.80}]
 set w0 $X
 tap n VDDP
-mos p 0.15 1.0 1 STBY_N {VDDP sp}
-mos p 0.15 2.0 1 VS {sp sq}
+mos p 0.3 0.13 1 STBY_N {VDDP sp}
+mos p 0.3 0.13 1 VS {sp sq}
 mos p 0.3 0.13 1 DONE {sq SU}
-mos p 0.15 2.0 1 DONE {VDDP xp}
-mos p 0.15 2.0 1 VS {xp X}
+mos p 0.3 0.13 1 DONE {VDDP xp}
+mos p 0.3 0.13 1 VS {xp X}
 mos p 0.3 0.13 1 STBY_N {VDDP dp}
 mos p 0.3 0.13 1 X {dp DONE}
-mos p 2.0 0.13 1 LIFT {VDDP GN}
-mos p 2.0 0.13 1 WL {VDDP GN}
+mos p 2.0 0.13 2 STBY {VDDP gp}
+mos p 2.0 0.13 1 LIFT {gp GN}
+mos p 2.0 0.13 1 WL {gp GN}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.0 + 0.31}]
 
 # PMOS on VDD
