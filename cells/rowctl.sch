@@ -149,17 +149,17 @@ C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VGA}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {SU = NOR(STBY_N, VS, DONE) on VDDP; the long MSN2 holds SU's own limit just above X's trip} 300 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {SU = NOR(STBY_N, VS, DONE) on VDDP; 1 um PMOS and the long MSN2 hold SU's own limit 60 mV or more above X's trip, else SU regulates VS just under it and X never latches} 300 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.057p ps=1.28u pd=0.98u}
+as=0.34p ad=0.19p ps=2.68u pd=2.38u}
 C {lab_pin.sym} 320 370 0 0 {name=l69 lab=VDDP}
 C {lab_pin.sym} 280 400 0 0 {name=l70 lab=STBY_N}
 C {lab_pin.sym} 320 430 0 0 {name=l71 lab=sp}
 C {lab_pin.sym} 320 400 0 0 {name=l72 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MSP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.057p ad=0.057p ps=0.98u pd=0.98u}
+as=0.19p ad=0.19p ps=2.38u pd=2.38u}
 C {lab_pin.sym} 320 470 0 0 {name=l73 lab=sp}
 C {lab_pin.sym} 280 500 0 0 {name=l74 lab=VS}
 C {lab_pin.sym} 320 530 0 0 {name=l75 lab=sq}
@@ -178,18 +178,18 @@ C {lab_pin.sym} 320 570 0 0 {name=l81 lab=SU}
 C {lab_pin.sym} 280 600 0 0 {name=l82 lab=VS}
 C {lab_pin.sym} 320 630 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l84 lab=VSS}
-T {start-up follower: VS and VSB to X's trip in 2-4 ns; gate at 0 once VDDP is off} 600 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSU l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {start-up follower: VS and VSB to X's trip in 2-4 ns; gate at 0 once VDDP is off; L = 0.5 um for its lower Vt, so VS can pass X's trip at ss, -40 C with VDDP drooping} 600 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MSU l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 370 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l86 lab=SU}
 C {lab_pin.sym} 620 430 0 0 {name=l87 lab=VS}
 C {lab_pin.sym} 620 400 0 0 {name=l88 lab=VSS}
 T {start-up latch on VDDP: X = NOR(VS, DONE) senses VS, DONE = NOR(STBY_N, X) keeps SU off while VDDP lingers (without it SU held VS at its trip)} 0 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MSP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.057p ad=0.102p ps=0.98u pd=1.28u}
+as=0.19p ad=0.34p ps=2.38u pd=2.68u}
 C {lab_pin.sym} 20 770 0 0 {name=l89 lab=sq}
 C {lab_pin.sym} -20 800 0 0 {name=l90 lab=DONE}
 C {lab_pin.sym} 20 830 0 0 {name=l91 lab=SU}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 470 770 0 0 {name=l101 lab=xp}
 C {lab_pin.sym} 430 800 0 0 {name=l102 lab=VS}
 C {lab_pin.sym} 470 830 0 0 {name=l103 lab=X}
 C {lab_pin.sym} 470 800 0 0 {name=l104 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MXN1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MXN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 620 770 0 0 {name=l105 lab=X}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 1370 770 0 0 {name=l125 lab=DONE}
 C {lab_pin.sym} 1330 800 0 0 {name=l126 lab=X}
 C {lab_pin.sym} 1370 830 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1370 800 0 0 {name=l128 lab=VSS}
-T {X trips near 0.75 V at ff, 85 C and 0.49 V at ss, -40 C (long MXN1, lower Vt, against 0.3 um PMOS), so the start-up lifts VS and, through the clamps, VGA most where leakage is high; DONE NOR fast against X} 0 880 0 0 0.15 0.15 {}
+T {X trips near 0.78 V at ff, 85 C and 0.50 V at ss, -40 C (long MXN1, lower Vt, against 0.3 um PMOS), so the start-up lifts VS and, through the clamps, VGA most where leakage is high; DONE NOR fast against X} 0 880 0 0 0.15 0.15 {}
 T {MLS 5 um from VDDP: lifts VS at ss -40 C against fifteen written-0 columns (0.45 mA at VS 0.6 V); bulk on VDD} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MLS l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -22,9 +22,9 @@ mos n 0.15 0.13 1 VS {VS md}; # clamp diodes, minimum
 mos n 0.15 0.13 1 VS {md VGA}
 mos n 0.15 0.13 1 STBY_N {VSS SU}
 mos n 0.15 3.0 1 VS {VSS SU}
-mos n 1.0 0.13 1 SU {VS VDD}
+mos n 2.0 0.5 1 SU {VS VDD}
 mos n 0.15 0.13 1 DONE {VSS SU}
-mos n 0.15 1.5 1 VS {VSS X}
+mos n 0.15 2.0 1 VS {VSS X}
 mos n 0.15 0.13 1 DONE {VSS X}
 mos n 0.15 0.13 1 STBY_N {VSS DONE}
 mos n 0.15 0.13 1 X {VSS DONE}
@@ -47,9 +47,9 @@ tap p VSS
 set X [expr {$X + 0.80}]
 set w0 $X
 tap n VDDP
-mos p 0.3 0.13 1 STBY_N {VDDP sp}
-mos p 0.3 0.13 1 VS {sp sq}
-mos p 0.3 0.13 1 DONE {sq SU}
+mos p 1.0 0.13 1 STBY_N {VDDP sp}
+mos p 1.0 0.13 1 VS {sp sq}
+mos p 1.0 0.13 1 DONE {sq SU}
 mos p 0.3 0.13 1 DONE {VDDP xp}
 mos p 0.3 0.13 1 VS {xp X}
 mos p 0.3 0.13 1 STBY_N {VDDP dp}
