@@ -11,7 +11,6 @@ ZERO_ROWS = range(6, 11)
 ONE_ROWS = range(11, 16)
 WRITE_ROW = 3                   # all 0, written all 1 just before the first entry
 T_END_NS = 2500
-VS_SET = 0.35
 
 
 def word(row):
@@ -55,7 +54,6 @@ def deck():
          ".include $ROOT/spice/row.sp",
          ".include $ROOT/spice/array.sp",
          ".param ph = 1",
-         f".param vs_set = {VS_SET}",
          "VDD VDD 0 {vdd}",
          "",
          "* PRECHARGE ON, bitlines at VDD",
@@ -99,15 +97,17 @@ def deck():
     L += wrap(ports, "XARR")
     L.append("")
 
-    L.append("* STORED WORDS: high nodes held in the operating point, low nodes and row nodes set")
+    # The DC sweep ignores .ic, so the high nodes are node sets as well; the low nodes sit at VS,
+    # which is 0 V at the sweep's first point and in the awake operating point
+    L.append("* STORED WORDS: high nodes held in the transient's operating point, every node set")
     ic, ns = [], []
     for r in range(WORDS):
         for c in range(BITS):
             h, l = ("a", "b") if bit(word(r), c) else ("b", "a")
             ic.append(f"v({cell(r, c)}.{h})={{vdd}}")
-            ns.append(f"v({cell(r, c)}.{l})={{vs_set}}")
+            ns += [f"v({cell(r, c)}.{h})={{vdd}}", f"v({cell(r, c)}.{l})=0"]
         row = f"xarr.xrow{r}"
-        ns += [f"v({row}.vs)={{vs_set*(1-ph)}}", f"v({row}.vsb)={{vs_set*(1-ph)}}",
+        ns += [f"v({row}.vs)=0", f"v({row}.vsb)=0",
                f"v({row}.xctl.su)=0", f"v({row}.xctl.x)={{vdd*ph}}", f"v({row}.xctl.done)=0"]
     L += wrap(ic, ".ic")
     L += wrap(ns, ".nodeset")
@@ -149,16 +149,11 @@ def deck():
             C.append(f"meas dc {a} find v({cell(r, c)}.a) when ifs=0 fall=1")
             C.append(f"let lost = lost + ({a} gt vddv/2)" if not bit(word(r), c) else
                      f"let lost = lost + ({a} lt vddv/2)")
-    # an operating point solved at the settled level is the second chance; either must hold the word
-    # the sweep's count is kept as a variable: op makes a new current plot, where it is not seen
-    C += ["set lost_sweep = $&lost", "alter VFS dc = $vsz", "op", "let lost_op = 0"]
-    for r in range(WORDS):
-        for c in (0, 7, 15):
-            a = f"v({cell(r, c)}.a)"
-            C.append(f"let lost_op = lost_op + ({a} gt vddv/2)" if not bit(word(r), c) else
-                     f"let lost_op = lost_op + ({a} lt vddv/2)")
-    C += ["if ($lost_sweep > 0) & (lost_op > 0)",
-          "  echo entry: the DC solution lost a stored bit",
+    # The settled level is read from the sweep, so the sweep itself must hold the word there. An
+    # operating point solved afterwards at that level is no second chance: at ss it held the word
+    # while the sweep's zero crossing came from a state with half the checked bits flipped.
+    C += ["if lost > 0",
+          "  echo entry: the DC sweep lost $&lost of 48 checked bits at its zero-current point",
           "  quit 1",
           "end",
           "destroy all",

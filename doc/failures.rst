@@ -248,6 +248,76 @@ Entry: VGA's time constant keeps VS far below its settled level for microseconds
   reach 1 us either. A VGA start-up would have to end on a level that tracks the array's leakage,
   high when hot and near zero when cold, and no such sense has been found yet.
 
+Entry: the start-up stops where leakage is high (clamp_startup, attempt 2)
+--------------------------------------------------------------------------
+- Tried first (development copies of ``entry --corner ff`` on the extracted array): a charger in
+  each rowctl sized by leakage, an off PMOS from VDD (8 um, gate on its source) through switches
+  on STBY and on a latch that senses VGA, into VS or into VGA. It gives 22 nA a row at 0.2 V (an
+  off NMOS at L = 0.5 um lost most of its current to body effect as its source rose). VS was at 49%
+  (into VS) and 24% (into VGA, VGA at 0.18-0.23 V) of its settled level 2.5 us after STBY. The
+  sixteen VS nodes hold about 2 pF together, four times VGA's lumped capacitance, so a charger sized
+  by leakage would need 60-80 um of PMOS a row. Not taken.
+- Seen in the same runs: once the start-up had stopped, VS fell by 0.14 V in 40 ns while VDDP
+  collapsed. GN, the NAND on VDDP that gates MGA, fell with VDDP, and MGA's 40 um gate, on over a
+  channel at VS, pulled VS down with it (about 55 fC a row). The same drag is part of attempt 1's
+  fall from 327 mV.
+- Cause of the miss: the start-up stopped near 0.29 V at ff (X's 4 um sense NMOS trips near the
+  threshold, which is lowest where leakage is highest), so it left VS with too little charge to
+  lift VGA, and VDDP's collapse then took some of it back.
+- Fix: the start-up lifts VGA itself, through the clamps, from the charge it puts on the VS nodes,
+  and its trip rises with leakage. X's sense is a long narrow NMOS (0.15/2 um, whose threshold is
+  lower in this kit) against 0.3 um PMOS, so X trips near 0.78 V at ff and 85 C, 0.70 V at fs,
+  0.62 V at tt and 0.50 V at ss and -40 C (DC sweep of the inverter alone, VDDP at VDD). The VS
+  charge shares into VGA within about 20 ns. SU's own limit stays 60 mV or more above X's trip (1 um
+  PMOS, MSN2 0.15/3 um): in a development run at ss with SU's limit 10 mV above the trip, SU held VS
+  at 0.46 V just under it and X never latched. The follower MSU is 2/0.5 um (lower threshold) so
+  that VS passes the trip at ss and -40 C while VDDP droops. GN is now held low in standby (MGP3,
+  4 um, in series with the NAND's PMOS, and MGN3, 0.15/0.13 um, to ground, both on STBY), so
+  VDDP's collapse no longer reaches VS.
+- Runs (``signoff sim signoff/bogret.toml entry --corner C -j 1``, drawn leaves extracted, no
+  samples):
+
+  ======  ==========  ==========  ===========  ==========  ============  ======
+  corner  settle_ns   VS settled  VS at 2.5us  VS peak     VSB - VS at   errors
+                      (mV)        / settled    (mV)        the wake (mV)
+  ======  ==========  ==========  ===========  ==========  ============  ======
+  ff      2.08        561.7       0.996        789         -63 / +59     0
+  fs      2.15        412.0       1.30         777         -55 / +64     0
+  tt      1.97        235.5       2.03         671         -84 / +66     0
+  sf      2.37        292.7       1.49         563         -146 / +53    0
+  ss      (see the next entry)    --           570         -139 / +49    0
+  ======  ==========  ==========  ===========  ==========  ============  ======
+
+  Met at ff, fs, tt and sf (attempt 2). ``standby --corner ff``: 94.19 nA (all 0; checkerboard
+  89.70, all 1 85.48), array 59.65, columns 6.23, latches 9.82, control 18.50 nA; met.
+  ``hsnm --corner ss --samples 8 --at temp=-40``: 191.27 mV worst (sample 7, at the start-up
+  peak, VS peak 606-617 mV against 430-443 mV before); met.
+- Cost: the start-up peak is higher everywhere, and where VGA settles low (tt, sf, ss) VS stays
+  above its settled level for microseconds, because the charge the start-up gave VGA leaves only
+  through RGA (tt: twice the settled level 2.5 us after STBY). The wake's VSB - VS swing grows with
+  the level VS falls from: down to -146 mV at sf against -19 mV before, the direction in which VS
+  stands above VSB, with no changed bit in any run. MGN3 adds about 0.1 nA of gate current a row on
+  STBY in standby, and STBY now drives sixteen 4 um PMOS and sixteen 0.15 um NMOS gates more.
+
+Entry bench: the settled level at ss came from a sweep that had lost the word (bench fault)
+-------------------------------------------------------------------------------------------
+- Seen: ``entry --corner ss`` in CI stopped with "VS draws current from the bench even at 0 V".
+  With the new start-up the same bench printed settle_ns 2.32 ns at ss, but from a settled level
+  of 8.3 mV, with node A of the stored 0s at 0.71 V at that point (28 of the 48 checked bits
+  wrong in the sweep).
+- Cause (bench): at ss and -40 C the sweep's first point fails Newton, gmin and source stepping,
+  and ngspice's transient operating point then returns a state with cells flipped or half-way. The
+  bench accepted that sweep because an operating point solved afterwards at its zero crossing held
+  the word. Also, the DC sweep ignores .ic, and the cells' high nodes were set only there, while
+  the low nodes were set to 0.35 V against VS held at 0 V.
+- Fix (bench): every storage node is now a node set (high nodes at VDD, low nodes and VS at 0 V,
+  which is where the sweep starts), and the sweep itself must hold the word at its zero crossing,
+  or the bench stops with the count. Development decks at ss with every node set, or with the sweep
+  started at 0.2 V, or at 0.35 V and run downward, still fell back to the transient operating point, so
+  at ss the bench now stops without a figure instead of printing a wrong one. Open (clamp_startup
+  not measured at ss); the row's own settled level at ss, -40 C comes from hsnm's one-row deck
+  (278-360 mV over 8 samples).
+
 Input latch: 2.93 nA a latch at D = 0
 -------------------------------------
 - Seen: a development deck at ff (one inlat, CLK low): 2.93 nA with D = Q = 0, 1.57 nA with
