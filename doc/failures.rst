@@ -246,7 +246,7 @@ Entry: VGA's time constant keeps VS far below its settled level for microseconds
 - Fix: open (clamp_startup pending at ff and fs). The resistor's own body capacitance alone gives
   a distributed time constant near 2.5 us at 10 Mohm, so moving the row switches off VGA does not
   reach 1 us either. A VGA start-up would have to end on a level that tracks the array's leakage,
-  high when hot and near zero when cold, and no such sense has been found yet.
+  high when hot and near zero when cold, and no such sense has been found yet. Attempt 2 follows.
 
 Entry: the start-up stops where leakage is high (clamp_startup, attempt 2)
 --------------------------------------------------------------------------

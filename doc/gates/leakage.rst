@@ -106,6 +106,12 @@ clamp's level follows the array's own current through RGA, so the array's line i
 figure and not a sum of off paths. At VS = 0.6 V a cell's off PMOS (P11 0.15/0.5 um for a stored 0,
 P12 0.15/1.0 um for a stored 1) carries most of it: 0.12 and 0.06 nA at full drain voltage.
 
+Row controllers: GN is held low in standby by MGN3 (0.15/0.13 um, gate on STBY), so that VDDP's
+collapse cannot pull VS down through MGA's gate. Its gate current is 0.0195 um2 x 4836 pA/um2 =
+0.09 nA a row, 1.5 nA for sixteen, drawn from STBY's driver (control). The start-up's devices sit
+on the collapsed VDDP and add nothing. ``standby --corner ff`` with it: 94.19 nA (all 0), array
+59.65, columns 6.23, latches 9.82, control 18.50 nA.
+
 What the first cut's estimate missed (standby_current attempt 1, doc/failures.rst): a cell's off
 NMOS has its gate on the other storage node, which sits at VS, so it sees Vgs = 0 with body effect
 only, and each row's ground stack drained VS while it was off at Vgs = 0.
