@@ -97,15 +97,16 @@ def deck():
     L += wrap(ports, "XARR")
     L.append("")
 
-    # The DC sweep ignores .ic, so the high nodes are node sets as well; the low nodes sit at VS,
-    # which is 0 V at the sweep's first point and in the awake operating point
+    # The DC sweep ignores .ic, so the high nodes are node sets as well; the low nodes are set to
+    # 0 V, VS at the sweep's first point. The transient's operating point keeps its old 0.35 V:
+    # with 0 V there, the sf transient stopped at 55 ns (timestep too small at bl0).
     L.append("* STORED WORDS: high nodes held in the transient's operating point, every node set")
     ic, ns = [], []
     for r in range(WORDS):
         for c in range(BITS):
             h, l = ("a", "b") if bit(word(r), c) else ("b", "a")
             ic.append(f"v({cell(r, c)}.{h})={{vdd}}")
-            ns += [f"v({cell(r, c)}.{h})={{vdd}}", f"v({cell(r, c)}.{l})=0"]
+            ns += [f"v({cell(r, c)}.{h})={{vdd}}", f"v({cell(r, c)}.{l})={{0.35*ph}}"]
         row = f"xarr.xrow{r}"
         ns += [f"v({row}.vs)=0", f"v({row}.vsb)=0",
                f"v({row}.xctl.su)=0", f"v({row}.xctl.x)={{vdd*ph}}", f"v({row}.xctl.done)=0"]
@@ -126,6 +127,9 @@ def deck():
          "* row's VS is swept from one bench source and the settled level is where its current is zero.",
          "alterparam ph = 0",
          "reset",
+         "* 10 Tohm from every node in the sweep only: without it the first point at ss and -40 C fails",
+         "* Newton, gmin and source stepping, and the transient operating point returns flipped cells",
+         "option rshunt=1e13",
          "dc VFS 0 $&vddv 5m",
          "let ifs = i(vfs)",
          "if ifs[0] lt 0",
@@ -161,6 +165,7 @@ def deck():
           "* SEQUENCE",
           "alterparam ph = 1",
           "reset",
+          "option rshunt=1e20",
           f"tran 0.05n {T_END_NS}n 0 5n",
           "let vh = vddv/2",
           "meas tran t_stby2 when v(STBY)=$&vh rise=2",

@@ -283,19 +283,21 @@ Entry: the start-up stops where leakage is high (clamp_startup, attempt 2)
   ======  ==========  ==========  ===========  ==========  ============  ======
   ff      2.08        561.7       0.996        789         -63 / +59     0
   fs      2.15        412.0       1.30         777         -55 / +64     0
-  tt      1.97        235.5       2.03         671         -84 / +66     0
-  sf      2.37        292.7       1.49         563         -146 / +53    0
-  ss      (see the next entry)    --           570         -139 / +49    0
+  tt      1.97        234.9       2.03         671         -84 / +66     0
+  sf      2.37        290.8       1.50         563         -146 / +53    0
+  ss      2.97        299.1       1.42         570         -139 / +49    0
   ======  ==========  ==========  ===========  ==========  ============  ======
 
-  Met at ff, fs, tt and sf (attempt 2). ``standby --corner ff``: 94.19 nA (all 0; checkerboard
-  89.70, all 1 85.48), array 59.65, columns 6.23, latches 9.82, control 18.50 nA; met.
-  ``hsnm --corner ss --samples 8 --at temp=-40``: 191.27 mV worst (sample 7, at the start-up
-  peak, VS peak 606-617 mV against 430-443 mV before); met.
+  Met at every corner (attempt 2; ss with the bench fix of the next entry). ``standby --corner
+  ff``: 94.19 nA (all 0; checkerboard 89.70, all 1 85.48), array 59.65, columns 6.23, latches
+  9.82, control 18.50 nA; met. ``hsnm --corner ss --samples 8``: 191.27 mV worst at -40 C
+  (sample 7, VS peak 606-617 mV against 430-443 mV before) and 159.68 mV at 85 C (sample 7, VS peak
+  625-642 mV against about 350 mV before), both at the start-up peak; met, but 54 and 137 mV
+  under CI's 245.13 and 296.74 mV of 40 samples before the change.
 - Cost: the start-up peak is higher everywhere, and where VGA settles low (tt, sf, ss) VS stays
   above its settled level for microseconds, because the charge the start-up gave VGA leaves only
   through RGA (tt: twice the settled level 2.5 us after STBY). The wake's VSB - VS swing grows with
-  the level VS falls from: down to -146 mV at sf against -19 mV before, the direction in which VS
+  the level VS falls from: down to -146 mV at sf against -18.9 mV worst before, the direction in which VS
   stands above VSB, with no changed bit in any run. MGN3 adds about 0.1 nA of gate current a row on
   STBY in standby, and STBY now drives sixteen 4 um PMOS and sixteen 0.15 um NMOS gates more.
 
@@ -312,11 +314,18 @@ Entry bench: the settled level at ss came from a sweep that had lost the word (b
   the low nodes were set to 0.35 V against VS held at 0 V.
 - Fix (bench): every storage node is now a node set (high nodes at VDD, low nodes and VS at 0 V,
   which is where the sweep starts), and the sweep itself must hold the word at its zero crossing,
-  or the bench stops with the count. Development decks at ss with every node set, or with the sweep
-  started at 0.2 V, or at 0.35 V and run downward, still fell back to the transient operating point, so
-  at ss the bench now stops without a figure instead of printing a wrong one. Open (clamp_startup
-  not measured at ss); the row's own settled level at ss, -40 C comes from hsnm's one-row deck
-  (278-360 mV over 8 samples).
+  or the bench stops with the count. That alone did not converge: development decks at ss with
+  every node set, or with the sweep started at 0.2 V, or at 0.35 V and run downward, still fell back
+  to the transient operating point. The sweep now runs with rshunt = 1e13 (10 Tohm from every node,
+  set by ``option`` in the control block and lifted to 1e20 before the transient). At ss the first
+  point then converges without stepping and the sweep holds the word. With 1e12 the settled VS came
+  out at 216 mV against 299 mV at 1e13, so the shunt's own current moves the cold balance (about
+  9 mV low at 1e13 if the error scales with that current); with 1e14 and 1e15 the fallback
+  returned; with 1e13 left on through the transient, the run stopped at 151 ns (timestep too small
+  at bl0). The transient's operating point keeps its old low-node sets (0.35 V): with 0 V there
+  the sf run stopped at 55 ns the same way.
+- After: ``entry --corner ss -j 1``: settle_ns 2.97 ns, settled VS 299 mV (VGA 2.2 mV), VS 1.42 times
+  its settled level 2.5 us after STBY, peak 570 mV, errors 0. Met.
 
 Input latch: 2.93 nA a latch at D = 0
 -------------------------------------
