@@ -149,7 +149,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l65 lab=md}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=VS}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=VGA}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {SU = NOR(STBY_N, VS, DONE) on VDDP; 1 um PMOS and the long MSN2 hold SU's own limit 60 mV or more above X's trip, else SU regulates VS just under it and X never latches} 300 330 0 0 0.15 0.15 {}
+T {SU = NOR(STBY_N, VS, DONE) on VDDP; 1 um PMOS and the long MSN2 hold SU's own limit about 60 mV or more above X's trip, else SU regulates VS just under it and X never latches} 300 330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.19p ps=2.68u pd=2.38u}

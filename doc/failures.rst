@@ -268,7 +268,7 @@ Entry: the start-up stops where leakage is high (clamp_startup, attempt 2)
   and its trip rises with leakage. X's sense is a long narrow NMOS (0.15/2 um, whose threshold is
   lower in this kit) against 0.3 um PMOS, so X trips near 0.78 V at ff and 85 C, 0.70 V at fs,
   0.62 V at tt and 0.50 V at ss and -40 C (DC sweep of the inverter alone, VDDP at VDD). The VS
-  charge shares into VGA within about 20 ns. SU's own limit stays 60 mV or more above X's trip (1 um
+  charge shares into VGA within about 20 ns. SU's own limit stays about 60 mV or more above X's trip (1 um
   PMOS, MSN2 0.15/3 um): in a development run at ss with SU's limit 10 mV above the trip, SU held VS
   at 0.46 V just under it and X never latched. The follower MSU is 2/0.5 um (lower threshold) so
   that VS passes the trip at ss and -40 C while VDDP droops. GN is now held low in standby (MGP3,
