@@ -274,15 +274,15 @@ Entry: the start-up stops where leakage is high (clamp_startup, attempt 2)
   that VS passes the trip at ss and -40 C while VDDP droops. GN is now held low in standby (MGP3,
   4 um, in series with the NAND's PMOS, and MGN3, 0.15/0.13 um, to ground, both on STBY), so
   VDDP's collapse no longer reaches VS.
-- Runs (``signoff sim signoff/bogret.toml entry --corner C -j 1``, drawn leaves extracted, no
-  samples):
+- Runs (``signoff sim signoff/bogret.toml entry --corner C -j 1`` with the bench of the next
+  entry, drawn leaves extracted, no samples):
 
   ======  ==========  ==========  ===========  ==========  ============  ======
   corner  settle_ns   VS settled  VS at 2.5us  VS peak     VSB - VS at   errors
                       (mV)        / settled    (mV)        the wake (mV)
   ======  ==========  ==========  ===========  ==========  ============  ======
-  ff      2.08        561.7       0.996        789         -63 / +59     0
-  fs      2.15        412.0       1.30         777         -55 / +64     0
+  ff      2.08        561.4       0.997        789         -63 / +59     0
+  fs      2.15        411.7       1.30         777         -55 / +64     0
   tt      1.97        234.9       2.03         671         -84 / +66     0
   sf      2.37        290.8       1.50         563         -146 / +53    0
   ss      2.97        299.1       1.42         570         -139 / +49    0
