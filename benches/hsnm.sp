@@ -131,7 +131,7 @@ echo "vsb_settled_mv = $&vsb_settled_mv"
 echo "vga_settled_mv = $&vga_settled_mv"
 * START-UP PEAK: entry from the awake state with VDDP up, VS free
 alter RFS = 1e12
-tran 20p 300n
+tran 20p 300n 0 0.25n
 meas tran vs_pk_v max v(xr.vs) from=10n to=300n
 let vs_peak_mv = 1000*vs_pk_v
 set vspk = $&vs_pk_v
