@@ -1,18 +1,26 @@
 stbyctl: entry and wake orderings, release during entry, wake from a collapsed VDDP
 .param tr = 100p
 VDD VDD 0 {vdd}
+.subckt macroload STBY STBY_N ISO READY RST_N VDDP
+* rows' ground stacks and the footer (752 um of 0.13 um NMOS gates) with their extracted wiring
+XMGS 0 STBY_N 0 0 sg13_lv_nmos w=752u l=0.13u ng=94 m=1 as=255.7p ad=255.7p ps=1568u pd=1568u
+XCSTN STBY_N 0 cparasitic C=0.49p
+XCST STBY 0 cparasitic C=30f
+* isolation gates of the wordline drivers and columns with their extracted wiring
+XMIP VDDP ISO VDDP VDDP sg13_lv_pmos w=112u l=0.13u ng=16 m=1 as=38.1p ad=38.1p ps=235u pd=235u
+XMIN 0 ISO 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 m=1 as=2.55p ad=2.55p ps=15.7u pd=15.7u
+XCISO ISO 0 cparasitic C=0.17p
+XCRDY READY 0 cparasitic C=20f
+XCRST RST_N 0 cparasitic C=20f
+* VDDP domain: the charge the macro draws to 90% of VDD at a wake
+XCDOM VDDP 0 cparasitic C=2.2p
+XRDOM VDDP 0 0 rppd w=0.5e-6 l=36e-6
+.ends
 * INSTANCE A: starts asleep, VDD through a meter
-* loads of the macro: rows and footer on STBY_N, keepers on ISO, the VDDP domain at 50 MHz
 VMA VDD VDDA 0
 XA ASQ ASTBY ASTBYN AISO ARDY ARSTN AVDDP VDDA 0 stbyctl
 VSA ASQ 0 pwl(0 {vdd} 2n {vdd} {2n+tr} 0 40n 0 {40n+tr} {vdd} 60n {vdd} {60n+tr} 0)
-XCAST ASTBY 0 cparasitic C=30f
-XCASTN ASTBYN 0 cparasitic C=0.9p
-CAISO AISO 0 150f
-CARDY ARDY 0 20f
-CARST ARSTN 0 20f
-XCADOM AVDDP 0 cparasitic C=1p
-XRADOM AVDDP 0 0 rppd w=0.5e-6 l=36e-6
+XLA ASTBY ASTBYN AISO ARDY ARSTN AVDDP macroload
 * a read's supply current: about 0.3 mA for 3 ns
 XRRD AVDDP ARDL 0 rppd w=0.5e-6 l=7e-6
 XMRD ARDL ARG 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=3.4p ps=21.36u pd=21.36u
@@ -21,23 +29,11 @@ RRG ARGS ARG 100
 * INSTANCE B: awake, entry at 40 ns, release at 80 ns
 XB BSQ BSTBY BSTBYN BISO BRDY BRSTN BVDDP VDD 0 stbyctl
 VSB BSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 80n {vdd} {80n+tr} 0)
-XCBST BSTBY 0 cparasitic C=30f
-XCBSTN BSTBYN 0 cparasitic C=0.9p
-CBISO BISO 0 150f
-CBRDY BRDY 0 20f
-CBRST BRSTN 0 20f
-XCBDOM BVDDP 0 cparasitic C=1p
-XRBDOM BVDDP 0 0 rppd w=0.5e-6 l=36e-6
+XLB BSTBY BSTBYN BISO BRDY BRSTN BVDDP macroload
 * INSTANCE C: awake, entry at 40 ns, release at 100 ns
 XC CSQ CSTBY CSTBYN CISO CRDY CRSTN CVDDP VDD 0 stbyctl
 VSC CSQ 0 pwl(0 0 40n 0 {40n+tr} {vdd} 100n {vdd} {100n+tr} 0)
-XCCST CSTBY 0 cparasitic C=30f
-XCCSTN CSTBYN 0 cparasitic C=0.9p
-CCISO CISO 0 150f
-CCRDY CRDY 0 20f
-CCRST CRSTN 0 20f
-XCCDOM CVDDP 0 cparasitic C=1p
-XRCDOM CVDDP 0 0 rppd w=0.5e-6 l=36e-6
+XLC CSTBY CSTBYN CISO CRDY CRSTN CVDDP macroload
 * A's long-sleep state: without these node sets the operating point fails at some corners
 .nodeset v(AVDDP)=0 v(xa.vgb)={vdd} v(xa.nr)=0 v(AISO)={vdd} v(ARDY)=0 v(ARSTN)=0
 + v(ASTBY)={vdd} v(ASTBYN)=0 v(xa.stbyd)={vdd} v(xa.hon)=0 v(xa.hg)={vdd}
@@ -66,21 +62,23 @@ end
 meas tran a_w_hon trig v(ASQ) val=$&vh fall=1 targ v(xa.hg) val=$&vh fall=1
 meas tran a_w_stby trig v(ASQ) val=$&vh fall=1 targ v(ASTBY) val=$&vh fall=1
 meas tran a_w_vddp trig v(ASQ) val=$&vh fall=1 targ v(AVDDP) val=$&v90 rise=1
+meas tran a_w_vddp50 trig v(ASQ) val=$&vh fall=1 targ v(AVDDP) val=$&vh rise=1
 meas tran a_w_good trig v(ASQ) val=$&vh fall=1 targ v(xa.vgb) val=$&vh fall=1
 meas tran a_w_iso trig v(ASQ) val=$&vh fall=1 targ v(AISO) val=$&vh fall=1
 meas tran a_w_rdy trig v(ASQ) val=$&vh fall=1 targ v(ARDY) val=$&vh rise=1
-meas tran a_w_vr find v(AVDDP) when v(ARDY)=$&vh rise=1
+meas tran a_w_vr find v(AVDDP) when v(AISO)=$&vh fall=1
 let wake_hon_ns = a_w_hon*1e9
 let wake_stby_ns = a_w_stby*1e9
 let wake_vddp_ns = a_w_vddp*1e9
+let wake_vddp50_ns = a_w_vddp50*1e9
 let wake_good_ns = a_w_good*1e9
 let wake_iso_ns = a_w_iso*1e9
 let wake_ready_ns = a_w_rdy*1e9
 let wake_vddp_v = a_w_vr
-* wake order at READY's 10% crossing
-meas tran a_w1_hg find v(xa.hg) when v(ARDY)=$&v10 rise=1
-meas tran a_w1_vp find v(AVDDP) when v(ARDY)=$&v10 rise=1
-meas tran a_w1_st find v(ASTBY) when v(ARDY)=$&v10 rise=1
+* wake order where ISO releases the wordlines
+meas tran a_w1_hg find v(xa.hg) when v(AISO)=$&vh fall=1
+meas tran a_w1_vp find v(AVDDP) when v(AISO)=$&vh fall=1
+meas tran a_w1_st find v(ASTBY) when v(AISO)=$&vh fall=1
 if (a_w1_hg > v10) | (a_w1_vp < v90) | (a_w1_st > v10)
   let oe = oe + 1
 end
@@ -117,13 +115,13 @@ if (a_t_rd10 > a_t_st10) | (a_s_rmax > v10)
   let oe = oe + 1
 end
 * ---- A: release 20 ns into the entry -------------------------------------------------------
-meas tran a_r_rdy trig v(ASQ) val=$&vh fall=1 td=55n targ v(ARDY) val=$&vh rise=1 td=55n
+meas tran a_r_rdy trig v(ASQ) val=$&vh fall=1 td=55n targ v(AISO) val=$&vh fall=1 td=55n
 meas tran a_r_vp find v(AVDDP) at=60n
-let ready_20_ns = a_r_rdy*1e9
+let iso_20_ns = a_r_rdy*1e9
 let vddp_20_v = a_r_vp
-meas tran a_w2_hg find v(xa.hg) when v(ARDY)=$&v10 rise=1 td=55n
-meas tran a_w2_vp find v(AVDDP) when v(ARDY)=$&v10 rise=1 td=55n
-meas tran a_w2_st find v(ASTBY) when v(ARDY)=$&v10 rise=1 td=55n
+meas tran a_w2_hg find v(xa.hg) when v(AISO)=$&vh fall=1 td=55n
+meas tran a_w2_vp find v(AVDDP) when v(AISO)=$&vh fall=1 td=55n
+meas tran a_w2_st find v(ASTBY) when v(AISO)=$&vh fall=1 td=55n
 if (a_w2_hg > v10) | (a_w2_vp < v90) | (a_w2_st > v10)
   let oe = oe + 1
 end
@@ -146,13 +144,13 @@ meas tran b_s_rmax max v(BRDY) from=$&b_rw0 to=80n
 if (b_t_rd10 > b_t_st10) | (b_s_rmax > v10)
   let oe = oe + 1
 end
-meas tran b_r_rdy trig v(BSQ) val=$&vh fall=1 targ v(BRDY) val=$&vh rise=1 td=75n
+meas tran b_r_rdy trig v(BSQ) val=$&vh fall=1 td=75n targ v(BISO) val=$&vh fall=1 td=75n
 meas tran b_r_vp find v(BVDDP) at=80n
-let ready_40_ns = b_r_rdy*1e9
+let iso_40_ns = b_r_rdy*1e9
 let vddp_40_v = b_r_vp
-meas tran b_w_hg find v(xb.hg) when v(BRDY)=$&v10 rise=1 td=75n
-meas tran b_w_vp find v(BVDDP) when v(BRDY)=$&v10 rise=1 td=75n
-meas tran b_w_st find v(BSTBY) when v(BRDY)=$&v10 rise=1 td=75n
+meas tran b_w_hg find v(xb.hg) when v(BISO)=$&vh fall=1 td=75n
+meas tran b_w_vp find v(BVDDP) when v(BISO)=$&vh fall=1 td=75n
+meas tran b_w_st find v(BSTBY) when v(BISO)=$&vh fall=1 td=75n
 if (b_w_hg > v10) | (b_w_vp < v90) | (b_w_st > v10)
   let oe = oe + 1
 end
@@ -176,13 +174,13 @@ meas tran c_s_rmax max v(CRDY) from=$&c_rw0 to=100n
 if (c_t_rd10 > c_t_st10) | (c_s_rmax > v10)
   let oe = oe + 1
 end
-meas tran c_r_rdy trig v(CSQ) val=$&vh fall=1 targ v(CRDY) val=$&vh rise=1 td=95n
+meas tran c_r_rdy trig v(CSQ) val=$&vh fall=1 td=95n targ v(CISO) val=$&vh fall=1 td=95n
 meas tran c_r_vp find v(CVDDP) at=100n
-let ready_60_ns = c_r_rdy*1e9
+let iso_60_ns = c_r_rdy*1e9
 let vddp_60_v = c_r_vp
-meas tran c_w_hg find v(xc.hg) when v(CRDY)=$&v10 rise=1 td=95n
-meas tran c_w_vp find v(CVDDP) when v(CRDY)=$&v10 rise=1 td=95n
-meas tran c_w_st find v(CSTBY) when v(CRDY)=$&v10 rise=1 td=95n
+meas tran c_w_hg find v(xc.hg) when v(CISO)=$&vh fall=1 td=95n
+meas tran c_w_vp find v(CVDDP) when v(CISO)=$&vh fall=1 td=95n
+meas tran c_w_st find v(CSTBY) when v(CISO)=$&vh fall=1 td=95n
 if (c_w_hg > v10) | (c_w_vp < v90) | (c_w_st > v10)
   let oe = oe + 1
 end
@@ -201,6 +199,7 @@ echo "start_vddp_mv = $&start_vddp_mv"
 echo "istby_na = $&istby_na"
 echo "wake_hon_ns = $&wake_hon_ns"
 echo "wake_stby_ns = $&wake_stby_ns"
+echo "wake_vddp50_ns = $&wake_vddp50_ns"
 echo "wake_vddp_ns = $&wake_vddp_ns"
 echo "wake_good_ns = $&wake_good_ns"
 echo "wake_iso_ns = $&wake_iso_ns"
@@ -213,9 +212,9 @@ echo "entry_stby_ns = $&entry_stby_ns"
 echo "entry_hoff_ns = $&entry_hoff_ns"
 echo "iso_to_stby_ns = $&iso_to_stby_ns"
 echo "stby_to_hoff_ns = $&stby_to_hoff_ns"
-echo "ready_20_ns = $&ready_20_ns"
-echo "ready_40_ns = $&ready_40_ns"
-echo "ready_60_ns = $&ready_60_ns"
+echo "iso_20_ns = $&iso_20_ns"
+echo "iso_40_ns = $&iso_40_ns"
+echo "iso_60_ns = $&iso_60_ns"
 echo "vddp_20_v = $&vddp_20_v"
 echo "vddp_40_v = $&vddp_40_v"
 echo "vddp_60_v = $&vddp_60_v"

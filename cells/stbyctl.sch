@@ -39,7 +39,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MSN3 l=0.13u w=0.15u ng=1 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1620 70 0 0 {name=l17 lab=XS_n2}
-C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 1620 130 0 0 {name=l18 lab=XS_n3}
 C {lab_pin.sym} 1580 100 0 0 {name=l19 lab=HON}
 C {lab_pin.sym} 1620 100 0 0 {name=l20 lab=VSS}
 T {off with the header, so a low VDDP draws nothing} 1660 140 0 0 0.2 0.2 {}
@@ -94,18 +94,18 @@ C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=ISO}
 C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=NR}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
-T {ISO into 150 fF of keepers and clamps} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {ISO into 0.35 pF of isolation gates} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=ISO}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=XI_n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=NR}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {wake path: 2 um} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {wake path: 4 um, as ISO now releases the wordlines into 0.35 pF of isolation gates} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=XI_n1}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=NR}
@@ -115,22 +115,22 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=READY}
-C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=ISO}
+C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=SLEEPQ}
 C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VDD}
-T {READY into 20 fF} 2460 440 0 0 0.2 0.2 {}
+T {READY = not SLEEPQ: the sequencer prepares the release access under the header ramp, and ISO holds WL until VDDP is good} 2460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MRDN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 2820 370 0 0 {name=l61 lab=READY}
 C {lab_pin.sym} 2820 430 0 0 {name=l62 lab=XRD_n1}
-C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=ISO}
+C {lab_pin.sym} 2780 400 0 0 {name=l63 lab=SLEEPQ}
 C {lab_pin.sym} 2820 400 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MRDN2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
 C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XRD_n1}
 C {lab_pin.sym} 20 730 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} -20 700 0 0 {name=l67 lab=ISO}
+C {lab_pin.sym} -20 700 0 0 {name=l67 lab=SLEEPQ}
 C {lab_pin.sym} 20 700 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MRSP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -250,14 +250,21 @@ C {lab_pin.sym} 20 1270 0 0 {name=l129 lab=XBS_n1}
 C {lab_pin.sym} 20 1330 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=SBN}
 C {lab_pin.sym} 20 1300 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MBSNP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MBSNP1 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=3.4p ad=3.4p ps=21.36u pd=21.36u}
 C {lab_pin.sym} 420 1270 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 420 1330 0 0 {name=l134 lab=STBY_N}
+C {lab_pin.sym} 420 1330 0 0 {name=l134 lab=XBSN_p}
 C {lab_pin.sym} 380 1300 0 0 {name=l135 lab=STBY}
 C {lab_pin.sym} 420 1300 0 0 {name=l136 lab=VDD}
-T {STBY_N into 16 rows and the footer} 460 1340 0 0 0.2 0.2 {}
+T {STBY_N into 1.4 pF of row and footer gates: two-high 10/0.3 um, ahead of VDDP at a wake so the rows' start-ups stay off; fed from VDD, as from the header it slowed VDDP by 2 ns} 460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=MBSNP2 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=21.36u pd=21.36u}
+C {lab_pin.sym} 420 2470 0 0 {name=l243 lab=XBSN_p}
+C {lab_pin.sym} 420 2530 0 0 {name=l244 lab=STBY_N}
+C {lab_pin.sym} 380 2500 0 0 {name=l245 lab=STBY}
+C {lab_pin.sym} 420 2500 0 0 {name=l246 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MBSNN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -450,8 +457,16 @@ C {lab_pin.sym} 2400 2230 0 0 {name=l242 lab=VSS}
 T {VDDP decoupling, 0.6 pF: more slows the wake ramp, and the header sets a long read's droop} 2460 2240 0 0 0.2 0.2 {}
 T {on in standby, L 0.3 into CCE2: entry delay STBY to header off} 2860 1340 0 0 0.2 0.2 {}
 T {0.6 um: STBYD low within 1 ns at a wake} 60 1640 0 0 0.2 0.2 {}
-T {0.2 um: on in standby, where its gate current loads ISO} 2860 440 0 0 0.2 0.2 {}
+T {0.2 um: on in standby, gate current on SLEEPQ} 2860 440 0 0 0.2 0.2 {}
 T {0.2 um, as READY's} 860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MSN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 820 2470 0 0 {name=l247 lab=XS_n3}
+C {lab_pin.sym} 820 2530 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 780 2500 0 0 {name=l249 lab=STBY_N}
+C {lab_pin.sym} 820 2500 0 0 {name=l250 lab=VSS}
+T {VDDP is good only once STBY_N has turned the rows' ground switches on; 1 um so that it does not move the sense's trip} 860 2540 0 0 0.2 0.2 {}
 C {ipin.sym} -300 2500 0 0 {name=p1 lab=SLEEPQ}
 C {opin.sym} -300 2540 0 0 {name=p2 lab=STBY}
 C {opin.sym} -300 2580 0 0 {name=p3 lab=STBY_N}
