@@ -12,7 +12,7 @@ XMIN 0 ISO 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=1 m=1 as=2.55p ad=2.55p ps=15.7u p
 XCISO ISO 0 cparasitic C=0.17p
 XCRDY READY 0 cparasitic C=20f
 XCRST RST_N 0 cparasitic C=20f
-* VDDP domain: the charge the macro draws to 90% of VDD at a wake
+* VDDP domain, matched to the macro's ramp to 50% at ss
 XCDOM VDDP 0 cparasitic C=2.2p
 XRDOM VDDP 0 0 rppd w=0.5e-6 l=36e-6
 .ends

@@ -50,7 +50,7 @@ C {lab_pin.sym} 2020 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2020 130 0 0 {name=l22 lab=XR_p1}
 C {lab_pin.sym} 1980 100 0 0 {name=l23 lab=SLEEPQ}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 lab=VDD}
-T {NR = NOR(SLEEPQ, STBYD, VGB), 1.2 um: NR follows VGB within 0.3 ns} 2060 140 0 0 0.2 0.2 {}
+T {NR = NOR(SLEEPQ, STBYD, VGB), 1.2 um} 2060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=MRP2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.408p ad=0.408p ps=3.08u pd=3.08u}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=ISO}
 C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=NR}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
-T {ISO into 0.35 pF of isolation gates} 1260 440 0 0 0.2 0.2 {}
+T {ISO into 0.35 pF of isolation gates and wiring} 1260 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=9.36u pd=9.36u}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=ISO}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=XI_n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=NR}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {wake path: 4 um, as ISO now releases the wordlines into 0.35 pF of isolation gates} 1660 440 0 0 0.2 0.2 {}
+T {wake path: 4 um, since ISO releases the wordlines of the release read} 1660 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=9.36u pd=9.36u}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=READY}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=SLEEPQ}
 C {lab_pin.sym} 2420 400 0 0 {name=l60 lab=VDD}
-T {READY = not SLEEPQ: the sequencer prepares the release access under the header ramp, and ISO holds WL until VDDP is good} 2460 440 0 0 0.2 0.2 {}
+T {READY = not SLEEPQ, so the release access is decoded under the header ramp; the wordline drivers hold WL low until ISO falls} 2460 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=MRDN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 2420 970 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2420 1030 0 0 {name=l122 lab=STBY}
 C {lab_pin.sym} 2380 1000 0 0 {name=l123 lab=SBN}
 C {lab_pin.sym} 2420 1000 0 0 {name=l124 lab=VDD}
-T {STBY into 16 rows, 50 fF} 2460 1040 0 0 0.2 0.2 {}
+T {STBY into vddpclr and the STBY_N stack, about 0.1 pF} 2460 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 420 1270 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 420 1330 0 0 {name=l134 lab=XBSN_p}
 C {lab_pin.sym} 380 1300 0 0 {name=l135 lab=STBY}
 C {lab_pin.sym} 420 1300 0 0 {name=l136 lab=VDD}
-T {STBY_N into 1.4 pF of row and footer gates: two-high 10/0.3 um, ahead of VDDP at a wake so the rows' start-ups stay off; fed from VDD, as from the header it slowed VDDP by 2 ns} 460 1340 0 0 0.2 0.2 {}
+T {STBY_N into 1.4 pF of row and footer gates: two-high 10/0.3 um, so it rises with VDDP and the rows' start-ups stay off at a wake; fed from VDD, because from the header it slowed the VDDP ramp} 460 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2500 0 0 {name=MBSNP2 l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=21.36u pd=21.36u}

@@ -816,6 +816,43 @@ Whole CI run with the drawn cells extracted: the release read at ss (function, w
 - Fix: open (function, wake_time). A stronger STBY_N driver and READY timed on the macro's own
   load are the next step.
 
+The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time attempt 1)
+----------------------------------------------------------------------------------------
+- Seen: a development copy of func cut to 48 ns (the release read after the long sleep, row 0,
+  Q0 and Q1 and the wake's nodes saved), at ss on this tree before any change: STBY_N at 50% 6.23 ns
+  and at 90% 26.8 ns after the release edge, VDDP at 90% 6.22 ns, READY 6.95 ns, WL0 9.13 ns. VS of
+  row 0 rose from 214 to 447 mV during the wake and was 446 mV at WL, so BL0 fell only to 849 mV
+  and Q0 read 1.
+- Cause: STBY_N was pulled up by one 1/0.3 um PMOS into 1.36 pF (sixteen extracted rowctl and the
+  footer, measured as the charge of a 0 to VDD step at ss; 1.46 pF at tt, 1.57 pF at ff), and the
+  stbyctl bench loaded it with 0.9 pF. While VDDP rose ahead of STBY_N, every row's start-up
+  (NOR of STBY_N and VS on VDDP) fired again and lifted VS. The read itself then started 2.2 ns
+  after READY (1.0 ns through the sequencer to WLEN, 1.2 ns through the decoder and the wordline
+  driver), so a correct read would still have ended near 11.5 ns.
+- Attempt 8a: a 10/0.3 um pull-up from the header's midpoint: STBY_N at 90% 7.62 ns, VS at WL
+  4 mV, Q0 right, READY 7.24 ns, WL0 9.60 ns, Q0 valid between 11 and 12 ns.
+- Attempt 8b: READY = not SLEEPQ, so the sequencer issues the release read and the decoder settles
+  under the header's ramp, while the wordline drivers (their pull-up cut by ISO) hold WL low until
+  ISO falls, and ISO still waits for VDDP good. WL0 8.17 ns, wake 9.83 ns (last crossing of Q0
+  and Q1).
+- Attempt 8c: STBY_N's pull-up fed from VDD as a two-high 8/0.3 um stack (from the header's midpoint it
+  took the header's current: VDDP at 90% 8.51 against 8.16 ns), ISO's pull-down 2 to 4 um: ISO at
+  50% 6.30 ns, wake 9.26 ns, but VS 41 mV at WL.
+- Fix: the stack at 10/0.3 um and a 1 um NMOS gated by STBY_N in series with the VDDP sense, so
+  that VDDP is taken as good only once the rows' ground switches are on (at 0.15 um it moved the
+  sense's trip and cost 0.43 ns). Development copy at ss: ISO at 50% 6.68 ns, WL0 7.78 ns, VS
+  18 mV at WL, VDDP 0.936 V where ISO crosses 50%, wake 9.40 ns (Q0 and Q1). At sf 7.36 ns (VS
+  30 mV at WL), at tt 6.53 ns, at ss and 85 C 10.10 ns, every read right.
+- Cost: ``standby --corner ff`` 94.65 nA, control 20.18 nA against 17.88 nA in CI (the STBY_N
+  stack and ISO's pull-down). ``stbyctl --corner tt,ss,ff,sf,fs`` with the macro's loads: order
+  errors 0, ISO at 50% 4.28, 6.42, 3.35, 5.17 and 3.88 ns after SLEEPQ. ``standby_powerup --corner
+  tt,ss``: 0 errors; READY now rises with VDD in the 10 ns power-up ramp before the SLEEP latch
+  settles (ready_ramp_mv 970 at tt, 1143 at ss), while VDDP stays below 0.04 mV and the sequencer
+  it feeds has no supply.
+- Still open: VDDP is at 0.936 V (87% of VDD) where ISO releases the wordlines in func at ss,
+  because the release read's own current slows the end of the ramp; the stbyctl bench, whose VDDP
+  load is a capacitor matched to the macro's ramp to 50%, shows 1.04 V there.
+
 Drawn column: access time and read energy with the drawn periphery (direction)
 ------------------------------------------------------------------------------
 - Seen: ``cases`` at tt through a development copy of ``signoff/bogret.toml`` that gives prech,
