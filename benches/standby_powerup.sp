@@ -18,19 +18,23 @@ XSS1 QS1 STBYS1 STBYNS1 ISOS1 RDYS1 RSTS1 VDDPS1 VDDS 0 stbyctl
 RCHS CHS VDDS 200
 XLS2 DL CHS QS2 VDDS 0 inlat_s
 XSS2 QS2 STBYS2 STBYNS2 ISOS2 RDYS2 RSTS2 VDDPS2 VDDS 0 stbyctl
-* loads as in the macro
+* loads as in the macro: row and footer gates on STBY_N, isolation gates on ISO
 XCQF1 QF1 0 cparasitic C=10f
 XCQF2 QF2 0 cparasitic C=10f
 XCQS1 QS1 0 cparasitic C=10f
 XCQS2 QS2 0 cparasitic C=10f
-XCNF1 STBYNF1 0 cparasitic C=0.9p
-XCNF2 STBYNF2 0 cparasitic C=0.9p
-XCNS1 STBYNS1 0 cparasitic C=0.9p
-XCNS2 STBYNS2 0 cparasitic C=0.9p
-XCIF1 ISOF1 0 cparasitic C=150f
-XCIF2 ISOF2 0 cparasitic C=150f
-XCIS1 ISOS1 0 cparasitic C=150f
-XCIS2 ISOS2 0 cparasitic C=150f
+XMNF1 0 STBYNF1 0 0 sg13_lv_nmos w=752u l=0.13u ng=94 m=1 as=255.7p ad=255.7p ps=1568u pd=1568u
+XCNF1 STBYNF1 0 cparasitic C=0.49p
+XMNF2 0 STBYNF2 0 0 sg13_lv_nmos w=752u l=0.13u ng=94 m=1 as=255.7p ad=255.7p ps=1568u pd=1568u
+XCNF2 STBYNF2 0 cparasitic C=0.49p
+XMNS1 0 STBYNS1 0 0 sg13_lv_nmos w=752u l=0.13u ng=94 m=1 as=255.7p ad=255.7p ps=1568u pd=1568u
+XCNS1 STBYNS1 0 cparasitic C=0.49p
+XMNS2 0 STBYNS2 0 0 sg13_lv_nmos w=752u l=0.13u ng=94 m=1 as=255.7p ad=255.7p ps=1568u pd=1568u
+XCNS2 STBYNS2 0 cparasitic C=0.49p
+XCIF1 ISOF1 0 cparasitic C=0.35p
+XCIF2 ISOF2 0 cparasitic C=0.35p
+XCIS1 ISOS1 0 cparasitic C=0.35p
+XCIS2 ISOS2 0 cparasitic C=0.35p
 XRPF1 VDDPF1 0 0 rppd w=0.5e-6 l=36e-6
 XRPF2 VDDPF2 0 0 rppd w=0.5e-6 l=36e-6
 XRPS1 VDDPS1 0 0 rppd w=0.5e-6 l=36e-6
