@@ -843,6 +843,11 @@ The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time att
   sense's trip and cost 0.43 ns). Development copy at ss: ISO at 50% 6.68 ns, WL0 7.78 ns, VS
   18 mV at WL, VDDP 0.936 V where ISO crosses 50%, wake 9.40 ns (Q0 and Q1). At sf 7.36 ns (VS
   30 mV at WL), at tt 6.53 ns, at ss and 85 C 10.10 ns, every read right.
+- Whole run: ``signoff sim signoff/bogret.toml func --corner ss -j 1`` (schematic with the drawn
+  leaves extracted, 1.08 V, -40 C): errors 0, wake_t_ns 9.395, access_t_ns 5.334, read_e_pj 2.375.
+  ``cases --corner ss``: errors 0, wake_t_ns 8.477, access_t_ns 5.414.
+- Tried and not taken: NR's PMOS stack 1.2 to 2.4 um and STBY's pull-down 0.6 to 1.2 um, 9.45 ns
+  in the development copy at ss, since the added gate load made SLEEPQ and the header gate later.
 - Cost: ``standby --corner ff`` 94.65 nA, control 20.18 nA against 17.88 nA in CI (the STBY_N
   stack and ISO's pull-down). ``stbyctl --corner tt,ss,ff,sf,fs`` with the macro's loads: order
   errors 0, ISO at 50% 4.28, 6.42, 3.35, 5.17 and 3.88 ns after SLEEPQ. ``standby_powerup --corner
