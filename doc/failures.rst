@@ -846,6 +846,12 @@ The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time att
 - Whole run: ``signoff sim signoff/bogret.toml func --corner ss -j 1`` (schematic with the drawn
   leaves extracted, 1.08 V, -40 C): errors 0, wake_t_ns 9.395, access_t_ns 5.334, read_e_pj 2.375.
   ``cases --corner ss``: errors 0, wake_t_ns 8.477, access_t_ns 5.414.
+- ``func --corner sf`` (1.08 V, -40 C) stopped at 889.3 ns with timestep too small at node d0,
+  9.3 ns into the write of 0x5555 to row 9, after the CI run of the earlier design had run through
+  at sf. The release read and the 16 reads before the stop were right (wake 7.35 ns, access
+  3.92 ns, taken from the data up to 860 ns). stbyctl does not switch during that write, so the
+  new time-step history meets the write of a 1 at sf, whose A stands near INV2's trip
+  (write_time, open). Not isolated further.
 - Tried and not taken: NR's PMOS stack 1.2 to 2.4 um and STBY's pull-down 0.6 to 1.2 um, 9.45 ns
   in the development copy at ss, since the added gate load made SLEEPQ and the header gate later.
 - Cost: ``standby --corner ff`` 94.65 nA, control 20.18 nA against 17.88 nA in CI (the STBY_N
