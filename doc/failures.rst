@@ -842,7 +842,8 @@ The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time att
   that VDDP is taken as good only once the rows' ground switches are on (at 0.15 um it moved the
   sense's trip and cost 0.43 ns). Development copy at ss: ISO at 50% 6.68 ns, WL0 7.78 ns, VS
   18 mV at WL, VDDP 0.936 V where ISO crosses 50%, wake 9.40 ns (Q0 and Q1). At sf 7.36 ns (VS
-  30 mV at WL), at tt 6.53 ns, at ss and 85 C 10.10 ns, every read right.
+  30 mV at WL), at tt 6.53 ns, at ff 5.73 ns, at ss and 85 C 10.10 ns, the release read right
+  in each.
 - Whole run: ``signoff sim signoff/bogret.toml func --corner ss -j 1`` (schematic with the drawn
   leaves extracted, 1.08 V, -40 C): errors 0, wake_t_ns 9.395, access_t_ns 5.334, read_e_pj 2.375.
   ``cases --corner ss``: errors 0, wake_t_ns 8.477, access_t_ns 5.414. ``func --corner ff --at
@@ -858,11 +859,12 @@ The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time att
   in the development copy at ss, since the added gate load made SLEEPQ and the header gate later.
 - Cost: ``standby --corner ff`` 94.65 nA, control 20.18 nA against 17.88 nA in CI (the STBY_N
   stack and ISO's pull-down). ``stbyctl --corner tt,ss,ff,sf,fs`` with the macro's loads: order
-  errors 0, ISO at 50% 4.28, 6.42, 3.35, 5.17 and 3.88 ns after SLEEPQ. ``standby_powerup --corner
-  tt,ss``: 0 errors; READY now rises with VDD in the 10 ns power-up ramp before the SLEEP latch
-  settles (ready_ramp_mv 970 at tt, 1143 at ss), while VDDP stays below 0.04 mV and the sequencer
+  errors 0, ISO at 50% 4.28, 6.42, 3.35, 5.17 and 3.88 ns after SLEEPQ. ``standby_powerup`` at the
+  five corners: 0 errors; READY now rises with VDD in the 10 ns power-up ramp before the SLEEP
+  latch settles (ready_ramp_mv 971 at tt, 1149 at ss), while VDDP stays below 0.04 mV and the sequencer
   it feeds has no supply.
-- Still open: VDDP is at 0.936 V (87% of VDD) where ISO releases the wordlines in func at ss,
+- Still open: VDDP is at 0.936 V (87% of VDD) where ISO releases the wordlines in the
+  development copy of func at ss,
   because the release read's own current slows the end of the ramp; the stbyctl bench, whose VDDP
   load is a capacitor matched to the macro's ramp to 50%, shows 1.04 V there.
 
