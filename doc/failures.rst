@@ -849,6 +849,7 @@ The release read at ss: STBY_N, READY and ISO (function attempt 8, wake_time att
   ``cases --corner ss``: errors 0, wake_t_ns 8.477, access_t_ns 5.414. ``func --corner ff --at
   temp=85``: errors 0, wake_t_ns 5.719, access_t_ns 2.344, VDDP at most 2.2 mV above VDD.
   ``func --corner tt --at temp=25``: errors 0, wake_t_ns 6.518, access_t_ns 3.248, read_e_pj 3.328.
+  ``func --corner fs`` (85 C): errors 0, wake_t_ns 6.307, access_t_ns 2.906.
 - ``func --corner sf`` (1.08 V, -40 C) stopped at 889.3 ns with timestep too small at node d0,
   9.3 ns into the write of 0x5555 to row 9, after the CI run of the earlier design had run through
   at sf. The release read and the 16 reads before the stop were right (wake 7.35 ns, access
