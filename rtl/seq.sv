@@ -15,15 +15,26 @@ module seq (
   logic clk_d1, clk_d;
   logic a, a_d;
   logic wlen_d, wlen_d2;
+  logic rd_d2, rd_d3, rd_d4, rd_d5, rd_d6, rd_d7, rd_end;
   logic wr_ok;
   logic wr, rd;
+  logic pre_early, rd_win, qle_i, lift_i;
 
   // DELAY CELLS
   // CLK past the input latches' CLK to Q, so that an old EN_Q cannot open a window
   (* keep *) sg13g2_dlygate4sd3_1 u_dclk1 (.X(clk_d1), .A(CLK));
   (* keep *) sg13g2_dlygate4sd1_1 u_dclk2 (.X(clk_d),  .A(clk_d1));
-  // decode settles before WLEN
+  // a write's decode settles before WLEN
   (* keep *) sg13g2_dlygate4sd3_1 u_dwin  (.X(a_d),    .A(a));
+  // read window: the slow cell trips the sense stage at ss with margin, and the Q latch closes
+  // one stage before WLEN falls
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd2  (.X(rd_d2),  .A(a_d));
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd3  (.X(rd_d3),  .A(rd_d2));
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd4  (.X(rd_d4),  .A(rd_d3));
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd5  (.X(rd_d5),  .A(rd_d4));
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd6  (.X(rd_d6),  .A(rd_d5));
+  (* keep *) sg13g2_dlygate4sd3_1 u_drd7  (.X(rd_d7),  .A(rd_d6));
+  (* keep *) sg13g2_dlygate4sd1_1 u_drd8  (.X(rd_end), .A(rd_d7));
   // WL is up before LIFT, and down before precharge returns
   (* keep *) sg13g2_dlygate4sd3_1 u_dwl1  (.X(wlen_d), .A(WLEN));
   (* keep *) sg13g2_dlygate4sd3_1 u_dwl2  (.X(wlen_d2), .A(wlen_d));
@@ -36,16 +47,32 @@ module seq (
     else        wr_ok <= 1'b1;
 
   // PHASES
-  // In the release cycle the address has settled under the header's ramp, so the read's WL
-  // starts at READY without the decode delay.
-  assign wr    = WE_Q & wr_ok;
-  assign rd    = ~WE_Q;
-  assign a     = clk_d & READY & EN_Q;
-  assign WLEN  = (a_d & (rd | wr)) | (a & rd & ~wr_ok);
-  assign PRE_N = a | wlen_d2;
-  assign LIFT  = a & wr & wlen_d;
-  assign QLE   = a & rd & WLEN;
-  assign WDEN  = wr & (WLEN | wlen_d);
+  // A read's WL starts at `a`, since clk_d already waits for the address latches and the
+  // predecode, and it is a pulse that ends at rd_end. The WL's read assist draws a static current
+  // while WL is high, so a WL held for the whole high phase costs most of the read energy. The
+  // read on a release edge keeps the whole high phase, because the rows' sources are still
+  // coming down from the clamp when READY rises and its bit line falls several times slower.
+  // Precharge is released a delay stage early, so it is off before the read's WL; with a stale
+  // EN_Q that term only floats the bit lines for one stage.
+  assign wr        = WE_Q & wr_ok;
+  assign rd        = ~WE_Q;
+  assign a         = clk_d & READY & EN_Q;
+  assign pre_early = clk_d1 & READY & EN_Q;
+  assign rd_win    = a & rd & (~rd_end | ~wr_ok);
+  assign WLEN      = (a_d & wr) | rd_win;
+  assign PRE_N     = pre_early | a | wlen_d2;
+  assign lift_i    = a & wr & wlen_d;
+  assign qle_i     = a & rd & (~rd_d7 | ~wr_ok);
+
+  assign WDEN      = wr & (WLEN | wlen_d);
   // write-data latch held until WDEN has fallen, so the next cycle's D cannot reach a lifted row
-  assign DCAP  = CLK | WDEN;
+  assign DCAP      = CLK | WDEN;
+
+  // QLE AND LIFT DRIVERS
+  // A one-stage gate gave QLE a 2 ns rise at ss, and the Q latch then followed the sense stage
+  // 0.8 ns late. LIFT carries sixteen rows' gates, and the NOR2 that synthesis chose for it rose
+  // 0.4 V in 7 ns at ss. A buf_4 on QLE and PRE_N made the whole-macro transient about five times
+  // slower to solve.
+  (* keep *) sg13g2_buf_2 u_bqle  (.X(QLE),  .A(qle_i));
+  (* keep *) sg13g2_buf_2 u_blift (.X(LIFT), .A(lift_i));
 endmodule
