@@ -18,7 +18,7 @@ module seq (
   logic rd_d2, rd_d3, rd_d4, rd_d5, rd_d6, rd_d7, rd_end;
   logic wr_ok;
   logic wr, rd;
-  logic pre_early, rd_win, qle_i, lift_i;
+  logic pre_early, rd_win, qle_i;
 
   // DELAY CELLS
   // CLK past the input latches' CLK to Q, so that an old EN_Q cannot open a window
@@ -61,7 +61,6 @@ module seq (
   assign rd_win    = a & rd & (~rd_end | ~wr_ok);
   assign WLEN      = (a_d & wr) | rd_win;
   assign PRE_N     = pre_early | a | wlen_d2;
-  assign lift_i    = a & wr & wlen_d;
   assign qle_i     = a & rd & (~rd_d7 | ~wr_ok);
 
   assign WDEN      = wr & (WLEN | wlen_d);
@@ -70,9 +69,9 @@ module seq (
 
   // QLE AND LIFT DRIVERS
   // A one-stage gate gave QLE a 2 ns rise at ss, and the Q latch then followed the sense stage
-  // 0.8 ns late. LIFT carries sixteen rows' gates, and the NOR2 that synthesis chose for it rose
-  // 0.4 V in 7 ns at ss. A buf_4 on QLE and PRE_N made the whole-macro transient about five times
-  // slower to solve.
-  (* keep *) sg13g2_buf_2 u_bqle  (.X(QLE),  .A(qle_i));
-  (* keep *) sg13g2_buf_2 u_blift (.X(LIFT), .A(lift_i));
+  // 0.8 ns late. LIFT carries sixteen rows' gates, and the NOR2 that synthesis chose for it once
+  // rose 0.4 V in 7 ns at ss, so it keeps the AND3 it had. A buf_4 on QLE and PRE_N made the
+  // whole-macro transient about five times slower to solve.
+  (* keep *) sg13g2_buf_2  u_bqle (.X(QLE),  .A(qle_i));
+  (* keep *) sg13g2_and3_1 u_lift (.X(LIFT), .A(a), .B(wr), .C(wlen_d));
 endmodule
