@@ -64,8 +64,6 @@ module seq (
   assign qle_i     = a & rd & (~rd_d7 | ~wr_ok);
 
   assign WDEN      = wr & (WLEN | wlen_d);
-  // write-data latch held until WDEN has fallen, so the next cycle's D cannot reach a lifted row
-  assign DCAP      = CLK | WDEN;
 
   // QLE AND LIFT DRIVERS
   // A one-stage gate gave QLE a 2 ns rise at ss, and the Q latch then followed the sense stage
@@ -74,4 +72,11 @@ module seq (
   // whole-macro transient about five times slower to solve.
   (* keep *) sg13g2_buf_2  u_bqle (.X(QLE),  .A(qle_i));
   (* keep *) sg13g2_and3_1 u_lift (.X(LIFT), .A(a), .B(wr), .C(wlen_d));
+
+  // DATA LATCH CLOCK
+  // Write-data latch held until WDEN has fallen, so the next cycle's D cannot reach a lifted row.
+  // CLK keeps the same three gates as its load: with an inverter added to it by synthesis the
+  // whole-macro transient stopped at the release edge, where CLK rises into the still unpowered
+  // sequencer.
+  (* keep *) sg13g2_or2_1  u_dcap (.X(DCAP), .A(CLK), .B(WDEN));
 endmodule
