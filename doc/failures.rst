@@ -833,3 +833,40 @@ Drawn column: access time and read energy with the drawn periphery (direction)
   write1 at tt (nominal) gives t_ns 0.853. The estimated loads at the row and column level were
   then dropped, since the drawn leaves carry them; the CI run of d98d81a gives cases at tt 3.385 pJ
   and func 3.344 pJ (read_energy pending).
+
+Read energy and access time: where they went (read_energy and access_time, attempt 1)
+-------------------------------------------------------------------------------------
+- Seen: a development copy of func cut to nine edges (release read, six reads, one write) with a
+  zero-volt source in the supply of every block (``signoff sim`` on a scratch configuration, drawn
+  leaves extracted, no samples). At tt each read took 3.35-3.40 pJ: the WL drivers and rows on
+  VDDP 1.68-1.83 pJ, the sequencer 0.67-0.70 pJ, the sense stages and Q loads 0.36-0.37 pJ,
+  precharge 0.27-0.31 pJ, the decoder 0.05-0.12 pJ, the input latches 0.07-0.13 pJ, the write
+  drivers 0.08-0.14 pJ. While WL was high the array's VDDP drew 145-147 uA, the read assist's
+  0.55/0.4 um pull-down against the WL driver, for the whole high phase (8.3 ns).
+- Seen at ss, -40 C (same copy): CLK to WLEN 2.50 ns (three delay cells, the last only to let the
+  decode settle, which it had 1.5 ns earlier), WLEN to WL 1.0 ns, WL to BL at 50% 0.77 ns, BL to
+  the sense trip 0.19 ns, sense trip to the last Q 0.83 ns, last Q 5.31-5.35 ns. QLE, driven by a
+  NOR3 of drive 1, rose over 2 ns, so the Q latch followed the sense stage late for both 0 and 1.
+- Fix (rtl/seq.sv): a read's WL is a pulse from ``a`` (clk_d already waits for the address
+  latches and the predecode), ended by a chain of seven delay cells that covers the slow cell at
+  ss with about 1.3 ns to spare; the Q latch closes one stage before WLEN falls; precharge is
+  released a stage early; QLE has a buf_2. The read on a release edge keeps the whole high phase,
+  since its rows' sources are still coming down from the clamp (a first pulsed version read
+  0xffff there at tt).
+- A first chain of four delay cells was too short at ss: the latch closed 0.2 ns before the sense
+  stage tripped and every read returned 0xffff. A buf_4 on QLE and on PRE_N made the cut func at
+  ss take 8.4 minutes for 70 ns against 1.5 minutes before; with a buf_2 on QLE alone it takes
+  1.8 minutes.
+- The resynthesis also moved LIFT from an AND3 to a NOR2 of drive 1 against sixteen rows' gates:
+  at ss 85 C LIFT rose only 0.4 V in 7 ns, liftgen drew nothing and the written word read back as
+  0x0000. LIFT is now the AND3 it had before, instantiated in rtl/seq.sv.
+- With that AND3 the next resynthesis put an inverter on CLK for DCAP, and the cut func at ss
+  85 C stopped at 20.0 ns (timestep too small, trouble with node clk), where the release edge
+  drives CLK into the still unpowered sequencer. The same stop was seen once with QLE unbuffered.
+  DCAP's OR2 is instantiated, so CLK drives the same three gates as before the change.
+- Result on the cut func (development runs of the version with QLE's buf_2 and the NOR2 on LIFT,
+  no samples): at tt 0 wrong bits, 2.53-3.29 pJ a read and 2.72 pJ over its six reads, the array's
+  VDDP 0.56-0.98 pJ and the sequencer 1.02-1.04 pJ a read (its ten delay cells now toggle in
+  every access); last Q at ss -40 C 4.62 ns (run cut to 70 ns) and at ss 85 C 4.78-4.86 ns. The
+  final netlist (AND3 on LIFT, OR2 on DCAP) still needs its own func runs at tt and ss.
+
