@@ -235,17 +235,17 @@ C {lab_pin.sym} 2420 970 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2420 1030 0 0 {name=l122 lab=STBY}
 C {lab_pin.sym} 2380 1000 0 0 {name=l123 lab=SBN}
 C {lab_pin.sym} 2420 1000 0 0 {name=l124 lab=VDD}
-T {STBY into vddpclr and the STBY_N stack, about 0.1 pF} 2460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {STBY into vddpclr, the STBY_N stack and the rows' GN hold gates: 4.8 um, since VDDP's ramp couples up through those gates at a wake} 2460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=1.632p ad=1.632p ps=10.28u pd=10.28u}
 C {lab_pin.sym} 2820 970 0 0 {name=l125 lab=STBY}
 C {lab_pin.sym} 2820 1030 0 0 {name=l126 lab=XBS_n1}
 C {lab_pin.sym} 2780 1000 0 0 {name=l127 lab=SBN}
 C {lab_pin.sym} 2820 1000 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=1.632p ad=1.632p ps=10.28u pd=10.28u}
 C {lab_pin.sym} 20 1270 0 0 {name=l129 lab=XBS_n1}
 C {lab_pin.sym} 20 1330 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=SBN}
