@@ -94,8 +94,7 @@ low where it is low (about 0.23 V at ss, -40 C).
 | sense | BL QLE ISO Q VDDP VDD VSS | skewed inverter, output latch, Q clamp |
 | wdrv | BL D DCAP WDEN ISO VDDP VDD VSS | data latch and tristate write driver |
 | inlat, inlat_s | D CLK Q VDD VSS | always-on edge latches (inlat_s powers up asleep) |
-| stbyctl | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors (project row standby_order), wake and entry times, READY time (4.92 ns at ss, dev) | 5 (every corner) | 0.2 | about 1 |
-| standby_powerup | the SLEEP latch and stbyctl from a zero supply: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (project row standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | about 0.2 | about 1 |
+| stbyctl | SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS | standby controller with the VDDP header: entry and wake order, ISO, READY |
 | clkgate | CLK SLEEPQ CLKG VDD VSS | the sequencer's clock, low while asleep |
 | vddpclr | VDDP STBY VSS | clears VDDP in standby |
 | isokeep | Y ISO VSS | holds a switched control low under isolation |
@@ -209,9 +208,10 @@ bench with no row not at all.
 | write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.4-0.6 | about 100 |
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.06 | about 10 |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.35 | about 28 |
-| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, errors | 5 (every corner) | 2.5-5 | about 20 |
+| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 2.5-5 | about 20 |
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
-| stbyctl | standby controller with its header and a kit-device VDDP load: wake from the settled standby state, entry, releases during an entry | order_errors (project row standby_order), wake and entry times, READY time | 5 (every corner) | 0.2 | about 1 |
+| stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
+| standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
 | rowread (bogret_core) | the drawn row (rowcrit, extracted RC) reading sixteen 0s through its own WL driver and a row NOR; far bit BL15 with precharge, sense input stage and column load | trip_t_ns (row_read), wl_t_ns, bl100_t_ns, swing_mv, vs_mv, wl_read_mv, a_max_mv | 3 (tt, ss, ff) | about 0.1 | about 0.3 |
 | rules (bogret_core) | layout/rules.py on the GDS of rowcrit, colcrit and footer: N+ to substrate tie distance and the space beside wide metal | lu_b_max_um (tie_distance), lu_b_errors, wide_space_errors (wide_metal_space) | 1 (no corner), and 1 more for the planted fault | under 0.1 | under 0.1 |
