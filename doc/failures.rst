@@ -1035,3 +1035,19 @@ Read energy and access time: where they went (read_energy and access_time, attem
   every access); last Q at ss -40 C 4.62 ns (run cut to 70 ns) and at ss 85 C 4.78-4.86 ns. The
   final netlist (AND3 on LIFT, OR2 on DCAP) still needs its own func runs at tt and ss.
 
+
+The merged wake: the rows' GN hold gates slowed STBY (wake_time attempt 2)
+-------------------------------------------------------------------------
+- Seen: ``signoff run signoff/bogret.toml`` on the merge of the new wake path, the new rowctl and
+  the read pulse (e0ad6fd): the read on the release after the long sleep read 0xffff at ss (-40
+  and 85 C) and sf, though each change alone had read it right; tt woke in 10.61 ns. A development
+  copy of func cut to 48 ns at ss: STBY at 50% 8.35 ns after the release edge, STBY_N 12.13 ns,
+  ISO 14.56 ns, WL 23.56 ns. The same copy with the earlier rowctl: STBY 1.71, ISO 6.71, WL 7.85
+  ns, the read right in 9.50 ns.
+- Cause: rowctl now holds GN low in standby through a 4 um PMOS (gate STBY, source VDDP) in every
+  row. At a wake VDDP ramps while STBY falls, and those sixteen gates couple the ramp back onto
+  STBY, whose pull-down was a 0.6 um stack.
+- Fix: STBY's pull-down stack 2 x 4.8 um (off in standby). Cut func copies: at ss STBY 2.35 ns,
+  ISO 7.21, WL 8.41 ns, the read right, wake 10.17 ns; at ss 85 C 10.94 ns; at sf 7.96 ns (2.4 um
+  gave 10.44 ns at ss). wake_time stays missed at ss: against the earlier rowctl, STBY_N and
+  VDDP's ramp still come about 0.6 ns later.
