@@ -3,9 +3,10 @@ Design review table
 
 Each fault found in the plan (R1-R14), in the review of the first cut (R15-R24), in this round's
 runs (R25), and each case of the second review (C1-C4), with the test or run that shows it and its
-status on this commit. Every figure is schematic (no block is drawn yet). "dev" marks a
-``signoff sim`` run on a development tree of the same design, before the last merge; "CI" marks
-the whole ``signoff run``. Where a status says open, the item is also a row of signoff/pending.
+status on this commit. Figures come from the schematics with the drawn leaves simulated from
+their extracted layouts, unless a row says schematic. "dev" marks a ``signoff sim`` run on a
+development tree; "CI" marks the whole ``signoff run`` of ``.ci/run``, and "full run" the same
+command on the working tree. Where a status says open, the item is also a row of signoff/pending.
 
 Faults of the plan
 ------------------
@@ -126,11 +127,13 @@ Review of the first cut
        at tt on the schematic and about 28 with the drawn cells extracted, seven runs (func-cost)
    * - R18
      - the wake at slow and cold leaves no room for the read
-     - the release cycle's WL starts at READY without the decode delay
-     - READY 4.92 ns after the release at ss with 0.60 pF on VDDP (stbyctl, dev); cases wake
-       7.61 ns at tt on the schematic, 10.47 ns with the drawn cells extracted (dev); func's
-       long-sleep wake at ss is not shown (function pending at ss). Starting precharge and decode
-       under the header's ramp is not done. **Open** (wake_time)
+     - READY follows SLEEPQ, so the release read is issued and decoded under the header's ramp;
+       the wordline drivers hold WL until ISO falls, and ISO waits for VDDP good and STBY_N up;
+       STBY_N's wake pull-up sized for its 1.36 pF and STBY's pull-down for the rows' GN hold
+       gates; the release read keeps the whole high phase
+     - cut func at ss (dev, this design): the release read right, wake 10.17 ns (ss 85 C 10.94,
+       sf 7.96 ns); the full run of e0ad6fd before STBY's fix: tt 10.61, ff 8.33, fs 9.22 ns.
+       **Open** (wake_time, about 0.2 ns over at ss)
    * - R19
      - the lift rail and switch cannot deliver the diode level at slow and cold
      - shunt liftgen; a PMOS at Vsg = VLIFT passes only 0.5 uA/um at ss, so each row has its own
@@ -148,13 +151,17 @@ Review of the first cut
        cost of R25; hsnm at ss 85 C is met since the sweep fix (R6, D4)
    * - R22
      - the wake's 2.0 ns ramp is not a bench figure
-     - READY from the stbyctl bench
-     - stbyctl: READY 4.92 ns at ss, 3.53 ns at tt, 2.89 ns at ff (dev). Met
+     - ISO's release timed in the stbyctl bench on the macro's own loads (row and footer gates on
+       STBY_N, isolation gates on ISO, VDDP matched to the macro's ramp)
+     - stbyctl: order errors 0 at five corners, ISO 6.42 ns after SLEEPQ at ss (dev); in cut func
+       at ss VDDP is 0.914 V where ISO releases the wordlines, under 90%. **Open**
+       (wake-vddp-good)
    * - R23
      - splitting func cuts no work
      - func's main sequence from the asleep DC solution (68 edges), the other cases in cases
-       (37 edges)
-     - func 21.6 core-minutes at tt on the schematic (dev). **Open** with func-cost
+       (37 edges); hsnm's start-up transient at a 0.25 ns largest step
+     - func 33-36 minutes a run in the full run of e0ad6fd; numerical set-ups studied on a 200 ns
+       window (doc/failures.rst), none exact and faster. **Open** with func-cost
    * - R24
      - after entry the clock still drives a floating VDDP
      - clkgate gates the sequencer's clock on the always-on side; vddpclr clears VDDP in standby
@@ -167,9 +174,11 @@ Review of the first cut
    * - R25
      - VGA's resistor sets a time constant of microseconds, so VS is far below its settled level
        at ff and fs long after entry
-     - none yet: no resistor large enough for the standby row settles in 1 us
-     - entry at ff: VS below 90% of its settled 572 mV at 2.5 us (CI). **Open** (clamp_startup
-       pending)
+     - the start-up's stop set by a long narrow sense NMOS (about 0.78 V at ff, 0.50 V at ss
+       -40 C), so the charge on the sixteen VS nodes lifts VGA through the clamps; GN held low
+       in standby so VDDP's collapse no longer drags VS down
+     - entry in the full run of e0ad6fd: settle_ns 2.08 (ff), 2.15 (fs), 1.97 (tt), 2.37 (sf),
+       2.97 ns (ss), errors 0. Met; cost: hsnm's peak margin 157.99 mV worst of 80 (was 245.13)
 
 Cases of the second review
 --------------------------
@@ -246,6 +255,7 @@ Cases found in drawing the core
        cut to 48 ns at ss with the wake's nodes saved. **Open** (function, wake_time)
    * - D6
      - the extracted wiring raises the read energy and the access time over their limits
-     - none yet
-     - func in CI of d98d81a: 3.344 pJ at tt (2.89 pJ on the schematic), access 5.358 ns at ss
-       85 C. **Open** (read_energy, access_time)
+     - the read's WL is a pulse (seven delay cells), since the read assist draws a static current
+       while WL is high; the release read keeps the whole high phase; QLE through a buf_2
+     - full run of e0ad6fd: read energy 2.584 pJ at tt, access 4.595 ns (ss -40 C) and 4.597 ns
+       (ss 85 C). Met
