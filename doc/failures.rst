@@ -1051,3 +1051,14 @@ The merged wake: the rows' GN hold gates slowed STBY (wake_time attempt 2)
   ISO 7.21, WL 8.41 ns, the read right, wake 10.17 ns; at ss 85 C 10.94 ns; at sf 7.96 ns (2.4 um
   gave 10.44 ns at ss). wake_time stays missed at ss: against the earlier rowctl, STBY_N and
   VDDP's ramp still come about 0.6 ns later.
+
+Whole CI run of 2b74f52: func at ff stops after the STBY change (function)
+--------------------------------------------------------------------------
+- Seen: ``.ci/run`` on a clean clone of 2b74f52: func at ff stops with timestep too small at node
+  clk at 1022.0 ns, 2 ns after the CLK edge that enters the second sleep. Every other func run and
+  all three cases runs went through with 0 wrong bits. In the full run of e0ad6fd (before STBY's
+  pull-down grew to 4.8 um) func at ff ran through with 0 wrong bits.
+- Cause: not isolated. The stop is at an entry, where the stronger STBY edge now lands, like the
+  earlier stops at node clk (R24); the nodes were not saved.
+- Fix: open (function). The pending row for function had been dropped before this run on the
+  full run's evidence and was put back after it.

@@ -74,7 +74,7 @@ edge; the sequencer's clock is gated while asleep.
 |---|---|---|
 | idle, read, other rows' write | ground through the row switch and the footer | ground |
 | write, selected row | lifted by the row's source MLS, clamped at VLIFT (replica diode, 0.6-0.7 V) | ground |
-| standby | start-up pulse, then two stacked diode-connected NMOS above VGA | joined to VS |
+| standby | 8 | 8 |
 
 In standby the footer is off and VGA rises on the array's own leakage through a high-resistance
 poly resistor, so the clamped level is high where leakage is high (about 0.6 V at ff, 85 C) and
@@ -157,39 +157,35 @@ read_slang), Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 
 The whole macro is simulated with the drawn leaves (bitcell, rowctl, wldrv, prech, sense, wdrv,
 footer) from their extracted layouts, and func and cases also hold the drawn row and column
 (rowcrit as row 15, colcrit as bit 15); every other block is simulated from its schematic.
-"CI" is the whole `signoff run` of `.ci/run` on a clean clone of commit d98d81a on this machine
-(2026-12-25; the run of fc644c0 gave the same figures), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
+"CI" is the whole `signoff run` of `.ci/run` on a clean clone of commit 2b74f52 on this machine
+(2026-12-25), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
 `signoff sim` run of the same design on a development tree. Unmet rows stand in signoff/pending
 with their reasons.
 
 | row | figure | limit | corner | run | netlist | status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
-| function | 0 wrong bits at tt, ff and fs; 8 at sf and ss (-40 and 85 C), all in the read on the release after the long sleep | 0 | all five | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| access_time | 5.358 ns at ss 85 C, 5.337 ns at ss -40 C (3.251 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| wake_time | no valid wake at ss (the release read fails); tt 9.788, ff 8.638, fs 9.537 ns | at most 10 ns | ss | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| read_energy | 3.344 pJ (2.89 pJ on the schematic) | at most 3 pJ | tt | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| write_time | worst of 40: tt 1.362, ff 0.866, fs 0.969 ns; sf 4.69 ns and 2 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | extracted drawn leaves; liftgen schematic | **missed** |
-| read_snm | 138.99 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
-| hold_snm | 245.13 mV worst of 80 (-40 C) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
-| standby_current | 92.29 nA | at most 100 nA | ff | CI | extracted drawn leaves; rest schematic | met |
-| clamp_startup | tt 16.05, sf 19.82 ns; at ff and fs VS below 90% of its settled level at 2.5 us; at ss the entry bench's DC check fails | at most 1000 ns | all five | CI | extracted drawn leaves; rest schematic | **missed** |
-| entry_time_stretch | no figure at ss | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, not measured |
-| access_time_stretch | 5.358 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
+| function | 0 wrong bits at tt, ss (-40 and 85 C), sf and fs; at ff the run stops with timestep too small at node clk (1022.0 ns) | 0 | all five | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
+| access_time | 4.612 ns at ss 85 C, 4.592 ns at ss -40 C (2.820 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | extracted (drawn cells, row, column); rest schematic | met |
+| wake_time | 10.16 ns at ss (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) | at most 10 ns | ss | CI | extracted (drawn cells, row, column); rest schematic | STAT_10.16 ns at ss (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) |
+| read_energy | 2.583 pJ | at most 3 pJ | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
+| write_time | worst of 40: tt 1.368, ff 0.862, fs 0.964 ns; sf 5.05 ns and 9 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | extracted drawn leaves; liftgen schematic | **missed** |
+| read_snm | 137.30 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
+| hold_snm | 157.99 mV worst of 80 (85 C, at the start-up peak) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
+| standby_current | 99.07 nA (array 59.65, columns 6.23, latches 9.87, control 23.32 nA; VGA 396 mV) | at most 100 nA | ff | CI | extracted drawn leaves; rest schematic | met |
+| clamp_startup | ff 2.08, fs 2.15, tt 1.97, sf 2.37, ss 2.97 ns | at most 1000 ns | all five | CI | extracted drawn leaves; rest schematic | met |
+| entry_time_stretch | 2.97 ns | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, met |
+| access_time_stretch | 4.612 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
 | sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | RTL (Icarus) | met |
-| cases (project row) | 0 wrong bits at tt and ss (wake 8.477 and 9.044 ns); at ff the run stops with timestep too small (661.9 ns) | 0 | tt, ss, ff | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| standby_order (project row) | 0 ordering errors at five corners; READY 3.53 (tt), 4.92 (ss), 2.89 ns (ff) after the release in the stbyctl bench | 0 | all five | CI | schematic | met on the schematic |
+| cases (project row) | 0 wrong bits at tt, ss and ff (wake 6.77, 9.20 and 6.27 ns) | 0 | tt, ss, ff | CI | extracted (drawn cells, row, column); rest schematic | met |
+| standby_order (project row) | 0 ordering errors at five corners (stbyctl bench with the macro's loads) | 0 | all five | CI | schematic | met on the schematic |
 | standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | schematic | met on the schematic |
 | model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | |  | pending |
 
-The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in the CI run of
-fc644c0: DRC, LVS and extraction of the nine drawn cells, row_read 1.436 ns at ss (at most 1.8),
-tie distance 12.69 um (at most 20), no wide-metal spacing error, and the planted missing-ties
-fault caught.
-
-In the CI run of d98d81a the planted N11 fault was not caught, since it changed only the schematic
-while the benches simulate the drawn bitcell; the patch narrows the drawn N11 too since, and the
-CI run of fc644c0 caught it.
+The drawn core's own configuration, signoff/bogret_core.toml, gave SIGNOFF PASS in the same CI run:
+DRC, LVS and extraction of the nine drawn cells, row_read 1.428 ns at ss (at most 1.8), tie
+distance 12.69 um (at most 20), no wide-metal spacing error, and the planted missing-ties fault
+caught. The planted N11 fault in bogret.toml was caught.
 
 Design gates (outside CI): doc/gates/leakage.rst (the standby ledger), doc/gates/wmargin.rst,
 doc/gates/header.rst. The crossings of the ranges: doc/crossings.rst. Design failures met on the
@@ -203,12 +199,12 @@ bench with no row not at all.
 
 | bench | what it measures | figures | runs in CI | core-min a run | core-min in CI |
 |---|---|---|---|---|---|
-| func | whole macro at 50 MHz from the asleep DC solution (inverse stored), drawn row and column in the array: a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | about 25 (CI, seven side by side) | about 175 |
-| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges), drawn row and column in the array | the same as func | 3 (tt, ss, ff) | about 14 (CI) | about 40 |
-| write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.4-0.6 | about 100 |
-| rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.06 | about 10 |
-| hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.35 | about 28 |
-| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 2.5-5 | about 20 |
+| func | whole macro at 50 MHz from the asleep DC solution (inverse stored), drawn row and column in the array: a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | 30 (CI, seven side by side; the longest 32.9) | 210 |
+| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges), drawn row and column in the array | the same as func | 3 (tt, ss, ff) | 16 (CI) | 48 |
+| write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.37 | 74 |
+| rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.07 | 6 (and 6 more for the fault) |
+| hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.14 | 11 |
+| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
 | standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
@@ -216,14 +212,14 @@ bench with no row not at all.
 | rowread (bogret_core) | the drawn row (rowcrit, extracted RC) reading sixteen 0s through its own WL driver and a row NOR; far bit BL15 with precharge, sense input stage and column load | trip_t_ns (row_read), wl_t_ns, bl100_t_ns, swing_mv, vs_mv, wl_read_mv, a_max_mv | 3 (tt, ss, ff) | about 0.1 | about 0.3 |
 | rules (bogret_core) | layout/rules.py on the GDS of rowcrit, colcrit and footer: N+ to substrate tie distance and the space beside wide metal | lu_b_max_um (tie_distance), lu_b_errors, wide_space_errors (wide_metal_space) | 1 (no corner), and 1 more for the planted fault | under 0.1 | under 0.1 |
 
-CI (`.ci/run` on a clean clone of fc644c0 with an empty HOME, 8 cores, 2026-12-25): **52 minutes**
-of wall time, green: pytest passed (43 tests), `signoff run signoff/bogret.toml` ended SIGNOFF OPEN
-(every failing row on signoff/pending, the same figures as the run of d98d81a in the table above,
-the planted N11 fault caught), and `signoff run signoff/bogret_core.toml` ended SIGNOFF PASS (DRC,
-LVS and extraction of the nine drawn cells, row_read, the rule checks and the planted missing-ties
-fault). It is over the aim of 45 minutes and over 240 core-minutes (func-cost). The time goes to
-func: seven runs of about 25 minutes side by side, then write1's 200 runs, then cases. Later
-commits change only documents.
+CI (`.ci/run` on a clean clone of 2b74f52 with an empty HOME, 8 cores, 2026-12-25): **57 minutes**
+of wall time, and red: pytest passed (43 tests) and `signoff run signoff/bogret_core.toml` ended
+SIGNOFF PASS, but `signoff run signoff/bogret.toml` ended SIGNOFF FAIL on one item outside
+signoff/pending, func at ff stopping at 1022.0 ns (function). Its pending row had been dropped on the
+strength of a full run of e0ad6fd in which ff ran through, and is back since (a later commit that
+changes only signoff/pending and documents; no CI run was made of it). The spec runs took 368
+core-minutes, over the 240 of the budget (func-cost): func's seven runs about 30 minutes each side
+by side, then write1's 200 runs and cases.
 
 ## Layout of the repository
 
