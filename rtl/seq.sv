@@ -1,7 +1,7 @@
 // Bogret's access sequencer: orders precharge, wordline, lift, write drive and the Q latch.
 module seq (
     input  logic CLK,     // gated clock from clkgate, low while asleep
-    input  logic RST_N,   // READY from stbyctl
+    input  logic RST_N,   // not ISO, from stbyctl
     input  logic EN_Q,
     input  logic WE_Q,
     input  logic READY,
