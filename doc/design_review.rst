@@ -259,3 +259,8 @@ Cases found in drawing the core
        while WL is high; the release read keeps the whole high phase; QLE through a buf_2
      - full run of e0ad6fd: read energy 2.584 pJ at tt, access 4.595 ns (ss -40 C) and 4.597 ns
        (ss 85 C). Met
+   * - D7
+     - whole macro at ff: VDDP is cleared before the start-up's sense trips, so VS reaches 90% of
+       its settled level 32.6 us after the entering edge
+     - none yet; the word is kept
+     - development run (schematic). **Open** (clamp-startup-macro)

@@ -1062,3 +1062,21 @@ Whole CI run of 2b74f52: func at ff stops after the STBY change (function)
   earlier stops at node clk (R24); the nodes were not saved.
 - Fix: open (function). The pending row for function had been dropped before this run on the
   full run's evidence and was put back after it.
+
+Entry in the whole macro at ff: VDDP is cleared before the start-up's sense trips (clamp_startup)
+-------------------------------------------------------------------------------------------------
+- Seen: a development run of the whole macro at ff, 1.32 V, 85 C (schematic, checkerboard stored,
+  entry from an active state with one CLK edge at SLEEP = 1, CLK then stopped low, pins driven by
+  kit buffers). VS of every row reaches 483 mV, 86% of its settled 559 mV, 11 ns after the CLK
+  edge, falls back to 304 mV by 1 us while VGA charges through its resistor (125 mV at 1 us), and
+  reaches 90% of its settled level 32.6 us after the edge. The stored word is kept.
+- Cause: in the macro, stbyctl turns the header off and vddpclr clears VDDP while STBY_N, which
+  carries the rows' and the footer's gates, is still falling, so at ff the start-up's pull-up
+  (driven from VDDP) stops before its sense trips. With the VDDP clear removed from the macro, the
+  start-up peak rises from 483 to 617 mV.
+- Why the entry bench did not show it: its controls come from ideal sources through 1 kohm and
+  its VDDP is not cleared, and settle_ns is counted from STBY rising to the first crossing of 90%
+  of the settled level, which at ff is the start-up peak (740 mV). With vddpclr added on its VDDP
+  it still prints 2.11 ns, although VS is back at 88% of its settled level 2.5 us after STBY.
+- Fix: open (clamp-startup-macro). The README's clamp_startup row states where its figures come
+  from.

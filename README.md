@@ -74,7 +74,7 @@ edge; the sequencer's clock is gated while asleep.
 |---|---|---|
 | idle, read, other rows' write | ground through the row switch and the footer | ground |
 | write, selected row | lifted by the row's source MLS, clamped at VLIFT (replica diode, 0.6-0.7 V) | ground |
-| standby | 8 | 8 |
+| standby | lifted by the start-up pull-up, then held by the row's diode-connected clamp above VGA | joined to VS through MJ2, so the same clamp holds it |
 
 In standby the footer is off and VGA rises on the array's own leakage through a high-resistance
 poly resistor, so the clamped level is high where leakage is high (about 0.6 V at ff, 85 C) and
@@ -173,8 +173,8 @@ with their reasons.
 | read_snm | 137.30 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
 | hold_snm | 157.99 mV worst of 80 (85 C, at the start-up peak) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
 | standby_current | 99.07 nA (array 59.65, columns 6.23, latches 9.87, control 23.32 nA; VGA 396 mV) | at most 100 nA | ff | CI | extracted drawn leaves; rest schematic | met |
-| clamp_startup | ff 2.08, fs 2.15, tt 1.97, sf 2.37, ss 2.97 ns | at most 1000 ns | all five | CI | extracted drawn leaves; rest schematic | met |
-| entry_time_stretch | 2.97 ns | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, met |
+| clamp_startup | ff 2.08, fs 2.15, tt 1.97, sf 2.37, ss 2.97 ns in the entry bench (controls from ideal sources, VDDP not cleared, counted from STBY rising). In the whole macro at ff the row fails: VDDP is cleared before the start-up's sense trips, and VS reaches 90% of its settled level only as VGA charges through its resistor, 32.6 us after the entering edge (development run, schematic) | at most 1000 ns | all five | CI; whole macro at ff: dev | extracted drawn leaves; rest schematic (whole macro: schematic) | met in the entry bench; **missed** in the whole macro at ff |
+| entry_time_stretch | 2.97 ns, counted from STBY rising in the entry bench, not from the entering CLK edge | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, met |
 | access_time_stretch | 4.612 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
 | sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | RTL (Icarus) | met |
 | cases (project row) | 0 wrong bits at tt, ss and ff (wake 6.77, 9.20 and 6.27 ns) | 0 | tt, ss, ff | CI | extracted (drawn cells, row, column); rest schematic | met |
@@ -204,7 +204,7 @@ bench with no row not at all.
 | write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.37 | 74 |
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.07 | 6 (and 6 more for the fault) |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.14 | 11 |
-| entry | the whole array: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
+| entry | the whole array with its controls (ISO, STBY, STBY_N, LIFT and the wordline inputs through 1 kohm, the header's gate through 200 ohm) from ideal sources, and VDDP behind a header on 4 pF, not cleared in standby: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
 | standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
 | standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
