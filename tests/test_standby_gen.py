@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 import re
+import subprocess
 import sys
 
 import pytest
@@ -59,3 +60,61 @@ def test_each_branch_holds_its_own_high_nodes():
 
 def test_committed_deck_is_current():
     assert (ROOT / "benches" / "standby.sp").read_text() == gen.deck()
+
+
+def test_case_names():
+    assert [gen.case_name(k) for k in range(6)] == ["cb_low", "zero_low", "one_low",
+                                                     "cb_high", "zero_high", "one_high"]
+    with pytest.raises(ValueError):
+        gen.case_name(6)
+    with pytest.raises(ValueError):
+        gen.case_name(-1)
+
+
+def test_other_inputs_follow_the_level():
+    text = gen.deck()
+    for pin in ["EN", "WE", "A0", "A3", "D0", "D15"]:
+        assert f"V{pin} {pin}_S 0 {{lvl*vdd}}" in text
+    assert "VSLEEP SLEEP_S 0 {vdd}" in text
+    assert "XBCLK CLK CLK_S VDRV 0 sg13g2_buf_4" in text
+    assert "XBEN EN EN_S VDRV 0 sg13g2_buf_2" in text
+
+
+def run_worst(tmp_path, values, skip=None, flips=None):
+    """The deck's worst-case lines on made-up figures, through ngspice."""
+    lines = ["worst case pick", "V1 a 0 1", "R1 a 0 1", ".control", "op"]
+    for k, v in enumerate(values):
+        if k == skip:
+            continue
+        lines += [f"set tr_{k} = {v}", f"set dc_{k} = {v + 1}", f"set flips_{k} = {(flips or {}).get(k, 0)}",
+                  f"set vsmin_{k} = 0.5", f"set vsmax_{k} = 0.{k + 1}", f"set vga_{k} = 0.4",
+                  f"set vddp_{k} = 0.01", f"set vs_start_{k} = 0.6", f"set vs_end_{k} = 0.61"]
+        lines += [f"set m_{b}_{k} = {k + 1}e-9" for b, _p in gen.BLOCKS]
+    lines += gen.worst_case() + [".endc", ".end"]
+    deck = "\n".join(lines) + "\n"
+    path = tmp_path / "worst.sp"
+    path.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", r.stdout, flags=re.M))
+    return r.returncode, {k: float(v) for k, v in figures.items()}, r.stdout
+
+
+def test_worst_case_is_the_highest_in_either_order(tmp_path):
+    rc, f, _out = run_worst(tmp_path, [90, 95, 91, 101, 105.85, 97])
+    assert rc == 0
+    assert f["i_na"] == pytest.approx(105.85)
+    assert (f["worst_pattern"], f["worst_inputs_high"]) == (1, 1)
+    assert f["i_arr_na"] == pytest.approx(5.0)
+    assert f["vs_mv"] == pytest.approx(500.0)
+    rc, f, _out = run_worst(tmp_path, [105.85, 95, 91, 101, 90, 97])
+    assert rc == 0
+    assert f["i_na"] == pytest.approx(105.85)
+    assert (f["worst_pattern"], f["worst_inputs_high"]) == (0, 0)
+    assert f["i_arr_na"] == pytest.approx(1.0)
+
+
+def test_missing_case_or_changed_bit_fails(tmp_path):
+    rc, f, out = run_worst(tmp_path, [90, 95, 91, 101, 105.85, 97], skip=3)
+    assert rc != 0 and "i_na" not in f and "case 3 (cb_high) gave no figure" in out
+    rc, f, out = run_worst(tmp_path, [90, 95, 91, 101, 105.85, 97], flips={2: 1})
+    assert rc != 0 and "i_na" not in f

@@ -205,7 +205,7 @@ bench with no row not at all.
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.07 | 6 (and 6 more for the fault) |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.14 | 11 |
 | entry | the whole array with its controls (ISO, STBY, STBY_N, LIFT and the wordline inputs through 1 kohm, the header's gate through 200 ohm) from ideal sources, and VDDP behind a header on 4 pF, not cleared in standby: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
-| standby | whole macro asleep, CLK low: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1 one after another | i_na (the highest), i_dc_na, i_cb_na, i_zero_na, i_one_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, errors | 1 (ff) | 3-5.5 | about 5 |
+| standby | whole macro asleep, CLK low, every pin from a kit buffer on its own supply, each Q loaded by 10 fF and an inverter: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1, each with every other input held at 0 and at VDD (six cases one after another); run on the extracted drawn leaves (signoff/bogret.toml) and on the schematic of every block (signoff/bogret_schematic.toml) | i_na (the highest of the six), i_dc_na, i_cb_low_na, i_zero_low_na, i_one_low_na, i_cb_high_na, i_zero_high_na, i_one_high_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, worst_pattern, worst_inputs_high, errors | 1 (ff) | 3-5.5 | about 5 |
 | stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
 | standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
