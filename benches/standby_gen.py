@@ -71,7 +71,8 @@ def deck():
          "VDD VDD 0 {vdd}",
          "VDRV VDRV 0 {vdd}"]
     for pin in PINS_IN:
-        L.append(f"V{pin} {pin}_S 0 " + ("{vdd}" if pin == "SLEEP" else "{lvl*vdd}"))
+        level = {"SLEEP": "{vdd}", "CLK": "0"}.get(pin, "{lvl*vdd}")
+        L.append(f"V{pin} {pin}_S 0 {level}")
         buf = "sg13g2_buf_4" if pin == "CLK" else "sg13g2_buf_2"
         L.append(f"XB{pin} {pin} {pin}_S VDRV 0 {buf}")
     L.append("")

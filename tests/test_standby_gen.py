@@ -76,6 +76,7 @@ def test_other_inputs_follow_the_level():
     for pin in ["EN", "WE", "A0", "A3", "D0", "D15"]:
         assert f"V{pin} {pin}_S 0 {{lvl*vdd}}" in text
     assert "VSLEEP SLEEP_S 0 {vdd}" in text
+    assert "VCLK CLK_S 0 0" in text
     assert "XBCLK CLK CLK_S VDRV 0 sg13g2_buf_4" in text
     assert "XBEN EN EN_S VDRV 0 sg13g2_buf_2" in text
 
