@@ -1,9 +1,9 @@
 seqtr: the synthesized sequencer as transistors with the always-on input latches and stbyctl
 .include $ROOT/build/seq/seq.spice
 XSL SLP CLKI SQ VDD 0 inlat_s
-XEN EN CLKI ENQ VDD 0 inlat
-XWE WE CLKI WEQ VDD 0 inlat
-XA0 A0 CLKI A0Q VDD 0 inlat
+XEN EN CLKI STBY ENQ VDD 0 inlat
+XWE WE CLKI STBY WEQ VDD 0 inlat
+XA0 A0 CLKI STBY A0Q VDD 0 inlat
 XCQ1 A0Q 0 cparasitic C=10f
 XC SQ STBY STBY_N ISO READY RST_N VDDP VDD 0 stbyctl
 XCST STBY 0 cparasitic C=50f

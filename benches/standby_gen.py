@@ -115,10 +115,14 @@ def deck():
     for n, v in STBYCTL_ASLEEP.items():
         path = f"xm.{n}" if n in ("iso", "ready", "rst_n", "stby", "stby_n") else f"xm.xstby.{n}"
         ns.append(f"v({path})=" + ("{vdd}" if v else "0"))
+    # the SLEEP latch holds 1; the others are cleared by STBY, while their masters follow the input
     for inst, q, d in LATCHES:
-        hi, lo = ("{vdd}", "0") if d else ("{lvl*vdd}", "{(1-lvl)*vdd}")
-        ic += [f"v(xm.{q})={hi}", f"v(xm.{inst}.sb)={lo}"]
-        ns += [f"v(xm.{inst}.m)={hi}", f"v(xm.{inst}.mb)={lo}"]
+        if d:
+            ic += [f"v(xm.{q})={{vdd}}", f"v(xm.{inst}.sb)=0"]
+            ns += [f"v(xm.{inst}.m)={{vdd}}", f"v(xm.{inst}.mb)=0"]
+        else:
+            ic += [f"v(xm.{q})=0", f"v(xm.{inst}.sb)={{vdd}}"]
+            ns += [f"v(xm.{inst}.m)={{lvl*vdd}}", f"v(xm.{inst}.mb)={{(1-lvl)*vdd}}"]
     L += wrap(ic, ".ic")
     L += wrap(ns, ".nodeset")
     L.append("")

@@ -143,14 +143,14 @@ C {lab_pin.sym} 820 670 0 0 {name=l73 lab=XS1_y}
 C {lab_pin.sym} 820 730 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 780 700 0 0 {name=l75 lab=M}
 C {lab_pin.sym} 820 700 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MQP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MQP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=VDD}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 1220 670 0 0 {name=l77 lab=XQ_p}
 C {lab_pin.sym} 1220 730 0 0 {name=l78 lab=Q}
 C {lab_pin.sym} 1180 700 0 0 {name=l79 lab=SB}
 C {lab_pin.sym} 1220 700 0 0 {name=l80 lab=VDD}
-T {10 fF in 0.5 ns at ss} 1260 740 0 0 0.2 0.2 {}
+T {with MQPS: 10 fF in 0.5 ns at ss} 1260 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MQN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -204,6 +204,22 @@ C {lab_pin.sym} 780 1000 0 0 {name=l107 lab=Q}
 C {lab_pin.sym} 820 1000 0 0 {name=l108 lab=VSS}
 C {ipin.sym} -300 1300 0 0 {name=p1 lab=D}
 C {ipin.sym} -300 1340 0 0 {name=p2 lab=CLK}
+C {ipin.sym} -300 1360 0 0 {name=p6 lab=STBY}
 C {opin.sym} -300 1380 0 0 {name=p3 lab=Q}
 C {iopin.sym} -300 1420 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 1460 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MQPS l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {lab_pin.sym} 20 1570 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 20 1630 0 0 {name=l110 lab=XQ_p}
+C {lab_pin.sym} -20 1600 0 0 {name=l111 lab=STBY}
+C {lab_pin.sym} 20 1600 0 0 {name=l112 lab=VDD}
+T {Q is held at 0 in standby, so no input gate of the cleared VDDP domain sits at VDD over a grounded channel} 60 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MQNS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 420 1570 0 0 {name=l113 lab=Q}
+C {lab_pin.sym} 420 1630 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 380 1600 0 0 {name=l115 lab=STBY}
+C {lab_pin.sym} 420 1600 0 0 {name=l116 lab=VSS}

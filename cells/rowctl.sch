@@ -16,10 +16,10 @@ C {iopin.sym} -300 -90 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -300 -60 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -30 0 0 {name=p10 lab=VSS}
 T {GN: NAND2 on VDDP, NMOS 4 um: the VS ground stack off 0.2 ns after WL} 0 -70 0 0 0.15 0.15 {}
-T {GN low in standby, so that VDDP's collapse cannot drag VS down through MGA's gate; MGN3 minimum for its gate current} 0 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MGP3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {GN low in standby, so that VDDP's collapse cannot drag VS down through MGA's gate; MGN3 minimum for its gate current; MGP3 2 um in one finger, since its gate couples VDDP's ramp onto STBY at a wake and tunnels in standby (at 1 um the entry bench stopped at sf, timestep too small)} 0 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MGP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.76p ps=4.68u pd=5.52u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 -230 0 0 {name=l133 lab=VDDP}
 C {lab_pin.sym} -20 -200 0 0 {name=l134 lab=STBY}
 C {lab_pin.sym} 20 -170 0 0 {name=l135 lab=gp}
@@ -60,16 +60,17 @@ C {lab_pin.sym} -20 200 0 0 {name=l14 lab=LIFT}
 C {lab_pin.sym} 20 230 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l16 lab=VSS}
 T {LN: NAND2 on VDD, NMOS 4 um to VGA: drives MLS, MLIFT and the join; in standby VGA is above ground, so the off stack sees a negative Vgs} 300 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {LN pull-ups small: both are on in standby and their gates tunnel into WL and LIFT (about 95 pA each at 1 um, ff); MLP1 only holds LN in other rows' writes, MLP2 ends the lift} 300 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MLP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 320 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} 320 30 0 0 {name=l19 lab=LN}
 C {lab_pin.sym} 320 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MLP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MLP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 470 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 430 0 0 0 {name=l22 lab=LIFT}
 C {lab_pin.sym} 470 30 0 0 {name=l23 lab=LN}

@@ -95,24 +95,24 @@ C {lab_pin.sym} 1220 430 0 0 {name=l46 lab=ISO}
 C {lab_pin.sym} 1180 400 0 0 {name=l47 lab=NR}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VDD}
 T {ISO into 0.35 pF of isolation gates and wiring} 1260 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MIN1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+as=0.85p ad=0.85p ps=6.36u pd=6.36u}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=ISO}
 C {lab_pin.sym} 1620 430 0 0 {name=l50 lab=XI_n1}
 C {lab_pin.sym} 1580 400 0 0 {name=l51 lab=NR}
 C {lab_pin.sym} 1620 400 0 0 {name=l52 lab=VSS}
-T {wake path: 4 um, since ISO releases the wordlines of the release read} 1660 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {wake path, since ISO releases the wordlines of the release read: 2.5 um, off in standby (0.65 nA less than 4 um at ff for about 0.2 ns of wake at ss)} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MIN2 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+as=0.85p ad=0.85p ps=6.36u pd=6.36u}
 C {lab_pin.sym} 2020 370 0 0 {name=l53 lab=XI_n1}
 C {lab_pin.sym} 2020 430 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1980 400 0 0 {name=l55 lab=NR}
 C {lab_pin.sym} 2020 400 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MRDP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MRDP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 2420 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 2420 430 0 0 {name=l58 lab=READY}
 C {lab_pin.sym} 2380 400 0 0 {name=l59 lab=SLEEPQ}
@@ -132,14 +132,14 @@ C {lab_pin.sym} 20 670 0 0 {name=l65 lab=XRD_n1}
 C {lab_pin.sym} 20 730 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} -20 700 0 0 {name=l67 lab=SLEEPQ}
 C {lab_pin.sym} 20 700 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MRSP l=0.3u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MRSP l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 670 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 420 730 0 0 {name=l70 lab=RST_N}
 C {lab_pin.sym} 380 700 0 0 {name=l71 lab=ISO}
 C {lab_pin.sym} 420 700 0 0 {name=l72 lab=VDD}
-T {RST_N into 20 fF} 460 740 0 0 0.2 0.2 {}
+T {RST_N into 20 fF; 0.3 um, off in standby} 460 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MRSN1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.068p ad=0.068p ps=1.08u pd=1.08u}
@@ -235,17 +235,17 @@ C {lab_pin.sym} 2420 970 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2420 1030 0 0 {name=l122 lab=STBY}
 C {lab_pin.sym} 2380 1000 0 0 {name=l123 lab=SBN}
 C {lab_pin.sym} 2420 1000 0 0 {name=l124 lab=VDD}
-T {STBY into vddpclr, the STBY_N stack and the rows' GN hold gates: 4.8 um, since VDDP's ramp couples up through those gates at a wake} 2460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {STBY into vddpclr, the STBY_N stack, the input latches' clears and the rows' GN hold gates: 2.4 um, since VDDP's ramp couples up through those gates at a wake (1.2 um added 1.9 ns of wake at ss)} 2460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MBSN1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.632p ad=1.632p ps=10.28u pd=10.28u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 2820 970 0 0 {name=l125 lab=STBY}
 C {lab_pin.sym} 2820 1030 0 0 {name=l126 lab=XBS_n1}
 C {lab_pin.sym} 2780 1000 0 0 {name=l127 lab=SBN}
 C {lab_pin.sym} 2820 1000 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN2 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MBSN2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.632p ad=1.632p ps=10.28u pd=10.28u}
+as=0.816p ad=0.816p ps=5.48u pd=5.48u}
 C {lab_pin.sym} 20 1270 0 0 {name=l129 lab=XBS_n1}
 C {lab_pin.sym} 20 1330 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=SBN}
@@ -411,17 +411,17 @@ C {lab_pin.sym} 2020 1930 0 0 {name=l214 lab=HG}
 C {lab_pin.sym} 1980 1900 0 0 {name=l215 lab=H2}
 C {lab_pin.sym} 2020 1900 0 0 {name=l216 lab=VDD}
 T {header off at entry: 1 um, as a slower edge lifted VDDP above VDD and 2 um stopped cases at ff} 2060 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MHGN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1900 0 0 {name=MHGN1 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+as=0.85p ad=0.85p ps=6.36u pd=6.36u}
 C {lab_pin.sym} 2420 1870 0 0 {name=l217 lab=HG}
 C {lab_pin.sym} 2420 1930 0 0 {name=l218 lab=XHG_n}
 C {lab_pin.sym} 2380 1900 0 0 {name=l219 lab=H2}
 C {lab_pin.sym} 2420 1900 0 0 {name=l220 lab=VSS}
-T {off in standby: 2.9 nA at 6 um (ff)} 2460 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1900 0 0 {name=MHGN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {off in standby: 2.5 um, 1.1 nA at ff} 2460 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1900 0 0 {name=MHGN2 l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=9.36u pd=9.36u}
+as=0.85p ad=0.85p ps=6.36u pd=6.36u}
 C {lab_pin.sym} 2820 1870 0 0 {name=l221 lab=XHG_n}
 C {lab_pin.sym} 2820 1930 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 2780 1900 0 0 {name=l223 lab=H2}

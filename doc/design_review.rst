@@ -264,3 +264,7 @@ Cases found in drawing the core
        its settled level 32.6 us after the entering edge
      - none yet; the word is kept
      - development run (schematic). **Open** (clamp-startup-macro)
+   * - D8
+     - standby at ff over 100 nA on the schematic with the other inputs held high (105.85 nA)
+     - input latches cleared by STBY; smaller LN pull-ups, GN hold PMOS and wake pull-downs
+     - standby, six cases, schematic (signoff/bogret_schematic.toml). Met

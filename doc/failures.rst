@@ -1080,3 +1080,49 @@ Entry in the whole macro at ff: VDDP is cleared before the start-up's sense trip
   it still prints 2.11 ns, although VS is back at 88% of its settled level 2.5 us after STBY.
 - Fix: open (clamp-startup-macro). The README's clamp_startup row states where its figures come
   from.
+
+Standby with the other inputs held high: the input latches drove the cleared VDDP domain (standby_current)
+-------------------------------------------------------------------------------------------------------------
+- Seen: development runs of the whole macro asleep at ff, 1.32 V, 85 C on the schematic (all-0 word,
+  CLK low, the standby bench of that time with 100 ohm drivers and the latches set to the held
+  level): 102.40 nA with every other input at 0 and 105.85 nA with them at VDD (array 61.40,
+  columns 7.11, latches 9.86 / 13.32, control 24.03 / 24.03 nA). The standby bench had held every
+  input but SLEEP at 0, and the row had been judged on the extracted drawn leaves (99.07 nA).
+- Cause: a latch holding a high input keeps its output high into the decoder's and the
+  sequencer's input gates while VDDP is cleared, and those NMOS gates tunnel to their grounded
+  channels (0.3 nA a NAND2 input, about 0.65 nA an address latch). The rest is gate current of
+  devices that are on in standby (rowctl's LN pull-ups, 95 pA each into WL and LIFT, and the rows'
+  4 um GN hold PMOS, 46 pA each into STBY) and the off stacks of stbyctl's wake drivers (STBY's
+  2 x 4.8 um pull-down 2.7 nA, ISO's and the header gate's 2 x 4 um pull-downs 1.74 nA each).
+- Bench: the standby bench now runs the three words with the other inputs at 0 and at VDD, pins
+  from kit buffers, and signoff/bogret_schematic.toml runs it on the schematic. Its first version
+  held CLK at the inputs' level too (CLK high in the three cases at VDD); a development run showed
+  CLK at 1.32 V in the operating point, and CLK now stays low.
+- Attempt 1: the six input latches' outputs held at 0 by STBY (NOR output stage, so the cleared
+  domain sees no high gate), rowctl's LN pull-ups 0.3 and 0.5 um (were 1 um), READY's and RST_N's
+  pull-ups 0.3 um (were 0.6 um). Development runs, schematic, all 0: 99.76 nA (inputs 0) and
+  100.85 nA (inputs VDD), latches 9.42 / 10.51 nA. Wake at ss in a copy of func cut after the first
+  read: 10.14 ns (10.16 ns before). Still over with the inputs at VDD.
+- Attempt 2: ISO's and the header gate's pull-down stacks returned to VGA (about 0.4 V in standby
+  at ff, so the off stacks see a negative Vgs). The cut func at ss woke in 12.82 ns: at the wake the
+  rows' sources discharge into VGA as STBY_N rises, VGA reached 410 mV, and HG and ISO could not
+  fall below it (VDDP at 90% 13.3 ns after the edge, against 9.3 ns). Over a tenth worse on
+  wake_time, so left out.
+- Attempt 3: the rows' GN hold PMOS 1 um (was 4 um in two fingers), which couples a quarter of
+  VDDP's ramp onto STBY, and STBY's pull-down 2 x 2.4 um (was 4.8 um): all 0 at 97.57 / 98.66 nA,
+  wake 10.34 ns at ss (cut func). With STBY's pull-down at 2 x 1.2 um the wake took 12.09 ns.
+- Attempt 3 stopped the entry bench at sf (timestep too small at node bl0, 55 ns, in standby);
+  with the GN hold PMOS at 2 um in one finger the bench runs through (2.32 ns at sf), and the cut
+  func woke in 10.35 ns, as with 1 um.
+- Fix: attempt 1 and attempt 3 with the GN hold PMOS at 2 um, and ISO's and the header gate's
+  pull-downs 2 x 2.5 um (were 2 x 4 um; with 1 um GN hold PMOS the cut func woke in 10.54 and
+  10.42 ns with each alone, 10.62 ns with both). On this design the cut func wakes in 10.64 ns at
+  ss, -40 C and 11.27 ns at ss, 85 C (10.16 and 10.93 ns in CI of 2b74f52 before the change), both
+  right. ``signoff sim signoff/bogret_schematic.toml standby --corner ff`` on this design: i_na
+  97.34 nA (all 0, other inputs at VDD; array 59.39, columns 7.11, latches 10.51, control 20.33 nA,
+  VGA 396 mV); checkerboard 91.93 / 93.02, all 0 96.25 / 97.34, all 1 87.89 / 88.98 nA (inputs 0 /
+  VDD). ``signoff sim signoff/bogret.toml standby --corner ff`` (drawn leaves extracted): 94.43 nA
+  (array 57.95, columns 6.23, latches 10.51, control 19.75 nA). Each case took about 2 minutes;
+  on the design before the change one case of the same deck ran for over an hour without ending,
+  and was stopped. ``signoff run signoff/bogret_core.toml``: SIGNOFF PASS (row_read 1.421 ns at
+  ss). The entry bench at five corners: 2.02 (tt) to 2.98 ns (ss), no changed bit. Met.

@@ -54,7 +54,7 @@ mos p 0.3 0.13 1 DONE {VDDP xp}
 mos p 0.3 0.13 1 VS {xp X}
 mos p 0.3 0.13 1 STBY_N {VDDP dp}
 mos p 0.3 0.13 1 X {dp DONE}
-mos p 2.0 0.13 2 STBY {VDDP gp}
+mos p 2.0 0.13 1 STBY {VDDP gp}
 mos p 2.0 0.13 1 LIFT {gp GN}
 mos p 2.0 0.13 1 WL {gp GN}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.0 + 0.31}]
@@ -63,8 +63,8 @@ r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 
 set X [expr {$X + 2.20}]
 set w0 $X
 tap n VDD
-mos p 1.0 0.13 1 WL {VDD LN}
-mos p 1.0 0.13 1 LIFT {VDD LN}
+mos p 0.3 0.13 1 WL {VDD LN}
+mos p 0.5 0.13 1 LIFT {VDD LN}
 mos p 2.0 0.13 4 LN {VLIFT VS}; # lift switch, 8 um in 4 fingers
 mos p 2.5 0.13 2 LN {VDDP VS}
 r nwell [expr {$w0 - 0.15}] [expr {$Y0 - 0.40}] [expr {$X + 0.20}] [expr {$Y0 + 2.5 + 0.31}]

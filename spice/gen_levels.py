@@ -48,10 +48,10 @@ def top(drawn):
          wrap(sig + ["VDD_ARR", "VDD_COL", "VDD_LAT", "VDD_CTL", "VSS"], f".subckt bogret_core{suffix}"),
          "* INPUT LATCHES",
          "XLSLEEP SLEEP CLK SLEEPQ VDD_LAT VSS inlat_s",
-         "XLEN EN CLK ENQ VDD_LAT VSS inlat",
-         "XLWE WE CLK WEQ VDD_LAT VSS inlat"]
+         "XLEN EN CLK STBY ENQ VDD_LAT VSS inlat",
+         "XLWE WE CLK STBY WEQ VDD_LAT VSS inlat"]
     for b in range(4):
-        L.append(f"XLA{b} A{b} CLK AQ{b} VDD_LAT VSS inlat")
+        L.append(f"XLA{b} A{b} CLK STBY AQ{b} VDD_LAT VSS inlat")
     L += ["* STANDBY CONTROL",
           "XSTBY SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD_CTL VSS stbyctl",
           "XCLR VDDP STBY VSS vddpclr",

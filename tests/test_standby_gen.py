@@ -119,3 +119,11 @@ def test_missing_case_or_changed_bit_fails(tmp_path):
     assert rc != 0 and "i_na" not in f and "case 3 (cb_high) gave no figure" in out
     rc, f, out = run_worst(tmp_path, [90, 95, 91, 101, 105.85, 97], flips={2: 1})
     assert rc != 0 and "i_na" not in f
+
+
+def test_latches_start_cleared_with_masters_at_the_input():
+    text = gen.deck().replace("\n+ ", " ").replace("\n+", " ")
+    assert "v(xm.sleepq)={vdd} v(xm.xlsleep.sb)=0" in text
+    for q, inst in [("enq", "xlen"), ("weq", "xlwe"), ("aq0", "xla0"), ("aq3", "xla3")]:
+        assert f"v(xm.{q})=0 v(xm.{inst}.sb)={{vdd}}" in text
+        assert f"v(xm.{inst}.m)={{lvl*vdd}} v(xm.{inst}.mb)={{(1-lvl)*vdd}}" in text

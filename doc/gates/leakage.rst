@@ -115,3 +115,11 @@ on the collapsed VDDP and add nothing. ``standby --corner ff`` with it: 94.19 nA
 What the first cut's estimate missed (standby_current attempt 1, doc/failures.rst): a cell's off
 NMOS has its gate on the other storage node, which sits at VS, so it sees Vgs = 0 with body effect
 only, and each row's ground stack drained VS while it was off at Vgs = 0.
+
+Inputs held high: the standby bench also runs each word with every input but SLEEP and CLK at
+VDD. The six input latches of EN, WE and A are cleared while STBY is high, so their outputs hold
+no gate of the cleared VDDP domain at VDD (about 0.3 nA a NAND2 input at ff before the clear), and
+a latch whose master follows a high input draws about 0.18 nA more than one at 0 (inlat alone at
+ff: 1.40 against 1.22 nA). rowctl's LN pull-ups (0.3 and 0.5 um) and GN hold PMOS (2 um) and
+stbyctl's wake pull-downs (STBY 2 x 2.4 um, ISO and the header gate 2 x 2.5 um) were made smaller
+for the same reason; doc/failures.rst gives the runs.

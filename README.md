@@ -65,8 +65,11 @@ sequencer (rtl/seq.sv, synthesised to the kit's standard cells by `make`).
 | 0 after 1 | 1 | 0 | release edge with a read: the read is served once the macro is awake (wake time) |
 | 0 after 1 | 1 | 1 | release edge with a write: not performed, the word is unchanged |
 
-The macro powers up asleep. Standby current is specified with CLK stopped low after the entering
-edge; the sequencer's clock is gated while asleep.
+The macro powers up asleep. Standby current is specified on the schematic at ff, 1.32 V and 85 C,
+with CLK stopped low after the entering edge, for the worst stored word and the worst static level
+(0 or VDD) of every other input. The sequencer's clock is gated while asleep, and the input latches
+of EN, WE and A are cleared while STBY is high, so that a high input does not reach the gates of
+the cleared VDDP domain.
 
 ## Row source nodes
 
@@ -93,7 +96,8 @@ low where it is low (about 0.23 V at ss, -40 C).
 | prech | BL PRE_N VDD | bitline precharge |
 | sense | BL QLE ISO Q VDDP VDD VSS | skewed inverter, output latch, Q clamp |
 | wdrv | BL D DCAP WDEN ISO VDDP VDD VSS | data latch and tristate write driver |
-| inlat, inlat_s | D CLK Q VDD VSS | always-on edge latches (inlat_s powers up asleep) |
+| inlat | D CLK STBY Q VDD VSS | always-on edge latch, Q held at 0 while STBY is high |
+| inlat_s | D CLK Q VDD VSS | the SLEEP latch, always on, powers up asleep |
 | stbyctl | SLEEPQ STBY STBY_N ISO READY RST_N VDDP VDD VSS | standby controller with the VDDP header: entry and wake order, ISO, READY |
 | clkgate | CLK SLEEPQ CLKG VDD VSS | the sequencer's clock, low while asleep |
 | vddpclr | VDDP STBY VSS | clears VDDP in standby |
@@ -115,8 +119,8 @@ cells are stacked at the same 3.0 um pitch with BL running through on Metal2.
 |---|---|---|---|
 | bitcell | 3.0 x 5.14 | 20.3 | 5 |
 | wldrv | 16.7 x 14.6 | 240.7 | 9 |
-| rowctl | 82.5 x 15.0 | 1218.1 | 32 |
-| rowcrit (row) | 153.7 x 15.1 | 2318.1 | 121 |
+| rowctl | 83.9 x 15.2 | 1277.7 | 32 |
+| rowcrit (row) | 155.1 x 15.5 | 2411.2 | 121 |
 | prech | 3.0 x 2.95 | 8.9 | 1 |
 | sense | 3.0 x 12.45 | 37.4 | 16 |
 | wdrv | 3.0 x 20.35 | 61.1 | 29 |
@@ -145,7 +149,9 @@ array as drawn. Folding them into the row pitch is not done (signoff/pending, dr
 
 The project needs `signoff`, the sign-off tool installed on this machine: `make test` runs
 `signoff run signoff/bogret.toml`, which simulates every bench at the corners of the locked limits
-file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to its row. Its last line
+file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to its row, and
+`signoff run signoff/bogret_schematic.toml`, which runs the standby bench on the schematic of every
+block and holds its worst case to 100 nA (the project row standby_schematic). Its last line
 is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item
 is on the list of unmet figures and unbuilt parts, signoff/pending, which CI prints.
 
@@ -167,12 +173,12 @@ with their reasons.
 | function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
 | function | 0 wrong bits at tt, ss (-40 and 85 C), sf and fs; at ff the run stops with timestep too small at node clk (1022.0 ns) | 0 | all five | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
 | access_time | 4.612 ns at ss 85 C, 4.592 ns at ss -40 C (2.820 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | extracted (drawn cells, row, column); rest schematic | met |
-| wake_time | 10.16 ns at ss (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) | at most 10 ns | ss | CI | extracted (drawn cells, row, column); rest schematic | STAT_10.16 ns at ss (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) |
+| wake_time | 10.64 ns at ss (ss 85 C 11.27 ns), the release read after the long sleep in a copy of func cut after it; 10.16 ns in CI of 2b74f52, before the standby change (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) | at most 10 ns | ss | dev; CI | extracted (drawn cells, row, column); rest schematic | **missed** |
 | read_energy | 2.583 pJ | at most 3 pJ | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
 | write_time | worst of 40: tt 1.368, ff 0.862, fs 0.964 ns; sf 5.05 ns and 9 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | extracted drawn leaves; liftgen schematic | **missed** |
 | read_snm | 137.30 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
 | hold_snm | 157.99 mV worst of 80 (85 C, at the start-up peak) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
-| standby_current | 99.07 nA (array 59.65, columns 6.23, latches 9.87, control 23.32 nA; VGA 396 mV) | at most 100 nA | ff | CI | extracted drawn leaves; rest schematic | met |
+| standby_current | 97.34 nA on the schematic (signoff/bogret_schematic.toml, standby_schematic) and 94.43 nA with the drawn leaves extracted (signoff/bogret.toml); the worst of six cases is the all-0 word with every other input at VDD, CLK low (schematic: array 59.39, columns 7.11, latches 10.51, control 20.33 nA, VGA 396 mV; checkerboard 91.93 / 93.02, all 0 96.25 / 97.34, all 1 87.89 / 88.98 nA with the other inputs at 0 / VDD) | at most 100 nA | ff | dev | schematic; extracted drawn leaves | met |
 | clamp_startup | ff 2.08, fs 2.15, tt 1.97, sf 2.37, ss 2.97 ns in the entry bench (controls from ideal sources, VDDP not cleared, counted from STBY rising). In the whole macro at ff the row fails: VDDP is cleared before the start-up's sense trips, and VS reaches 90% of its settled level only as VGA charges through its resistor, 32.6 us after the entering edge (development run, schematic) | at most 1000 ns | all five | CI; whole macro at ff: dev | extracted drawn leaves; rest schematic (whole macro: schematic) | met in the entry bench; **missed** in the whole macro at ff |
 | entry_time_stretch | 2.97 ns, counted from STBY rising in the entry bench, not from the entering CLK edge | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, met |
 | access_time_stretch | 4.612 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
@@ -205,7 +211,7 @@ bench with no row not at all.
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.07 | 6 (and 6 more for the fault) |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.14 | 11 |
 | entry | the whole array with its controls (ISO, STBY, STBY_N, LIFT and the wordline inputs through 1 kohm, the header's gate through 200 ohm) from ideal sources, and VDDP behind a header on 4 pF, not cleared in standby: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
-| standby | whole macro asleep, CLK low, every pin from a kit buffer on its own supply, each Q loaded by 10 fF and an inverter: DC solution with node sets, then a 120 ns transient, for checkerboard, all 0 and all 1, each with every other input held at 0 and at VDD (six cases one after another); run on the extracted drawn leaves (signoff/bogret.toml) and on the schematic of every block (signoff/bogret_schematic.toml) | i_na (the highest of the six), i_dc_na, i_cb_low_na, i_zero_low_na, i_one_low_na, i_cb_high_na, i_zero_high_na, i_one_high_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, worst_pattern, worst_inputs_high, errors | 1 (ff) | 3-5.5 | about 5 |
+| standby | whole macro asleep, CLK low, every pin from a kit buffer on its own supply, each Q loaded by 10 fF and an inverter: DC solution with .ic on the high storage nodes and node sets, then a 120 ns transient, for checkerboard, all 0 and all 1, each with every other input held at 0 and at VDD (six cases one after another); run on the extracted drawn leaves (signoff/bogret.toml) and on the schematic of every block (signoff/bogret_schematic.toml) | i_na (the highest of the six), i_dc_na, i_cb_low_na, i_zero_low_na, i_one_low_na, i_cb_high_na, i_zero_high_na, i_one_high_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, worst_pattern, worst_inputs_high, errors | 2 (ff: extracted and schematic) | about 12 (six cases of about 2 minutes) | about 25 |
 | stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
 | standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
 | seq_reset | Icarus reset test of rtl/seq.sv | unknown_outputs | 1 | under 0.1 | under 0.1 |
