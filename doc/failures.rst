@@ -1126,3 +1126,22 @@ Standby with the other inputs held high: the input latches drove the cleared VDD
   on the design before the change one case of the same deck ran for over an hour without ending,
   and was stopped. ``signoff run signoff/bogret_core.toml``: SIGNOFF PASS (row_read 1.421 ns at
   ss). The entry bench at five corners: 2.02 (tt) to 2.98 ns (ss), no changed bit. Met.
+
+CI of 55996c6: func ran out of its 55 minutes at every corner (func-cost)
+--------------------------------------------------------------------------
+- Seen: ``.ci/run`` on a clean clone of 55996c6 (empty HOME, 8 cores, 2026-12-26): pytest passed
+  (48 tests); in ``signoff run signoff/bogret.toml`` all seven func runs were still running at 52
+  minutes and were ended by the bench's 55-minute limit, with no func.dat. In CI of 2b74f52 they
+  had taken about 30 minutes. The run was stopped by hand at 57 minutes, during write1, before
+  cases, bogret_core and bogret_schematic, so this commit has no complete CI record.
+- On the same machine that day, copies of func cut to 300 and 400 ns at tt were run side by side
+  for the design before the standby change and for this one, four runs side by side: 1206 and
+  1392 s (before) against 1190 and 1353 s (this design) for 300 and 400 ns. At about 1.6 s a
+  nanosecond after the first 300 ns, the whole 1361 ns takes about 50 minutes with four runs side
+  by side, and more with seven, so the earlier design would also have run out of its 55 minutes
+  that day. The release read after the long sleep was right in both (wake at tt 7.18 ns against
+  7.06 ns).
+- Cause: the transient runs about half as fast as in CI of 2b74f52 on this day's machine (2.0 GHz
+  Xeon); func was already over a CI run's 25 minutes there (func-cost). Not a change of this commit.
+- Fix: open (func-cost). A longer limit would not help, since CI as a whole would then pass the
+  two hours after which it is killed.

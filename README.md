@@ -151,8 +151,8 @@ The project needs `signoff`, the sign-off tool installed on this machine: `make 
 `signoff run signoff/bogret.toml`, which simulates every bench at the corners of the locked limits
 file (signoff/bogret.limits.toml, an unchanged copy) and holds each figure to its row, and
 `signoff run signoff/bogret_schematic.toml`, which runs the standby bench on the schematic of every
-block and holds its worst case to 100 nA (the project row standby_schematic). Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item
+block and holds its worst case to 100 nA (the project row standby_schematic). Each run's last
+line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item
 is on the list of unmet figures and unbuilt parts, signoff/pending, which CI prints.
 
 It also needs xschem, ngspice, Magic, KLayout (with its Python module), netgen, yosys (with
@@ -226,6 +226,13 @@ strength of a full run of e0ad6fd in which ff ran through, and is back since (a 
 changes only signoff/pending and documents; no CI run was made of it). The spec runs took 368
 core-minutes, over the 240 of the budget (func-cost): func's seven runs about 30 minutes each side
 by side, then write1's 200 runs and cases.
+
+CI of 55996c6 (the standby change, 2026-12-26) was stopped at 57 minutes: pytest passed (48 tests),
+but all seven func runs ran out of their 55-minute limit, so that commit has no CI figure of
+function, access_time, wake_time or read_energy, and cases, bogret_core and bogret_schematic did
+not run in it. That day's machine ran the transient about half as fast; copies of func cut to
+400 ns took 1353 s on this design and 1392 s on the one before it (doc/failures.rst). The rows
+marked dev above come from `signoff sim` runs of the committed design.
 
 ## Layout of the repository
 
