@@ -135,8 +135,8 @@ def deck():
     C = [".control",
          "* one run a case: the same netlist, its sources, .ic and node sets set again by alterparam",
          f"foreach k {' '.join(str(k) for k in range(len(CASES)))}",
-         "  let lv = floor($k/3)",
-         "  let pv = $k - 3*lv",
+         f"  let lv = floor($k/{len(PATTERNS)})",
+         f"  let pv = $k - {len(PATTERNS)}*lv",
          "  alterparam lvl = $&lv",
          "  alterparam pat = $&pv",
          "  reset",
@@ -146,8 +146,8 @@ def deck():
          f"  meas tran vs_end find v(xm.xarray.xrow0.vs) at={T_STOP_NS}n",
          "  meas tran vs_start find v(xm.xarray.xrow0.vs) at=0",
          "  let ok = 0*vs_end",
-         "  let lv = floor($k/3)",
-         "  let pv = $k - 3*lv"]
+         f"  let lv = floor($k/{len(PATTERNS)})",
+         f"  let pv = $k - {len(PATTERNS)}*lv"]
     for k, _p in BLOCKS:
         C.append(f"  meas tran m_{k} avg i(V{k.upper()}) from={T_AVG_NS}n to={T_STOP_NS}n")
         C.append(f"  meas tran d_{k} avg i(V{k.upper()}) from=0.5n to=2.5n")
@@ -220,8 +220,8 @@ def worst_case():
               f"  let vga_mv = $vga_{k}*1000",
               f"  let vddp_mv = $vddp_{k}*1000",
               "end"]
-    C += ["let worst_pattern = w - 3*floor(w/3)",
-          "let worst_inputs_high = floor(w/3)"]
+    C += [f"let worst_pattern = w - {len(PATTERNS)}*floor(w/{len(PATTERNS)})",
+          f"let worst_inputs_high = floor(w/{len(PATTERNS)})"]
     for f in ["i_na", "i_dc_na"] + [f"i_{b}_na" for b, _p in BLOCKS] + \
              [f"i_{case_name(k)}_na" for k in range(len(CASES))] + \
              ["vs_mv", "vs_min_mv", "vs_drift_mv", "vga_mv", "vddp_mv", "worst_pattern",
