@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist seq layout plots test pytest signoff func clean
+.PHONY: all netlist seq layout merged plots test pytest signoff func clean
 .NOTPARALLEL:
 
 all: netlist seq func
@@ -35,6 +35,17 @@ build/layout/%.gds: build/layout/%.mag
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gds.tcl > $*.gds.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.gds.log)"; exit 1; }
 
+# Drawn leaves with multi-finger devices: Magic's extraction (signoff extract) with each group of
+# parallel fingers written as one device of ng fingers (flow/merge_fingers.py). signoff/bogret.toml
+# simulates these: the same devices and wiring, one model evaluation a device instead of one a finger.
+MERGED := rowctl footer
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.mag build/xschem/%.spice flow/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/bogret_core.toml $*
+	python3 flow/merge_fingers.py build/extracted/$*.spice $@
+
 # the drawn row and column, side by side (doc/plots/core_layout.png is made by this rule)
 plots: layout
 	python3 layout/png.py doc/plots/core_layout.png build/layout/rowcrit.gds build/layout/colcrit.gds
@@ -46,7 +57,7 @@ build/layout/rowctl.mag build/layout/wldrv.mag: layout/devline.tcl
 build/layout/sense.mag build/layout/wdrv.mag build/layout/footer.mag: layout/strips.tcl
 
 # whole macro at typical, both decks
-func: netlist seq
+func: netlist seq layout merged
 	signoff sim signoff/bogret.toml func --corner tt
 	signoff sim signoff/bogret.toml cases --corner tt
 
@@ -57,7 +68,7 @@ pytest:
 
 # Sign-off on each configuration in signoff/ (the included *.limits.toml are not configurations).
 # Only SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending.
-signoff: netlist seq layout
+signoff: netlist seq layout merged
 	@echo "== signoff/pending (unmet rows and parts not built yet) =="; cat signoff/pending
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
