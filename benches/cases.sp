@@ -1,7 +1,5 @@
 cases: whole Bogret macro at 50 MHz, release-edge write, all-0 and all-1 words, short sleeps
-* trtol 10 (default 7): 15% fewer Newton iterations over func's first 100 ns at tt, 12% at ss;
-* the first read's last Q 78 ps (1.1%) later at tt, cycle energies within 0.3% (doc/failures.rst)
-.option klu reltol=1e-3 rshunt=1e12 trtol=10
+.option klu reltol=1e-3 rshunt=1e12
 .include $ROOT/spice/row.sp
 .include $ROOT/spice/array.sp
 .include $ROOT/spice/column.sp

@@ -166,7 +166,9 @@ def deck():
           "alterparam ph = 1",
           "reset",
           "option rshunt=1e20",
-          f"tran 0.05n {T_END_NS}n 0 5n",
+          # 2 ns largest step: with rowctl's fingers merged (make merged) a 5 ns step stopped the
+          # transient at ss and sf in standby (timestep too small, doc/failures.rst)
+          f"tran 0.05n {T_END_NS}n 0 2n",
           "let vh = vddv/2",
           "meas tran t_stby2 when v(STBY)=$&vh rise=2",
           "let late = 0",

@@ -123,8 +123,8 @@ Review of the first cut
      - CI runs 85 minutes
      - func from a DC start with a 2 ns largest step and 68 edges; the other cases in cases;
        write1 from a DC start; standby one pattern after another
-     - README lists each bench's cost and CI's wall time. **Open**: func 21.6 core-minutes a run
-       at tt on the schematic and about 28 with the drawn cells extracted, seven runs (func-cost)
+     - README lists each bench's cost and CI's wall time. **Open**: func 38 to 44 minutes a run
+       with the drawn cells extracted (dev of 80ce789, six side by side), seven runs (func-cost)
    * - R18
      - the wake at slow and cold leaves no room for the read
      - READY follows SLEEPQ, so the release read is issued and decoded under the header's ramp;
@@ -160,8 +160,9 @@ Review of the first cut
      - splitting func cuts no work
      - func's main sequence from the asleep DC solution (68 edges), the other cases in cases
        (37 edges); hsnm's start-up transient at a 0.25 ns largest step
-     - func 33-36 minutes a run in the full run of e0ad6fd; numerical set-ups studied on a 200 ns
-       window (doc/failures.rst), none exact and faster. **Open** with func-cost
+     - equal drawn fingers written as one device (exact) and trtol 10: func 38 to 44 minutes a
+       run (dev of 80ce789); chgtol 1e-13 stopped func at ff (doc/failures.rst). **Open** with
+       func-cost
    * - R24
      - after entry the clock still drives a floating VDDP
      - clkgate gates the sequencer's clock on the always-on side; vddpclr clears VDDP in standby

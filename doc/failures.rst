@@ -1145,3 +1145,73 @@ CI of 55996c6: func ran out of its 55 minutes at every corner (func-cost)
   Xeon); func was already over a CI run's 25 minutes there (func-cost). Not a change of this commit.
 - Fix: open (func-cost). A longer limit would not help, since CI as a whole would then pass the
   two hours after which it is killed.
+
+CI of b7a1762: func ran out of its 55 minutes again (func-cost)
+---------------------------------------------------------------
+- Seen: the CI run of b7a1762 (the standby change and three commits of documents) failed after
+  115 minutes (exit 2). ``signoff run`` of bogret_core and bogret_schematic ended SIGNOFF PASS;
+  the part of its output on record does not show bogret.toml's items, and the run before it
+  (55996c6) had every func run end at the 55-minute limit.
+- Measured: a copy of func cut to 101 ns at tt (three runs side by side, this machine,
+  2026-12-26): 216 s, 5023 Newton iterations over 905 accepted steps, 188 s of it in loading
+  the matrix (the model evaluations): 37 ms an iteration for 4053 transistors. A 19 ns stretch
+  with nothing switching takes 2.75 iterations a step; the active cycles take about 5.5, and
+  their steps (mostly 30 to 100 ps) are set by the truncation error, not by the 200 ps largest
+  step. rowctl's extraction holds 76 transistors (34 in the schematic; its two 40 um switches are
+  20 fingers each) and the footer's 40 (2): 1256 of the 4053 model evaluations an iteration.
+- Numerical set-ups on the same window (merged netlist where named; several runs side by side):
+
+  ==========================================  ==========  ==================================
+  set-up                                      iterations  result
+  ==========================================  ==========  ==================================
+  as committed (gear, trtol 7, 200 ps)        5023        release read's last Q 7.126 ns
+  abstol 1e-10 or 1e-11, vntol 1e-5, itl4 20  4890-5023   no gain
+  gear, 500 ps largest step                   4665        7.096 ns
+  trap                                        3756        7.181 ns
+  trap, trtol 10, 500 ps or 1 ns              \-          timestep too small at 11.6, 22.7 ns
+  trtol 10                                    4315        7.163 ns
+  merged (m), trtol 10                        4343        7.201 ns
+  merged (m), chgtol 1e-13                    3366        7.087 ns; write cycles' energy
+                                                          1.6 to 2.6% higher
+  ==========================================  ==========  ==================================
+
+- The kit's ng for the merged fingers: DC currents equal to the fingers', but at 1 MHz the drain
+  admittance of rowctl's 20-finger switch came out at 58% of theirs (the model takes another
+  junction and overlap geometry with ng), and the window's release read 92 ps earlier, its
+  first cycle's energy 6% lower. Not used.
+- Fix 1: flow/merge_fingers.py writes equal fingers as one device with m (exact: equal to 1e-6 in
+  DC and at 1 MHz in tests/test_merge_fingers.py; the window's read 7.123 against 7.126 ns):
+  rowctl 37 devices, the footer 4, the macro 3393 model evaluations an iteration, 14% less time
+  an iteration at ss.
+- Attempt (merged, trtol 10; development runs of the whole func, six side by side): tt 41.6,
+  ss -40 C 42.1, ss 85 C 38.0, fs 43.8 minutes, 0 wrong bits at each; sf stopped with timestep
+  too small at node clk at 1011.4 ns, 1.4 ns after the CLK fall that ends the write of row 15
+  (the drawn row) and sets the inputs for the second sleep, the place where ff stopped in CI of
+  2b74f52 (1022.0 ns). ff ran through with 0 wrong bits (about 52 minutes, ten runs side by
+  side). Still over the 25 minutes of a CI run, and close to the 55-minute limit on a machine
+  running eight.
+- Attempt (merged, chgtol 1e-13, the same whole runs): func and cases at ff stopped with timestep
+  too small at node clk at 30.6 ns, in the first write, and func at fs at 353.0 ns. Left out.
+- cases at trtol 10 (merged, development runs): tt ran through with 0 wrong bits, but ss stopped
+  with timestep too small at node clk at 371.7 ns (1.7 ns after the CLK fall that ends the write
+  of 0x0000) and ff at 661.8 ns (1.8 ns after the edge that enters the three-cycle sleep). At
+  trtol 7 with the merged netlists it ran through at tt, ss and ff with 0 wrong bits (wake 6.94,
+  9.71, 6.41 ns; 26 to 28 minutes a run, nine side by side), so cases keeps trtol 7.
+- Fix 2: trtol 10 in func alone, with the figures above (development runs of 80ce789): tt
+  access 2.812 ns, wake 7.22 ns, read energy 2.592 pJ; ss -40 C 4.609 and 10.66 ns; ss 85 C 4.608
+  and 11.28 ns; ff 2.036 and 6.40 ns; fs 2.492 and 7.01 ns. func-cost stays open.
+
+Entry bench: the merged fingers stop its transient at ss and sf
+----------------------------------------------------------------
+- Seen: ``entry`` with rowctl's and the footer's fingers merged (80ce789, development runs): timestep
+  too small at node bl0 at 153.1 ns at ss and 55.3 ns at sf, in standby; tt, ff and fs ran through.
+  The same deck had run through at the five corners on the fingers apart (55996c6), and the sf
+  stop is the one that the GN hold change met before (standby row, attempt 3).
+- Cause: not isolated. The merge is exact in the devices (tests/test_merge_fingers.py), but the
+  matrix and the step sequence differ, and the deck's transient had been close to this stop.
+- Tried at sf: a 2 ns largest step (5 ns before), trtol 10, and transient shunts of 1e12 and 1e14
+  ohm (1e20 before) each ran through; 1e16 ohm stopped in the same place. At ss 1e14 and 1e16
+  ohm ran through.
+- Fix: the 2 ns largest step (benches/entry_gen.py), the one that changes no element and only
+  shortens steps. settle_ns at tt 2.040, ss 2.922, ff 2.205, sf 2.278, fs 2.151 ns, no changed
+  bit (development runs of the deck on 80ce789's netlists).

@@ -142,6 +142,7 @@ array as drawn. Folding them into the row pitch is not done (signoff/pending, dr
     make          # netlists (xschem), sequencer gate netlist (yosys), func at typical: prints
                   # errors, access_t_ns, wake_t_ns, read_e_pj
     make layout   # the drawn cells in Magic: build/layout/CELL.mag and CELL.gds
+    make merged   # rowctl's and the footer's extraction with equal fingers as one device (build/merged)
     make plots    # doc/plots/core_layout.png from the drawn row and column
     make test     # the build and the layout, pytest, then `signoff run` on each configuration in signoff/
 
@@ -162,28 +163,32 @@ read_slang), Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 
 
 The whole macro is simulated with the drawn leaves (bitcell, rowctl, wldrv, prech, sense, wdrv,
 footer) from their extracted layouts, and func and cases also hold the drawn row and column
-(rowcrit as row 15, colcrit as bit 15); every other block is simulated from its schematic.
+(rowcrit as row 15, colcrit as bit 15); every other block is simulated from its schematic. In
+signoff/bogret.toml rowctl and the footer are simulated from Magic's extraction with each set of
+equal fingers written as one device with m (`make merged`, flow/merge_fingers.py): the same
+devices and wiring capacitance, with one model evaluation for each set instead of one a finger.
 "CI" is the whole `signoff run` of `.ci/run` on a clean clone of commit 2b74f52 on this machine
 (2026-12-25), which prints the same table in build/signoff/bogret/spec/table.md; "dev" is a
-`signoff sim` run of the same design on a development tree. Unmet rows stand in signoff/pending
+`signoff sim` run of the committed design on a development tree, "dev (80ce789)" one of commit
+80ce789 (the whole func at each corner, six side by side). Unmet rows stand in signoff/pending
 with their reasons.
 
 | row | figure | limit | corner | run | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | 0 wrong bits (33 reads) | 0 | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
-| function | 0 wrong bits at tt, ss (-40 and 85 C), sf and fs; at ff the run stops with timestep too small at node clk (1022.0 ns) | 0 | all five | CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| access_time | 4.612 ns at ss 85 C, 4.592 ns at ss -40 C (2.820 ns at tt) | at most 5 ns | ss, -40 and 85 C | CI | extracted (drawn cells, row, column); rest schematic | met |
-| wake_time | 10.64 ns at ss (ss 85 C 11.27 ns), the release read after the long sleep in a copy of func cut after it; 10.16 ns in CI of 2b74f52, before the standby change (ss 85 C 10.93, sf 7.95, tt 7.06, fs 6.88 ns) | at most 10 ns | ss | dev; CI | extracted (drawn cells, row, column); rest schematic | **missed** |
-| read_energy | 2.583 pJ | at most 3 pJ | tt | CI | extracted (drawn cells, row, column); rest schematic | met |
+| function_tt | 0 wrong bits (33 reads) | 0 | tt | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | met |
+| function | 0 wrong bits at tt, ss (-40 and 85 C), ff and fs; at sf the run stops with timestep too small at node clk (1011.4 ns) | 0 | all five | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | **missed** |
+| access_time | 4.609 ns at ss -40 C, 4.608 ns at ss 85 C (2.812 ns at tt) | at most 5 ns | ss, -40 and 85 C | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | met |
+| wake_time | 10.66 ns at ss -40 C (ss 85 C 11.28, tt 7.22, ff 6.40, fs 7.01 ns), the release read after the long sleep | at most 10 ns | ss | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | **missed** |
+| read_energy | 2.592 pJ | at most 3 pJ | tt | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | met |
 | write_time | worst of 40: tt 1.368, ff 0.862, fs 0.964 ns; sf 5.05 ns and 9 not written; ss none written within the lift | at most 2.0 ns | all five, 40 samples | CI | extracted drawn leaves; liftgen schematic | **missed** |
-| read_snm | 137.30 mV worst of 80 (85 C) | at least 100 mV | ff, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl, footer | met |
-| hold_snm | 157.99 mV worst of 80 (85 C, at the start-up peak) | at least 100 mV | ss, -40 and 85 C, 40 samples | CI | extracted bitcell, rowctl | met |
+| read_snm | 126.58 mV worst of 80 (85 C; -40 C 184.33 mV) | at least 100 mV | ff, -40 and 85 C, 40 samples | dev (80ce789) | extracted bitcell, rowctl, footer | met |
+| hold_snm | 157.59 mV worst of 80 (85 C) | at least 100 mV | ss, -40 and 85 C, 40 samples | dev (80ce789) | extracted bitcell, rowctl | met |
 | standby_current | 97.34 nA on the schematic (signoff/bogret_schematic.toml, standby_schematic) and 94.43 nA with the drawn leaves extracted (signoff/bogret.toml); the worst of six cases is the all-0 word with every other input at VDD, CLK low (schematic: array 59.39, columns 7.11, latches 10.51, control 20.33 nA, VGA 396 mV; checkerboard 91.93 / 93.02, all 0 96.25 / 97.34, all 1 87.89 / 88.98 nA with the other inputs at 0 / VDD) | at most 100 nA | ff | dev | schematic; extracted drawn leaves | met |
-| clamp_startup | ff 2.08, fs 2.15, tt 1.97, sf 2.37, ss 2.97 ns in the entry bench (controls from ideal sources, VDDP not cleared, counted from STBY rising). In the whole macro at ff the row fails: VDDP is cleared before the start-up's sense trips, and VS reaches 90% of its settled level only as VGA charges through its resistor, 32.6 us after the entering edge (development run, schematic) | at most 1000 ns | all five | CI; whole macro at ff: dev | extracted drawn leaves; rest schematic (whole macro: schematic) | met in the entry bench; **missed** in the whole macro at ff |
-| entry_time_stretch | 2.97 ns, counted from STBY rising in the entry bench, not from the entering CLK edge | at most 30 ns (stretch) | ss | CI | extracted drawn leaves; rest schematic | stretch, met |
-| access_time_stretch | 4.612 ns at ss 85 C | at most 3.5 ns (stretch) | ss | CI | extracted (drawn cells, row, column); rest schematic | stretch, missed |
+| clamp_startup | ff 2.205, fs 2.151, tt 2.040, sf 2.278, ss 2.922 ns in the entry bench (controls from ideal sources, VDDP not cleared, counted from STBY rising). In the whole macro at ff the row fails: VDDP is cleared before the start-up's sense trips, and VS reaches 90% of its settled level only as VGA charges through its resistor, 32.6 us after the entering edge (development run, schematic) | at most 1000 ns | all five | dev (this deck on 80ce789's netlists); whole macro at ff: dev | extracted drawn leaves; rest schematic (whole macro: schematic) | met in the entry bench; **missed** in the whole macro at ff |
+| entry_time_stretch | 2.922 ns, counted from STBY rising in the entry bench, not from the entering CLK edge | at most 30 ns (stretch) | ss | dev (this deck on 80ce789's netlists) | extracted drawn leaves; rest schematic | stretch, met |
+| access_time_stretch | 4.609 ns at ss -40 C | at most 3.5 ns (stretch) | ss | dev (80ce789) | extracted (drawn cells, row, column); rest schematic | stretch, missed |
 | sequencer_reset | 0 unknown outputs | 0 | no corner (Icarus) | CI | RTL (Icarus) | met |
-| cases (project row) | 0 wrong bits at tt, ss and ff (wake 6.77, 9.20 and 6.27 ns) | 0 | tt, ss, ff | CI | extracted (drawn cells, row, column); rest schematic | met |
+| cases (project row) | 0 wrong bits at tt, ss and ff (wake 6.94, 9.71 and 6.41 ns) | 0 | tt, ss, ff | dev (80ce789's netlists, trtol 7) | extracted (drawn cells, row, column); rest schematic | met |
 | standby_order (project row) | 0 ordering errors at five corners (stbyctl bench with the macro's loads) | 0 | all five | CI | schematic | met on the schematic |
 | standby_powerup (project row) | 0 errors at five corners | 0 | all five | CI | schematic | met on the schematic |
 | model_*, sequencer_bench, sequencer_routed, sequencer_*_slack | not built | | | |  | pending |
@@ -205,12 +210,12 @@ bench with no row not at all.
 
 | bench | what it measures | figures | runs in CI | core-min a run | core-min in CI |
 |---|---|---|---|---|---|
-| func | whole macro at 50 MHz from the asleep DC solution (inverse stored), drawn row and column in the array: a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | 30 (CI, seven side by side; the longest 32.9) | 210 |
-| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges), drawn row and column in the array | the same as func | 3 (tt, ss, ff) | 16 (CI) | 48 |
+| func | whole macro at 50 MHz from the asleep DC solution (inverse stored), drawn row and column in the array: a read on the release from the long sleep, then the checkerboard and its inverse, each written to all words, kept through a one-cycle sleep and read on the release and after (68 edges) | errors, access_t_ns, wake_t_ns, wake_long_t_ns, read_e_pj, reads, vddp_sleepN_mv, vddp_releaseN_mv, vddp_above_vdd_mv | 7 (tt, ss, ff, sf, fs, ss at -40 C again for access_time, ss at 85 C) | 38 to 44 (dev of 80ce789, six side by side) | about 290 |
+| cases | whole macro from the asleep DC solution (checkerboard): every word after the long sleep, a write on the release edge (not performed) and its word read back, all-0 and all-1 words with their neighbours, 0 then 1 read in every column, sleeps of one, two and three cycles (37 edges), drawn row and column in the array | the same as func | 3 (tt, ss, ff) | 26 to 28 (dev, nine side by side) | about 80 |
 | write1 | one row with rowctl, wldrv, liftgen and sixteen columns from a DC start: a 1 over a 0 among fifteen 0s, and all 1s | t_ns, t_one_ns, t_all_ns, vlift_mv, droop_mv, vs_lift_mv, vddp_min_mv, errors | 200 (five corners x 40 samples) | 0.37 | 74 |
 | rsnm | read butterfly with the row switch and the footer under an all-zero read, WL at the read level | snm_mv, vs_read_mv, vga_read_mv, wl_read_mv, vs_read_max_mv | 80 (ff, two temperatures x 40 samples), and 80 more for the planted fault | 0.07 | 6 (and 6 more for the fault) |
 | hsnm | hold butterfly at the settled clamp level from the row's own standby solution, and at the start-up peak with VDDP up | snm_mv, snm_settled_mv, snm_peak_mv, vs_settled_mv, vga_settled_mv, vs_peak_mv | 80 (ss, two temperatures x 40 samples) | 0.14 | 11 |
-| entry | the whole array with its controls (ISO, STBY, STBY_N, LIFT and the wordline inputs through 1 kohm, the header's gate through 200 ohm) from ideal sources, and VDDP behind a header on 4 pF, not cleared in standby: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | 1.8 | 9 |
+| entry | the whole array with its controls (ISO, STBY, STBY_N, LIFT and the wordline inputs through 1 kohm, the header's gate through 200 ohm) from ideal sources, and VDDP behind a header on 4 pF, not cleared in standby: a write lift on row 3, an entry, a wake, a second entry run to 2.5 us; the settled level from a DC sweep of every row's VS with 10 Tohm shunts in the sweep only | settle_ns, vs_end_frac, vs_settled_mv, vga_mv, vs_peak_mv, wake_ns, vsb_vs_min_mv, vsb_vs_max_mv, startup_off_v, errors | 5 (every corner) | about 4 (2 ns largest step; dev of 80ce789's netlists, side by side) | about 20 |
 | standby | whole macro asleep, CLK low, every pin from a kit buffer on its own supply, each Q loaded by 10 fF and an inverter: DC solution with .ic on the high storage nodes and node sets, then a 120 ns transient, for checkerboard, all 0 and all 1, each with every other input held at 0 and at VDD (six cases one after another); run on the extracted drawn leaves (signoff/bogret.toml) and on the schematic of every block (signoff/bogret_schematic.toml) | i_na (the highest of the six), i_dc_na, i_cb_low_na, i_zero_low_na, i_one_low_na, i_cb_high_na, i_zero_high_na, i_one_high_na, i_arr_na, i_col_na, i_lat_na, i_ctl_na, vs_mv, vga_mv, vddp_mv, worst_pattern, worst_inputs_high, errors | 2 (ff: extracted and schematic) | about 12 (six cases of about 2 minutes) | about 25 |
 | stbyctl | standby controller with the macro's loads (row and footer gates on STBY_N, 1.36 pF; isolation gates on ISO; VDDP matched to the macro's ramp to 50% at ss): wake from settled standby, entry, releases during an entry | order_errors (standby_order; the wake order is checked where ISO falls), wake_iso_ns, wake_vddp50_ns, wake_vddp_ns, wake_vddp_v, entry times, iso_20_ns, iso_40_ns, iso_60_ns | 5 (every corner) | 0.12 | about 0.6 |
 | standby_powerup | the SLEEP latch and stbyctl from a zero supply, the macro's loads on STBY_N and ISO: VDD ramps of 10 ns and 1 us, CLK held low and high | powerup_errors (standby_powerup), sleepq_min_mv, ready_max_mv, ready_ramp_mv, vddp_max_mv | 5 (every corner) | 0.16 | about 0.8 |
@@ -231,7 +236,11 @@ CI of 55996c6 (the standby change, 2026-12-26) was stopped at 57 minutes: pytest
 but all seven func runs ran out of their 55-minute limit, so that commit has no CI figure of
 function, access_time, wake_time or read_energy, and cases, bogret_core and bogret_schematic did
 not run in it. That day's machine ran the transient about half as fast; copies of func cut to
-400 ns took 1353 s on this design and 1392 s on the one before it (doc/failures.rst). The rows
+400 ns took 1353 s on this design and 1392 s on the one before it (doc/failures.rst). CI of
+b7a1762 (documents after 55996c6) failed after 115 minutes; its bogret_core and bogret_schematic
+runs ended SIGNOFF PASS. Since 80ce789 rowctl and the footer are simulated with their equal fingers
+as one device and func runs at trtol 10, which takes func from about 50 to 38-44 minutes a run
+on this machine (doc/failures.rst), still over a CI run's 25 minutes (func-cost). The rows
 marked dev above come from `signoff sim` runs of the committed design.
 
 ## Layout of the repository
@@ -240,7 +249,7 @@ marked dev above come from `signoff sim` runs of the committed design.
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | levels above the leaves: row, column, decoder, array, bogret |
-| rtl/, flow/ | the sequencer in SystemVerilog and its yosys synthesis script |
+| rtl/, flow/ | the sequencer in SystemVerilog and its yosys synthesis script; flow/merge_fingers.py, which writes the equal drawn fingers of an extraction as one device with m |
 | benches/ | ngspice benches, their generators and measurement scripts |
 | signoff/ | sign-off configuration, the locked limits copy, pending list |
 | tests/ | pytest tests of the measurement code, the sequencer's reset test, planted faults |
