@@ -240,8 +240,14 @@ not run in it. That day's machine ran the transient about half as fast; copies o
 b7a1762 (documents after 55996c6) failed after 115 minutes; its bogret_core and bogret_schematic
 runs ended SIGNOFF PASS. Since 80ce789 rowctl and the footer are simulated with their equal fingers
 as one device and func runs at trtol 10, which takes func from about 50 to 38-44 minutes a run
-on this machine (doc/failures.rst), still over a CI run's 25 minutes (func-cost). The rows
-marked dev above come from `signoff sim` runs of the committed design.
+on this machine (doc/failures.rst), still over a CI run's 25 minutes (func-cost).
+
+CI of f19a968 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-26): **102 minutes**
+of wall time, green. pytest passed (57 tests); bogret ended SIGNOFF OPEN (every failing item is on
+signoff/pending), bogret_core and bogret_schematic SIGNOFF PASS (standby_schematic 97.337 nA). Its
+figures equal the dev (80ce789) figures above. func took 35 to 43 minutes a run (seven side by side)
+and cases 27 to 28, starting only once func had ended, so bogret.toml's spec check took 88 minutes.
+The rows marked dev above come from `signoff sim` runs of the committed design.
 
 ## Layout of the repository
 
