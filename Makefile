@@ -35,9 +35,9 @@ build/layout/%.gds: build/layout/%.mag
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gds.tcl > $*.gds.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout $@ was not written (see build/layout/$*.gds.log)"; exit 1; }
 
-# Drawn leaves with multi-finger devices: Magic's extraction (signoff extract) with each group of
-# parallel fingers written as one device of ng fingers (flow/merge_fingers.py). signoff/bogret.toml
-# simulates these: the same devices and wiring, one model evaluation a device instead of one a finger.
+# Drawn leaves with multi-finger devices: Magic's extraction (signoff extract) with each set of
+# equal fingers written as one device with m (flow/merge_fingers.py). signoff/bogret.toml simulates
+# these: the same devices and wiring, one model evaluation a set instead of one a finger.
 MERGED := rowctl footer
 merged: $(MERGED:%=build/merged/%.spice)
 

@@ -1146,7 +1146,7 @@ CI of 55996c6: func ran out of its 55 minutes at every corner (func-cost)
 - Fix: open (func-cost). A longer limit would not help, since CI as a whole would then pass the
   two hours after which it is killed.
 
-CI of b7a1762: func ran out of its 55 minutes again (func-cost)
+CI of b7a1762 failed after 115 minutes: func's cost (func-cost)
 ---------------------------------------------------------------
 - Seen: the CI run of b7a1762 (the standby change and three commits of documents) failed after
   115 minutes (exit 2). ``signoff run`` of bogret_core and bogret_schematic ended SIGNOFF PASS;
