@@ -30,12 +30,9 @@ def number(text):
     return float(m[1]) * SCALE.get(m[2] or "", 1.0)
 
 
-def scaled(value, unit):
-    return f"{value / SCALE[unit]:.6g}{unit}"
-
-
 def device(line):
-    """A kit MOS line as a dict with its drain and source in one order, or None for any other line."""
+    """A kit MOS line as a dict with its drain and source (and their junctions) in one order, or
+    None for any other line. Its values stay the strings of the line; each is checked as a number."""
     t = line.split()
     if not (t and t[0][0] in "Xx" and len(t) > 5 and t[5].lower() in MOS):
         return None
@@ -49,17 +46,18 @@ def device(line):
     missing = [k for k in NEEDED if k not in p]
     if missing:
         raise ValueError(f"device without {', '.join(missing)}: {line}")
+    for k in NEEDED:
+        number(p[k])
     if number(p.get("m", "1")) != 1:
         raise ValueError(f"device with m: {line}")
     ng = int(p.get("ng", "1"))
-    flip = s < d                               # each pair of nets in one order
-    return dict(name=name, d=s if flip else d, g=g, s=d if flip else s, b=b, model=model,
-                l=p["l"], pre=p.get("pre_layout"), ng=ng, w=number(p["w"]),
-                ad=number(p["as"] if flip else p["ad"]), as_=number(p["ad"] if flip else p["as"]),
-                pd=number(p["ps"] if flip else p["pd"]), ps=number(p["pd"] if flip else p["ps"]),
-                key=(model.lower(), g, b, s if flip else d, d if flip else s, ng, p["l"], p["w"],
-                     p["pd"] if flip else p["ps"], p["ps"] if flip else p["pd"],
-                     p["ad"] if flip else p["as"], p["as"] if flip else p["ad"], p.get("pre_layout")))
+    if s < d:                                  # each pair of nets in one order
+        d, s = s, d
+        p["ad"], p["as"], p["pd"], p["ps"] = p["as"], p["ad"], p["ps"], p["pd"]
+    dev = dict(name=name, d=d, g=g, s=s, b=b, model=model, ng=ng, pre=p.get("pre_layout"),
+               **{k: p[k] for k in NEEDED})
+    dev["key"] = (model.lower(), g, b, d, s, ng, p.get("pre_layout"), *(p[k] for k in NEEDED))
+    return dev
 
 
 def merge(lines):
@@ -87,9 +85,8 @@ def merge(lines):
         pre = f" pre_layout={f['pre']}" if f["pre"] is not None else ""
         ng = f" ng={f['ng']}" if f["ng"] != 1 else ""
         out.append(f"{f['name']} {f['d']} {f['g']} {f['s']} {f['b']} {f['model']} "
-                   f"ad={scaled(f['ad'], 'p')} pd={scaled(f['pd'], 'u')} "
-                   f"as={scaled(f['as_'], 'p')} ps={scaled(f['ps'], 'u')} "
-                   f"w={f['w'] * 1e6:.6g}u l={f['l']}{ng} m={len(devs)}{pre}")
+                   f"ad={f['ad']} pd={f['pd']} as={f['as']} ps={f['ps']} "
+                   f"w={f['w']} l={f['l']}{ng} m={len(devs)}{pre}")
     return out
 
 
